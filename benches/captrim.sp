@@ -1,0 +1,41 @@
+numtune captrim: S11 minimum against the cap code
+.include $ROOT/benches/environment.spice
+
+.include $ROOT/benches/ports.spice
+
+.control
+set num_threads=1
+let fmin = vector(8)
+let code = 0
+while code < 8
+  alterparam cap_code = $&code
+  reset
+  sp lin 241 2.0e9 3.2e9
+  let s11_mag = abs(s_1_1)
+  meas sp f_at min_at s11_mag
+  let fmin[code] = f_at
+  echo "f_code$&code = $&f_at"
+  let code = code + 1
+end
+
+* every step must move the minimum the same way
+let rising = 1
+let falling = 1
+let code = 1
+while code < 8
+  if fmin[code] <= fmin[code - 1]
+    let rising = 0
+  end
+  if fmin[code] >= fmin[code - 1]
+    let falling = 0
+  end
+  let code = code + 1
+end
+let f_lowest_ghz = vecmin(fmin) / 1e9
+let f_highest_ghz = vecmax(fmin) / 1e9
+let monotonic = rising + falling
+echo "f_lowest_ghz = $&f_lowest_ghz"
+echo "f_highest_ghz = $&f_highest_ghz"
+echo "monotonic = $&monotonic"
+.endc
+.end

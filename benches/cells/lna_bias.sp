@@ -1,0 +1,143 @@
+* lna_bias operating point over the trim codes, loaded by the replica of the core
+
+.param code=8
+
+* supplies and reference
+VDD vdd 0 {vdd}
+VIR vir 0 {vdd}
+IREF vir iref 100u
+
+* trim bits from the code, 1 kohm source impedance
+VB0 b0s 0 {vdd*(floor(code)-2*floor(code/2))}
+VB1 b1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VB2 b2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VB3 b3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+RB0 b0s b0 1k
+RB1 b1s b1 1k
+RB2 b2s b2 1k
+RB3 b3s b3 1k
+
+X1 iref b0 b1 b2 b3 repc vg vcas vdd 0 lna_bias
+
+* replica load as in the core, M1 gate and VCAS decoupling
+VREP repc rep 0
+XM2R rep vcas rmid 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XM1R rmid rep 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+CG vg 0 300f
+CVCAS vcas 0 2p
+
+.control
+set num_threads=1
+
+* mirror devices that conduct at every code, then the switched bit branches
+set nfet = ".msky130_fd_pr__nfet_01v8"
+set pfet = ".msky130_fd_pr__pfet_01v8_lvt"
+set always = ( xmni xmnci xmnbase xmncbase )
+set bits = ( xmnb0 xmncb0 xmnb1 xmncb1 xmnb2 xmncb2 xmnb3 xmncb3 )
+set pmos = ( xmpi xmpci xmpo xmpco xmpv )
+set vds = "[vds]"
+set vdsat = "[vdsat]"
+
+* codes 0 and 15 first, so that the other codes can be held to their line
+foreach c 0 15 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  alterparam code=$c
+  reset
+  op
+  let value = i(vrep)*1e6
+  set irep$c = "$&value"
+
+  if $c = 0 | $c = 15
+    let worst = 10
+    if $c = 0
+      set devices = ( $always )
+    else
+      set devices = ( $always $bits )
+    end
+    foreach d $devices
+      set path = "@m.x1.$d$nfet"
+      let margin = $path$vds - $path$vdsat
+      if margin < worst
+        let worst = margin
+        set worstdev$c = $d
+      end
+    end
+    foreach d $pmos
+      set path = "@m.x1.$d$pfet"
+      let margin = abs($path$vds) - abs($path$vdsat)
+      if margin < worst
+        let worst = margin
+        set worstdev$c = $d
+      end
+    end
+    set margin$c = "$&worst"
+    let replica = v(rmid) - @m.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
+    set m1r$c = "$&replica"
+  end
+
+  if $c = 8
+    let vrep = v(rep)
+    let vvcas = v(vcas)
+    let vvg = v(vg)
+    let isup = -i(vdd)*1e3
+    let itot = (-i(vdd)-i(vir))*1e3
+    set vrep8 = "$&vrep"
+    set vcas8 = "$&vvcas"
+    set vg8 = "$&vvg"
+    set isup8 = "$&isup"
+    set itot8 = "$&itot"
+    let replica = v(rmid) - @m.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
+    set m1r8 = "$&replica"
+  end
+
+  if $c = 0
+    set previous = "$&value"
+  end
+  if $c = 15
+    set top = "$&value"
+  end
+  if $c > 0 & $c < 15
+    let lsb = ($top - $irep0)/15
+    let error = abs(value - $irep0 - $c*lsb)/lsb
+    let step = abs(value - $previous - lsb)/lsb
+    if $c = 1
+      set inl = 0
+      set dnl = 0
+    end
+    if error > $inl
+      set inl = "$&error"
+    end
+    if step > $dnl
+      set dnl = "$&step"
+    end
+    set previous = "$&value"
+  end
+end
+
+* last step, 14 to 15
+let lsb = ($irep15 - $irep0)/15
+let step = abs($irep15 - $irep14 - lsb)/lsb
+if step > $dnl
+  set dnl = "$&step"
+end
+
+echo "irep0_ua = $irep0"
+echo "irep8_ua = $irep8"
+echo "irep15_ua = $irep15"
+let ratio = $irep15/$irep0
+echo "ratio_15_0 = $&ratio"
+echo "step_error_lsb = $inl"
+echo "dnl_lsb = $dnl"
+echo "vrep_v = $vrep8"
+echo "vcas_v = $vcas8"
+echo "vg_v = $vg8"
+echo "isup_ma = $isup8"
+echo "isup_with_iref_ma = $itot8"
+echo "margin15_v = $margin15"
+echo "margin0_v = $margin0"
+echo "m1r_margin_v = $m1r8"
+echo "m1r_margin0_v = $m1r0"
+echo "m1r_margin15_v = $m1r15"
+echo "smallest margin at code 15 in $worstdev15, at code 0 in $worstdev0"
+.endc
+
+.end

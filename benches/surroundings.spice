@@ -1,0 +1,36 @@
+* numtune bench surroundings, less the input coil and the macro
+
+.param bias_code=8 cap_code=4
+
+* Package and board
+Lvss vss vss_bond 0.1n
+Rvss vss_bond 0 0.05
+Vsupply vdd_board 0 {vdd}
+Lvdd vdd_board vdd_bond 1n
+Rvdd vdd_bond vdd 0.1
+
+* Pad and ESD at RFIN
+* The pad is an estimate of a 60 um square of met5 over the substrate, with its via stack.
+Cpad rfin vss 40f
+XDesdn vss rfin sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24
+XDesdp rfin vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24
+
+* Reference current, flat with temperature
+Iref 0 iref dc 100u
+
+* Trim codes, driven from the macro's supply level through 1 kohm
+Vb0 b0_drive 0 {vdd*(floor(bias_code/1)-2*floor(bias_code/2))}
+Vb1 b1_drive 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
+Vb2 b2_drive 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
+Vb3 b3_drive 0 {vdd*(floor(bias_code/8)-2*floor(bias_code/16))}
+Vc0 c0_drive 0 {vdd*(floor(cap_code/1)-2*floor(cap_code/2))}
+Vc1 c1_drive 0 {vdd*(floor(cap_code/2)-2*floor(cap_code/4))}
+Vc2 c2_drive 0 {vdd*(floor(cap_code/4)-2*floor(cap_code/8))}
+Rb0 b0_drive b0 1k
+Rb1 b1_drive b1 1k
+Rb2 b2_drive b2 1k
+Rb3 b3_drive b3 1k
+Rc0 c0_drive c0 1k
+Rc1 c1_drive c1 1k
+Rc2 c2_drive c2 1k
+

@@ -1,0 +1,109 @@
+"""Running ngspice on decks that this package writes, and reading what they write back."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header(process="tt", temp=27.0, vdd=1.8):
+    """Models, temperature and supply for a deck run outside sign-off."""
+    return f".lib {KIT_LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def with_root(text):
+    return text.replace("$ROOT", str(ROOT))
+
+
+def corner_header(text, temp=None, vdd=None):
+    """A copy of a sign-off header with its temperature and supply lines changed; both must be there."""
+    lines = text.splitlines()
+    for prefix, value in ((".temp ", temp), (".param vdd=", vdd)):
+        if value is None:
+            continue
+        places = [n for n, line in enumerate(lines) if line.startswith(prefix)]
+        if len(places) != 1:
+            raise SimulationError(f"the header has {len(places)} lines that start with '{prefix}', not one")
+        lines[places[0]] = f"{prefix}{value}"
+    return "\n".join(lines) + "\n"
+
+
+def run(deck_text, folder, name):
+    """Write a deck into folder and run ngspice on it with one thread. Returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(with_root(deck_text))
+    environment = dict(os.environ, ROOT=str(ROOT))
+    if "SPICE_USERINIT_DIR" not in environment:
+        # Outside sign-off nothing sets the kit's binning mode, and without it ngspice picks
+        # wrong model bins for multi-finger devices.
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder.resolve())
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, env=environment)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if done.returncode != 0 or found:
+        reason = found.group(0) if found else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed on {deck}: {reason.strip()}; see {folder / (name + '.log')}")
+    return log
+
+
+def read_wrdata(path, names, complex_values=True):
+    """Vectors written by ngspice's wrdata: an (x, re, im) triple per complex vector, (x, value) per real one.
+
+    Returns (x, {name: array}). A missing file, a short row or a text field is an error.
+    """
+    width = 3 if complex_values else 2
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != width * len(names):
+            raise SimulationError(f"{path}:{number}: {len(fields)} fields where {width * len(names)} were expected")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path}:{number}: a field is not a number") from None
+    if not rows:
+        raise SimulationError(f"{path} holds no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} holds a value that is not finite")
+    x = data[:, 0]
+    if not complex_values:
+        return x, {name: data[:, 2 * n + 1] for n, name in enumerate(names)}
+    return x, {name: data[:, 3 * n + 1] + 1j * data[:, 3 * n + 2] for n, name in enumerate(names)}
+
+
+def read_values(log, names):
+    """The last 'name = number' line of each name in an ngspice log, where print may put a plot's
+    name in front (const.name); a missing one is an error."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?im)^\s*(?:\w+\.)?{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log)
+        if not matches:
+            raise SimulationError(f"the log holds no value of {name}")
+        found[name] = float(matches[-1])
+    return found
+
+
+def sparameters(vectors):
+    """(n, 2, 2) S matrices from the vectors s_1_1, s_1_2, s_2_1 and s_2_2."""
+    return np.stack([np.stack([vectors["s_1_1"], vectors["s_1_2"]], -1),
+                     np.stack([vectors["s_2_1"], vectors["s_2_2"]], -1)], -2)

@@ -1,0 +1,51 @@
+* numtune_lna: the macro's top level
+*
+* Element values follow `make match` at tt on the schematic cells (simultaneous conjugate match of
+* numtune_amp at 2.6 GHz, K 5.78, |delta| 0.715, MAG 16.2 dB):
+*   output: shunt Ld 7.05 nH and series Co 453 fF; used as Ld 7.1 nH and a 15 um MIM of 473 fF,
+*     the nearest round coil value and MIM side.
+*   input: Z_G is 39.4 + j163 ohm, whose real part is below 50 ohm, so the ideal L-network would
+*     put its shunt capacitor on the board side of Lg. We use Lg alone (ideal 9.97 nH, |Gamma|
+*     0.12 at code 0) and trim with the bank. Lg is 9.4 nH in the bench, which puts the S11
+*     minimum of code 3 at 2.6 GHz with Lg's own loss and the bias cell's load in place.
+
+.subckt numtune_lna RFIN RFOUT VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
++ ld_nh=7.1 co_w=15
+XAMP RFIN D VDD VSS IREF B0 B1 B2 B3 C0 C1 C2 numtune_amp
+
+* Output network: shunt coil to the supply, series capacitor to the port
+XLd VDD D VSS coil_onchip l={ld_nh*1n} q=6
+
+* Bottom plate on the port side
+XCo D co_mid sky130_fd_pr__cap_mim_m3_1 W={co_w} L={co_w} MF=1 m=1
+Rco_series co_mid RFOUT 0.5
+Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
+.ends numtune_lna
+
+* The amplifier up to its drain: the two-port that the output network matches
+* Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 89 ohm, Cin 242 fF):
+* the gate's overlap and bulk capacitance sit across the degenerated input, so a larger Ls no
+* longer raises Rin. Rq of about 490 ohm holds the drain load near 300 ohm.
+.subckt numtune_amp RFIN D VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
++ ls_nh=1.5 rq_l=3
+
+* Input DC block, bottom plate on the pad side
+* Two 27 um units, 3.0 pF. Plate estimate from metal 3 over field (12.4 aF/um2) plus fringe.
+XCdc RFIN dc_mid sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=2 m=2
+Rdc_series dc_mid G 0.5
+Cdc_plate RFIN VSS 20f
+
+XBANK G C0 C1 C2 VDD VSS lna_capbank
+XBIAS IREF B0 B1 B2 B3 REP G VCAS VDD VSS lna_bias
+XCORE G S D VCAS REP VSS lna_core
+
+* Degeneration coil, and the resistor that de-Qs the drain coil
+XLs S VSS VSS coil_onchip l={ls_nh*1n} q=6
+XRq VDD D VSS sky130_fd_pr__res_high_po w=2.85 l={rq_l}
+
+* Supply decoupling
+* 14 units of 30 um, 26 pF, with a series resistor that holds the Q of the resonance with
+* the 1 nH supply bond (near 1 GHz) under 1.
+XCsup VDD sup_damp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=14 m=14
+XRsup sup_damp VSS sky130_fd_pr__res_generic_po w=4 l=0.7
+.ends numtune_amp

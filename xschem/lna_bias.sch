@@ -1,0 +1,630 @@
+v {xschem version=3.4.5 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_bias: trimmed replica current into REP, VCAS for the core cascode, gate bias through RB} -700 -1020 0 0 0.4 0.4 {}
+T {ports} -700 -940 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -680 -880 0 0 {name=p1 lab=IREF}
+C {devices/ipin.sym} -680 -850 0 0 {name=p2 lab=B0}
+C {devices/ipin.sym} -680 -820 0 0 {name=p3 lab=B1}
+C {devices/ipin.sym} -680 -790 0 0 {name=p4 lab=B2}
+C {devices/ipin.sym} -680 -760 0 0 {name=p5 lab=B3}
+C {devices/iopin.sym} -680 -730 0 0 {name=p6 lab=REP}
+C {devices/opin.sym} -680 -700 0 0 {name=p7 lab=VG}
+C {devices/opin.sym} -680 -670 0 0 {name=p8 lab=VCAS}
+C {devices/iopin.sym} -680 -640 0 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -680 -610 0 0 {name=p10 lab=VSS}
+
+T {NMOS input, self-biased wide-swing cascode} -420 -140 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} -300 -40 0 0 {name=RN
+W=1
+L=9
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -300 -70 0 1 {name=l_rn_p sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} -300 -10 0 1 {name=l_rn_m sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} -320 -40 0 0 {name=l_rn_b sig_type=std_logic lab=VSS}
+T {3.2 kohm: 100 uA sets the input
+mirror Vds near 0.3 V, so
+Vds - Vdsat of 0.15 V or more} -420 20 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MNCI
+L=0.5
+W=120
+nf=60
+mult=1
+ad=17.4
+pd=137.4
+as=17.98
+ps=142
+nrd=0.00242
+nrs=0.00242
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l_mnci_d sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l_mnci_g sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l_mnci_s sig_type=std_logic lab=nin}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l_mnci_b sig_type=std_logic lab=VSS}
+T {60 units of 2/0.5: cascode,
+short L for a low Vdsat} -40 50 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MNI
+L=1
+W=120
+nf=60
+mult=1
+ad=17.4
+pd=137.4
+as=17.98
+ps=142
+nrd=0.00242
+nrs=0.00242
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 170 0 1 {name=l_mni_d sig_type=std_logic lab=nin}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l_mni_g sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l_mni_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 200 0 1 {name=l_mni_b sig_type=std_logic lab=VSS}
+T {60 units of 2/1 (100 uA): long L
+for matching and output resistance} -40 250 0 0 0.15 0.15 {}
+
+T {trim sinks: base 45 units, bits 2, 4, 8, 16 units, one 2/1 unit throughout} 300 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNCBASE
+L=0.5
+W=90
+nf=45
+mult=1
+ad=13.34
+pd=105.3
+as=13.34
+ps=105.3
+nrd=0.00322
+nrs=0.00322
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l_mncbase_d sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l_mncbase_g sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l_mncbase_s sig_type=std_logic lab=nbase}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l_mncbase_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNBASE
+L=1
+W=90
+nf=45
+mult=1
+ad=13.34
+pd=105.3
+as=13.34
+ps=105.3
+nrd=0.00322
+nrs=0.00322
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 170 0 1 {name=l_mnbase_d sig_type=std_logic lab=nbase}
+C {devices/lab_pin.sym} 280 200 0 0 {name=l_mnbase_g sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l_mnbase_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 200 0 1 {name=l_mnbase_b sig_type=std_logic lab=VSS}
+T {base, 45 units (75 uA):
+never switched, so code 0
+still gives 75%; its current
+alone runs through RXB} 260 250 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MSB0
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l_msb0_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l_msb0_g sig_type=std_logic lab=B0}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l_msb0_s sig_type=std_logic lab=sb0}
+C {devices/lab_pin.sym} 620 -200 0 1 {name=l_msb0_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNCB0
+L=0.5
+W=4
+nf=2
+mult=1
+ad=0.58
+pd=4.58
+as=1.16
+ps=9.16
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l_mncb0_d sig_type=std_logic lab=sb0}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l_mncb0_g sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l_mncb0_s sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l_mncb0_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=MNB0
+L=1
+W=4
+nf=2
+mult=1
+ad=0.58
+pd=4.58
+as=1.16
+ps=9.16
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 170 0 1 {name=l_mnb0_d sig_type=std_logic lab=nb0}
+C {devices/lab_pin.sym} 580 200 0 0 {name=l_mnb0_g sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l_mnb0_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 200 0 1 {name=l_mnb0_b sig_type=std_logic lab=VSS}
+T {bit 0, 2 units (3.3 uA);
+switch 1 um a 2 units, drop
+under 10 mV at Vgs near 1 V} 560 250 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MSB1
+L=0.15
+W=2
+nf=2
+mult=1
+ad=0.29
+pd=2.58
+as=0.58
+ps=5.16
+nrd=0.145
+nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l_msb1_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 880 -200 0 0 {name=l_msb1_g sig_type=std_logic lab=B1}
+C {devices/lab_pin.sym} 920 -170 0 1 {name=l_msb1_s sig_type=std_logic lab=sb1}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l_msb1_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNCB1
+L=0.5
+W=8
+nf=4
+mult=1
+ad=1.16
+pd=9.16
+as=1.74
+ps=13.74
+nrd=0.03625
+nrs=0.03625
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l_mncb1_d sig_type=std_logic lab=sb1}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l_mncb1_g sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l_mncb1_s sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l_mncb1_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 200 0 0 {name=MNB1
+L=1
+W=8
+nf=4
+mult=1
+ad=1.16
+pd=9.16
+as=1.74
+ps=13.74
+nrd=0.03625
+nrs=0.03625
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 920 170 0 1 {name=l_mnb1_d sig_type=std_logic lab=nb1}
+C {devices/lab_pin.sym} 880 200 0 0 {name=l_mnb1_g sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l_mnb1_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 200 0 1 {name=l_mnb1_b sig_type=std_logic lab=VSS}
+T {bit 1, 4 units (6.7 uA)} 860 250 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MSB2
+L=0.15
+W=4
+nf=4
+mult=1
+ad=0.58
+pd=5.16
+as=0.87
+ps=7.74
+nrd=0.0725
+nrs=0.0725
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l_msb2_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l_msb2_g sig_type=std_logic lab=B2}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l_msb2_s sig_type=std_logic lab=sb2}
+C {devices/lab_pin.sym} 1220 -200 0 1 {name=l_msb2_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNCB2
+L=0.5
+W=16
+nf=8
+mult=1
+ad=2.32
+pd=18.32
+as=2.9
+ps=22.9
+nrd=0.01812
+nrs=0.01812
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_mncb2_d sig_type=std_logic lab=sb2}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l_mncb2_g sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1220 30 0 1 {name=l_mncb2_s sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l_mncb2_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MNB2
+L=1
+W=16
+nf=8
+mult=1
+ad=2.32
+pd=18.32
+as=2.9
+ps=22.9
+nrd=0.01812
+nrs=0.01812
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l_mnb2_d sig_type=std_logic lab=nb2}
+C {devices/lab_pin.sym} 1180 200 0 0 {name=l_mnb2_g sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l_mnb2_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 200 0 1 {name=l_mnb2_b sig_type=std_logic lab=VSS}
+T {bit 2, 8 units (13.3 uA)} 1160 250 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MSB3
+L=0.15
+W=8
+nf=8
+mult=1
+ad=1.16
+pd=10.32
+as=1.45
+ps=12.9
+nrd=0.03625
+nrs=0.03625
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l_msb3_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 1480 -200 0 0 {name=l_msb3_g sig_type=std_logic lab=B3}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l_msb3_s sig_type=std_logic lab=sb3}
+C {devices/lab_pin.sym} 1520 -200 0 1 {name=l_msb3_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNCB3
+L=0.5
+W=32
+nf=16
+mult=1
+ad=4.64
+pd=36.64
+as=5.22
+ps=41.22
+nrd=0.00906
+nrs=0.00906
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l_mncb3_d sig_type=std_logic lab=sb3}
+C {devices/lab_pin.sym} 1480 0 0 0 {name=l_mncb3_g sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1520 30 0 1 {name=l_mncb3_s sig_type=std_logic lab=nb3}
+C {devices/lab_pin.sym} 1520 0 0 1 {name=l_mncb3_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MNB3
+L=1
+W=32
+nf=16
+mult=1
+ad=4.64
+pd=36.64
+as=5.22
+ps=41.22
+nrd=0.00906
+nrs=0.00906
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 170 0 1 {name=l_mnb3_d sig_type=std_logic lab=nb3}
+C {devices/lab_pin.sym} 1480 200 0 0 {name=l_mnb3_g sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l_mnb3_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 200 0 1 {name=l_mnb3_b sig_type=std_logic lab=VSS}
+T {bit 3, 16 units (26.7 uA)} 1460 250 0 0 0.15 0.15 {}
+
+T {PMOS wide-swing cascode, 1:1 into REP} -420 -940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MPI
+L=2
+W=240
+nf=48
+mult=1
+ad=34.8
+pd=253.9
+as=36.25
+ps=264.5
+nrd=0.00121
+nrs=0.00121
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -830 0 1 {name=l_mpi_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -20 -800 0 0 {name=l_mpi_g sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 20 -770 0 1 {name=l_mpi_d sig_type=std_logic lab=pin}
+C {devices/lab_pin.sym} 20 -800 0 1 {name=l_mpi_b sig_type=std_logic lab=VDD}
+T {240/2 lvt: pfet_01v8 needs 1.2 V of Vsg
+at ss -40 C, leaving the sinks no room;
+long L for matching into REP} -420 -860 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -600 0 0 {name=MPCI
+L=0.5
+W=480
+nf=96
+mult=1
+ad=69.6
+pd=507.8
+as=71.05
+ps=518.4
+nrd=0.0006
+nrs=0.0006
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -630 0 1 {name=l_mpci_s sig_type=std_logic lab=pin}
+C {devices/lab_pin.sym} -20 -600 0 0 {name=l_mpci_g sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l_mpci_d sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 20 -600 0 1 {name=l_mpci_b sig_type=std_logic lab=VDD}
+T {480/0.5: wide and short, Vdsat near
+0.1 V at ss 125 C, where it has only
+Vsg(MPI) - Vsd(MPI) to work with} -420 -660 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po.sym} 0 -440 0 0 {name=RXA
+W=1
+L=1
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 -470 0 1 {name=l_rxa_p sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 0 -410 0 1 {name=l_rxa_m sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} -20 -440 0 0 {name=l_rxa_b sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 0 -340 0 0 {name=RXB
+W=1
+L=2.3
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l_rxb_p sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 0 -310 0 1 {name=l_rxb_m sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} -20 -340 0 0 {name=l_rxb_b sig_type=std_logic lab=VSS}
+T {RXA 0.7 k carries all of the trim current,
+RXB 1.1 k only the base: the cascode bias
+vpg - vpc grows about 1.25x from code 0 to 15,
+as the window between MPI and MPCI moves} -420 -400 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=MPO
+L=2
+W=240
+nf=48
+mult=1
+ad=34.8
+pd=253.9
+as=36.25
+ps=264.5
+nrd=0.00121
+nrs=0.00121
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -830 0 1 {name=l_mpo_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 -800 0 0 {name=l_mpo_g sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 320 -770 0 1 {name=l_mpo_d sig_type=std_logic lab=pout}
+C {devices/lab_pin.sym} 320 -800 0 1 {name=l_mpo_b sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -600 0 0 {name=MPCO
+L=0.5
+W=480
+nf=96
+mult=1
+ad=69.6
+pd=507.8
+as=71.05
+ps=518.4
+nrd=0.0006
+nrs=0.0006
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -630 0 1 {name=l_mpco_s sig_type=std_logic lab=pout}
+C {devices/lab_pin.sym} 280 -600 0 0 {name=l_mpco_g sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 320 -570 0 1 {name=l_mpco_d sig_type=std_logic lab=REP}
+C {devices/lab_pin.sym} 320 -600 0 1 {name=l_mpco_b sig_type=std_logic lab=VDD}
+T {copies of MPI and MPCI:
+1:1 into REP, 0.75 V of room
+at ss -40 C and 1.62 V} 260 -550 0 0 0.15 0.15 {}
+
+T {VCAS stack} 600 -940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MPV
+L=2
+W=60
+nf=12
+mult=1
+ad=8.7
+pd=63.48
+as=10.15
+ps=74.06
+nrd=0.00483
+nrs=0.00483
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -830 0 1 {name=l_mpv_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l_mpv_g sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 620 -770 0 1 {name=l_mpv_d sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 620 -800 0 1 {name=l_mpv_b sig_type=std_logic lab=VDD}
+T {quarter of MPO (25 uA), not cascoded:
+VDD - VCAS falls to 0.35 V at ss 125 C, code 15;
+it follows the code like the core} 560 -750 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=MNV
+L=0.15
+W=1
+nf=1
+mult=1
+ad=0.29
+pd=2.58
+as=0.29
+ps=2.58
+nrd=0.29
+nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -630 0 1 {name=l_mnv_d sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 580 -600 0 0 {name=l_mnv_g sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 620 -570 0 1 {name=l_mnv_s sig_type=std_logic lab=vcs}
+C {devices/lab_pin.sym} 620 -600 0 1 {name=l_mnv_b sig_type=std_logic lab=VSS}
+T {1/0.15 at 25 uA: the current
+density of M2 (25 uA/um)} 560 -550 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=RV
+W=1
+L=32
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 900 -630 0 1 {name=l_rv_p sig_type=std_logic lab=vcs}
+C {devices/lab_pin.sym} 900 -570 0 1 {name=l_rv_m sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 880 -600 0 0 {name=l_rv_b sig_type=std_logic lab=VSS}
+T {10.5 kohm: sets the Vds of M1
+near 0.27 V at code 8} 860 -550 0 0 0.15 0.15 {}
+
+T {gate bias} 1200 -940 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -800 0 0 {name=CREP
+W=45
+L=45
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1200 -830 0 1 {name=l_crep_c0 sig_type=std_logic lab=REP}
+C {devices/lab_pin.sym} 1200 -770 0 1 {name=l_crep_c1 sig_type=std_logic lab=repb}
+T {4.1 pF: with 1/gm of the replica
+(about 0.6 k) a pole near 65 MHz
+filters mirror noise before RB.
+c0 (capm, top) on REP,
+c1 (met3, bottom) to VSS} 1160 -750 0 0 0.15 0.15 {}
+C {devices/res.sym} 1200 -620 0 0 {name=RESR
+value=5
+footprint=1206
+device=resistor
+m=1}
+C {devices/lab_pin.sym} 1200 -650 0 1 {name=l_resr_p sig_type=std_logic lab=repb}
+C {devices/lab_pin.sym} 1200 -590 0 1 {name=l_resr_m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1320 -620 0 0 {name=CBOT
+m=1
+value=30f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1320 -650 0 1 {name=l_cbot_p sig_type=std_logic lab=repb}
+C {devices/lab_pin.sym} 1320 -590 0 1 {name=l_cbot_m sig_type=std_logic lab=VSS}
+T {estimates for CREP: RESR 5 ohm plate and via
+series resistance, CBOT 30 fF bottom plate
+(45 x 45 um of met3) to substrate} 1160 -560 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/res_high_po.sym} 1500 -800 0 0 {name=RB
+W=0.69
+L=129
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1500 -830 0 1 {name=l_rb_p sig_type=std_logic lab=REP}
+C {devices/lab_pin.sym} 1500 -770 0 1 {name=l_rb_m sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1480 -800 0 0 {name=l_rb_b sig_type=std_logic lab=VSS}
+T {60 kohm, 30 times the 2 kohm
+that the gate sees at match,
+so its noise stays near 0.15 dB} 1460 -750 0 0 0.15 0.15 {}
+
+T {wire estimates} 1800 -940 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1800 -800 0 0 {name=CWREP
+m=1
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 -830 0 1 {name=l_cwrep_p sig_type=std_logic lab=REP}
+C {devices/lab_pin.sym} 1800 -770 0 1 {name=l_cwrep_m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1900 -800 0 0 {name=CWVG
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1900 -830 0 1 {name=l_cwvg_p sig_type=std_logic lab=VG}
+C {devices/lab_pin.sym} 1900 -770 0 1 {name=l_cwvg_m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 -800 0 0 {name=CWVCAS
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 -830 0 1 {name=l_cwvcas_p sig_type=std_logic lab=VCAS}
+C {devices/lab_pin.sym} 2000 -770 0 1 {name=l_cwvcas_m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1800 -600 0 0 {name=CWVNG
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1800 -630 0 1 {name=l_cwvng_p sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 1800 -570 0 1 {name=l_cwvng_m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1900 -600 0 0 {name=CWIREF
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1900 -630 0 1 {name=l_cwiref_p sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 1900 -570 0 1 {name=l_cwiref_m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2000 -600 0 0 {name=CWVPG
+m=1
+value=15f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2000 -630 0 1 {name=l_cwvpg_p sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 2000 -570 0 1 {name=l_cwvpg_m sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 2100 -600 0 0 {name=CWVPC
+m=1
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 -630 0 1 {name=l_cwvpc_p sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 2100 -570 0 1 {name=l_cwvpc_m sig_type=std_logic lab=VSS}
+T {REP 20 fF: 60 um of met2 to the core
+VG 15 fF: 40 um of met2 to the gate of M1
+VCAS 15 fF: 40 um of met2 to the core
+vng, IREF 10 fF: gate lines across the sink array
+vpg 15 fF, vpc 10 fF: gate lines of the PMOS array} 1760 -540 0 0 0.15 0.15 {}
