@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists match test signoff check typical clean
+.PHONY: all netlists match plots test signoff check typical clean
 
 all: netlists
 
@@ -20,6 +20,10 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 match: netlists
 	$(PYTHON) -m numtune.match
+
+# doc/s_parameters.png, committed with this generator
+plots: netlists
+	$(PYTHON) -m numtune.plots
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -67,7 +67,7 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
      - every run of the trimmed bench.
    * - Seven steps of 50 MHz cannot span 2.40 to 2.80 GHz.
      - moderate
-     - Unit MIM of 3.2 um, steps of 40 to 75 MHz, 57 MHz on average.
+     - Unit MIM of 3.2 um: steps of 25 to 80 MHz on the bench's 5 MHz grid, 56 MHz on average.
      - rows captrim_low and captrim_high.
    * - .noise counted the output port's resistor, 0.3 dB high at ss_hot.
      - moderate
@@ -93,7 +93,7 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
    * - A plain cascode on the PMOS side has only 0.78 V at ss, 1.62 V, -40 C.
      - moderate
      - Wide-swing cascodes in lna_bias, and the func bench prints the smallest margin.
-     - func bench figure headroom_mv.
+     - func bench figure headroom_mirror_mv (121 mV or more at the four corners).
    * - Trim direction (second reading): a die tuned low looks like the model at a higher code, so
        a rule that picks the code whose model S11 best matches the measurement adds capacitance
        and trims the wrong way.
@@ -106,6 +106,7 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
        parallel with the degenerated input, so a 400 um M1 gave Rin 55 ohm and a room of 25 fF,
        and no Ls raised Rin above about 80 ohm.
      - serious
-     - M1 cut to 200 um with Ls of 1.5 nH. The network is then matched near code 2 with the bank
-       adding capacitance beyond the ideal match on the upper codes, which the -10 dB row allows.
+     - M1 cut to 200 um with Ls of 1.5 nH. The input is then a series coil alone, best near
+       code 0, and the bank adds capacitance past the ideal match on the upper codes, which the
+       -10 dB row allows (trimmed S11 -13.5 to -15.6 dB over the corners).
      - rows s11 and captrim_*; ``make match``.

@@ -25,7 +25,7 @@ Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
 * The amplifier up to its drain: the two-port that the output network matches
 * Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 89 ohm, Cin 242 fF):
 * the gate's overlap and bulk capacitance sit across the degenerated input, so a larger Ls no
-* longer raises Rin. Rq of about 490 ohm holds the drain load near 300 ohm.
+* longer raises Rin. Rq of about 485 ohm holds the drain load near 300 ohm.
 .subckt numtune_amp RFIN D VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
 + ls_nh=1.5 rq_l=3
 

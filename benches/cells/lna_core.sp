@@ -1,6 +1,6 @@
 core_op: lna_core alone at its operating point, input impedance at 2.6 GHz
 
-.param vcas=1.3
+.param vcas=1.2
 
 * supplies and bias
 Vsup vdd 0 {vdd}
@@ -13,7 +13,9 @@ Vrb gbias g 0
 Vdrain vdd d 0
 
 * degeneration plus ground lead
-Ls s 0 0.8n
+.include $ROOT/spice/coils.spice
+XLs s lead 0 coil_onchip l=1.5n q=6
+Llead lead 0 0.1n
 
 * test current into the gate
 Iin 0 g dc 0 ac 1
@@ -61,7 +63,7 @@ ac lin 1 2.6e9 2.6e9
 let omega = 2 * pi * 2.6e9
 let zin = v(g) / (1 + i(vrb))
 let rin_ohm = real(zin)
-let xin = imag(zin) - omega * 0.8e-9
+let xin = imag(zin) - omega * 1.6e-9
 let cin_ff = -1e15 / (omega * xin)
 echo "rin_ohm = $&rin_ohm"
 echo "cin_ff = $&cin_ff"
