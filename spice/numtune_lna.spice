@@ -2,7 +2,7 @@
 *
 * Element values follow `make match` at tt on the schematic cells (simultaneous conjugate match of
 * numtune_amp at 2.6 GHz, K 5.78, |delta| 0.715, MAG 16.2 dB):
-*   output: shunt Ld 7.05 nH and series Co 453 fF; used as Ld 7.1 nH and a 15 um MIM of 473 fF,
+*   output: shunt Ld 7.05 nH and series Co 453 fF; used as Ld 7.1 nH and a 15 um MIM of 459 fF,
 *     the nearest round coil value and MIM side.
 *   input: Z_G is 39.4 + j163 ohm, whose real part is below 50 ohm, so the ideal L-network would
 *     put its shunt capacitor on the board side of Lg. We use Lg alone (ideal 9.97 nH, |Gamma|

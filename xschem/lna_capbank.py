@@ -12,7 +12,8 @@ PDK = "sky130_fd_pr/"
 UNIT_SIDE = 3.2
 PLATE_SIDE = UNIT_SIDE + 0.28
 PLATE_FF = (PLATE_SIDE ** 2 * 12.37 + 4 * PLATE_SIDE * 40.99) / 1000
-UNIT_FF = 2.0 * UNIT_SIDE ** 2 + 0.38 * 4 * UNIT_SIDE
+# the kit model: 2 fF/um2 over the drawn side plus 0.15 um
+UNIT_FF = 2.0 * (UNIT_SIDE + 0.15) ** 2
 out = []
 def hdr():
     out.append("v {xschem version=3.4.5 file_version=1.2\n}\nG {}\nK {}\nV {}\nS {}\nE {}")
@@ -91,7 +92,7 @@ for col, (bit, suffix) in enumerate(units):
     plate = "plate%s" % tag
     first = col in (0, 1, 3)
     mim("Cunit%s" % tag, x, y, "TOP", plate,
-        "%g x %g um, about %.0f fF:\\nsteps of 57 MHz or more at the\\nS11 minimum, 3 fF of floor" % (UNIT_SIDE, UNIT_SIDE, UNIT_FF) if first else "unit")
+        "%g x %g um, about %.0f fF:\\n19 fF steps, 56 MHz a code at the\\nS11 minimum on average" % (UNIT_SIDE, UNIT_SIDE, UNIT_FF) if first else "unit")
     res("Rplate%s" % tag, x, y + 160, plate, "sw%d" % bit, "4",
         "estimate: via2, via1 and mcon,\\nfour cuts each (3.41, 4.5, 9.3 ohm),\\nand met2 strap to the drain" if first else "estimate")
     cap("Cplate%s" % tag, x + 160, y + 160, plate, "VSS", "%.2ff" % PLATE_FF,

@@ -12,7 +12,7 @@ register are still to come (see "Open items").
 
 ```
             board (Q 30)  |                          numtune_lna                                      |
- 50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 473 fF ------------ RFOUT --- 50 ohm port
+ 50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 459 fF ------------ RFOUT --- 50 ohm port
  source                   |      |              |    M1 + M2        |                                  (mixer buffer)
                           |   pad, ESD      lna_capbank   S         Ld 7.1 nH || Rq 485 ohm to VDD
                           |                 (3 bit)       Ls 1.5 nH to VSS
