@@ -24,21 +24,25 @@ COMMON = """
 .include $ROOT/benches/surroundings.spice
 """
 
-TWO_PORT = """numtune match two-port
-{header}{common}
-.param cap_code=0
-Xamp rfin d vdd vss iref b0 b1 b2 b3 c0 c1 c2 numtune_amp
+# Bias tee and ports of the measurement, from the input node to the drain
+FIXTURE = """
 Lchoke vdd d 1u
 Cblock_out d out_port 1u
-Cblock_in in_port rfin 1u
+Cblock_in in_port {input} 1u
 Vport1 in_port 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 out_port vss dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 sp lin 1 {frequency} {frequency}
-wrdata twoport.txt s_1_1 s_1_2 s_2_1 s_2_2
+wrdata {data} s_1_1 s_1_2 s_2_1 s_2_2
 .endc
 .end
+"""
+
+TWO_PORT = """numtune match two-port
+{header}{common}
+.param cap_code=0
+Xamp rfin d vdd vss iref b0 b1 b2 b3 c0 c1 c2 numtune_amp
 """
 
 GATE = """numtune match gate
@@ -50,17 +54,6 @@ XLs s vss vss coil_onchip l={ls}n q=6
 XRq vdd d vss sky130_fd_pr__res_high_po w=2.85 l={rq_l}
 * RFIN is held at ground through 50 ohm, as Lg and the source hold it in the bench
 Rsource rfin 0 50
-Lchoke vdd d 1u
-Cblock_out d out_port 1u
-Cblock_in in_port g 1u
-Vport1 in_port 0 dc 0 ac 1 portnum 1 z0 50
-Vport2 out_port vss dc 0 ac 0 portnum 2 z0 50
-.control
-set num_threads=1
-sp lin 1 {frequency} {frequency}
-wrdata gate.txt s_1_1 s_1_2 s_2_1 s_2_2
-.endc
-.end
 """
 
 
@@ -71,8 +64,8 @@ def simulate(cells, folder, ls_nh):
             raise SystemExit(f"match: no netlist of {name} in {cells}; run make netlists first")
     common = COMMON.format(cells=includes)
     values = dict(header=spice.header(), common=common, frequency=FREQUENCY, ls=ls_nh, rq_l=amp_parameter("rq_l"))
-    spice.run(TWO_PORT.format(**values), folder, "twoport")
-    spice.run(GATE.format(**values), folder, "gate")
+    spice.run(TWO_PORT.format(**values) + FIXTURE.format(input="rfin", data="twoport.txt", **values), folder, "twoport")
+    spice.run(GATE.format(**values) + FIXTURE.format(input="g", data="gate.txt", **values), folder, "gate")
     names = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
     two_port = spice.sparameters(spice.read_wrdata(Path(folder) / "twoport.txt", names)[1])[0]
     gate = spice.sparameters(spice.read_wrdata(Path(folder) / "gate.txt", names)[1])[0]

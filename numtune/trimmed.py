@@ -82,11 +82,11 @@ def spot_lines(name, frequency=2.6e9):
 
 
 def noise_lines(name, frequency=2.6e9):
-    """Output noise density of the devices at one frequency, with port 1 as the input.
+    """Output noise density of the devices across port 2 at one frequency, with port 1 as the input.
 
     With one point ngspice makes only the spectrum plot, which is then the current one.
     """
-    return [f"noise v(rfout) vport1 lin 1 {frequency:g} {frequency:g}", f"wrdata {name} onoise_spectrum"]
+    return [f"noise v(rfout, vss) vport1 lin 1 {frequency:g} {frequency:g}", f"wrdata {name} onoise_spectrum"]
 
 
 def codes(bias, cap):

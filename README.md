@@ -46,17 +46,19 @@ All figures below come from one run of `signoff run signoff/numtune.toml` (the c
 benches at the tt, ss_hot, ff_cold and ss_cold corners, with eight mismatch samples at tt at the
 range ends), on the schematic transistors with estimated wire loads, not on an extracted layout,
 and not from a model. Trimmed rows are trimmed at 27 C and 1.8 V at the corner's process, then
-measured at the corner's supply and temperature with the codes held.
+measured at the corner's supply and temperature with the codes held. Power counts the VDD pin,
+whose current includes the bias cell's own, and leaves out the 100 uA reference, which is made
+outside the macro.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
-| function: transient gain, reset codes | 8 dB min | 12.01 | 10.48 | 12.92 | 12.90 | | schematic |
-| S21 at 2.6 GHz, trimmed | 8 dB min | 12.06 | 10.78 | 12.82 | 13.05 | 10.68 | schematic |
+| function: transient gain, reset codes | 8 dB min | 12.01 | 10.51 | 12.91 | 12.93 | | schematic |
+| S21 at 2.6 GHz, trimmed | 8 dB min | 12.06 | 10.80 | 12.82 | 13.06 | 10.69 | schematic |
 | S21 spread over the corners | 4 dB max | 2.26 | | | | | schematic |
-| S11 at 2.6 GHz, trimmed | -10 dB max | -15.61 | -15.38 | -13.52 | -15.27 | -14.70 | schematic |
-| S11 at 2.6 GHz, untrimmed (codes 8 and 4) | printed | -13.30 | -11.17 | -13.62 | -11.55 | | schematic |
-| noise figure at 2.6 GHz | 6 dB max | 1.45 | 2.42 | 0.92 | 1.04 | 2.28 | schematic |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 6.50 | 8.50 | 5.38 | 6.00 | 5.29 | schematic |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -15.61 | -15.26 | -13.55 | -15.17 | -14.74 | schematic |
+| S11 at 2.6 GHz, untrimmed (codes 8 and 4) | printed | -13.30 | -11.05 | -13.66 | -11.45 | | schematic |
+| noise figure at 2.6 GHz | 6 dB max | 1.42 | 2.37 | 0.90 | 1.01 | 2.22 | schematic |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 6.50 | 8.51 | 5.38 | 6.00 | 5.30 | schematic |
 | highest abs(delta), same sweeps | below 1 | 0.9983 | 0.9984 | 0.9982 | 0.9983 | 0.9984 | schematic |
 | power at 1.8 V and 27 C, trimmed | 16 mW max | 9.59 | | | | | schematic |
 | S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.425 | | | | | schematic |
@@ -111,7 +113,7 @@ room. `.ci/run` installs what the checks use and runs `make check`.
 
 Every bench includes benches/environment.spice: the board coil, the pad and ESD diodes, the
 package leads (VSS 0.1 nH and 0.05 ohm, VDD 1 nH and 0.1 ohm), the supply, IREF and the code
-drivers (the macro's supply level through 1 kohm). The noise figure takes the device noise from
+drivers (1.8 V sources through 1 kohm). The noise figure takes the device noise from
 .noise with noiseless 50 ohm ports and adds the 290 K source itself. tests/test_noise_figure.py
 checks that computation on an ideal 3.01 dB pad (3.01 dB at 290 K, 3.75 dB at 125 C).
 

@@ -14,7 +14,7 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Fix: M1 cut to 200 um with Ls of 1.5 nH, which gives Rin 89 ohm and Cin 242 fF and the most
   room. The match is then a series coil alone near code 0, and the bank trims past the ideal match
   on the upper codes, which the -10 dB row allows. The trimmed S11 is -13.5 to -15.6 dB over the
-  corners.
+  corners in `signoff run signoff/numtune.toml`.
 - Runs: the core_op bench (bench figures rin_ohm, cin_ff), `make match` (room 81 fF against
   143 fF of fixed shunt capacitance) and the trimmed bench.
 
