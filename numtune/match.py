@@ -10,12 +10,10 @@ import math
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from numtune import lnetwork, spice, twoport
 
 FREQUENCY = 2.6e9
-CELLS = ("lna_core", "lna_bias", "lna_capbank")
 
 COMMON = """
 {cells}
@@ -34,7 +32,7 @@ Vport2 out_port vss dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 sp lin 1 {frequency} {frequency}
-wrdata {data} s_1_1 s_1_2 s_2_1 s_2_2
+wrdata {data} {names}
 .endc
 .end
 """
@@ -58,17 +56,13 @@ Rsource rfin 0 50
 
 
 def simulate(cells, folder, ls_nh):
-    includes = "\n".join(f".include {Path(cells) / (name + '.spice')}" for name in CELLS)
-    for name in CELLS:
-        if not (Path(cells) / f"{name}.spice").is_file():
-            raise SystemExit(f"match: no netlist of {name} in {cells}; run make netlists first")
-    common = COMMON.format(cells=includes)
-    values = dict(header=spice.header(), common=common, frequency=FREQUENCY, ls=ls_nh, rq_l=amp_parameter("rq_l"))
+    common = COMMON.format(cells=spice.cell_includes(cells))
+    values = dict(header=spice.header(), common=common, frequency=FREQUENCY, ls=ls_nh, rq_l=amp_parameter("rq_l"),
+                  names=" ".join(spice.S_NAMES))
     spice.run(TWO_PORT.format(**values) + FIXTURE.format(input="rfin", data="twoport.txt", **values), folder, "twoport")
     spice.run(GATE.format(**values) + FIXTURE.format(input="g", data="gate.txt", **values), folder, "gate")
-    names = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
-    two_port = spice.sparameters(spice.read_wrdata(Path(folder) / "twoport.txt", names)[1])[0]
-    gate = spice.sparameters(spice.read_wrdata(Path(folder) / "gate.txt", names)[1])[0]
+    two_port = spice.read_sparameters(folder, "twoport.txt")[0]
+    gate = spice.read_sparameters(folder, "gate.txt")[0]
     return two_port, gate
 
 

@@ -14,7 +14,6 @@ import numpy as np  # noqa: E402
 
 from numtune import spice  # noqa: E402
 
-CELLS = ("lna_core", "lna_bias", "lna_capbank")
 DECK = """numtune plots
 {header}
 {cells}
@@ -29,13 +28,13 @@ set num_threads=1
 
 
 def main(folder="build/plots", out="doc"):
-    cells = "\n".join(f".include {Path('build/xschem', name + '.spice').resolve()}" for name in CELLS)
+    cells = spice.cell_includes("build/xschem")
     sweeps = "\n".join(f"alterparam cap_code = {code}\nreset\nsp lin 161 2.0e9 3.2e9\n"
-                       f"wrdata code{code}.txt s_1_1 s_1_2 s_2_1 s_2_2" for code in range(8))
+                       f"wrdata code{code}.txt {' '.join(spice.S_NAMES)}" for code in range(8))
     spice.run(DECK.format(header=spice.header(), cells=cells, sweeps=sweeps), folder, "plots")
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     for code in range(8):
-        frequency, vectors = spice.read_wrdata(Path(folder) / f"code{code}.txt", ("s_1_1", "s_1_2", "s_2_1", "s_2_2"))
+        frequency, vectors = spice.read_wrdata(Path(folder) / f"code{code}.txt", spice.S_NAMES)
         upper.plot(frequency / 1e9, 20 * np.log10(abs(vectors["s_1_1"])), label=f"code {code}")
         lower.plot(frequency / 1e9, 20 * np.log10(abs(vectors["s_2_1"])))
     for axis, name in ((upper, "S11 (dB)"), (lower, "S21 (dB)")):

@@ -12,8 +12,23 @@ KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open", re.I | re.M)
 
 
+S_NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+CELLS = ("lna_core", "lna_bias", "lna_capbank")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def cell_includes(folder):
+    """.include lines of the leaf netlists in folder; a missing one is an error."""
+    lines = []
+    for name in CELLS:
+        path = Path(folder).resolve() / f"{name}.spice"
+        if not path.is_file():
+            raise SimulationError(f"no netlist of {name} in {folder}; run make netlists first")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
 
 
 def header(process="tt", temp=27.0, vdd=1.8):
@@ -101,6 +116,11 @@ def read_values(log, names):
             raise SimulationError(f"the log holds no value of {name}")
         found[name] = float(matches[-1])
     return found
+
+
+def read_sparameters(folder, name):
+    """(n, 2, 2) S matrices from a wrdata file of the vectors in S_NAMES."""
+    return sparameters(read_wrdata(Path(folder) / name, S_NAMES)[1])
 
 
 def sparameters(vectors):

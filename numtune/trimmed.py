@@ -10,7 +10,6 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from numtune import measure, spice, twoport
 
@@ -19,7 +18,6 @@ RESET_CODES = (8, 4)
 EXTREMES = ((0, 0), (0, 7), (15, 0), (15, 7))
 AGREEMENT = 1e-4
 SWEEP = "sp dec 20 1e8 1e10"
-S_NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 
 DECK = """numtune trimmed, {step}
 {header}
@@ -74,11 +72,11 @@ print best_bias best_cap trim_supply
 
 
 def sweep_lines(name):
-    return [SWEEP, f"wrdata {name} {' '.join(S_NAMES)}"]
+    return [SWEEP, f"wrdata {name} {' '.join(spice.S_NAMES)}"]
 
 
 def spot_lines(name, frequency=2.6e9):
-    return [f"sp lin 1 {frequency:g} {frequency:g}", f"wrdata {name} {' '.join(S_NAMES)}"]
+    return [f"sp lin 1 {frequency:g} {frequency:g}", f"wrdata {name} {' '.join(spice.S_NAMES)}"]
 
 
 def noise_lines(name, frequency=2.6e9):
@@ -105,14 +103,10 @@ def measure_control(bias, cap, vdd, temp):
     return "\n".join(lines)
 
 
-def read_s(folder, name):
-    return spice.sparameters(spice.read_wrdata(Path(folder) / name, S_NAMES)[1])
-
-
 def figures(folder, supply, vdd):
-    spot, reset = read_s(folder, "spot.txt")[0], read_s(folder, "spot_reset.txt")[0]
+    spot, reset = spice.read_sparameters(folder, "spot.txt")[0], spice.read_sparameters(folder, "spot_reset.txt")[0]
     noise = spice.read_wrdata(Path(folder) / "noise.txt", ("onoise_spectrum",), complex_values=False)[1]["onoise_spectrum"]
-    sweeps = [read_s(folder, "sweep_trimmed.txt")] + [read_s(folder, f"sweep_extreme{n}.txt") for n in range(len(EXTREMES))]
+    sweeps = [spice.read_sparameters(folder, name) for name in ["sweep_trimmed.txt", *(f"sweep_extreme{n}.txt" for n in range(len(EXTREMES)))]]
     worst = [twoport.worst_stability(one) for one in sweeps]
     return {
         "s21_db": measure.db20(spot[1, 0]),

@@ -12,7 +12,7 @@ def pad_figures(tmp_path, temp):
     deck = (f"resistive pad at {temp} C\n.temp {temp}\n.include $ROOT/benches/ports.spice\n{PAD}\n"
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
     spice.run(deck, tmp_path, "pad")
-    s = trimmed.read_s(tmp_path, "spot.txt")[0]
+    s = spice.read_sparameters(tmp_path, "spot.txt")[0]
     noise = spice.read_wrdata(tmp_path / "noise.txt", ("onoise_spectrum",), complex_values=False)[1]["onoise_spectrum"][0]
     return measure.db20(s[1, 0]), measure.noise_figure_db(s[1, 0], noise)
 

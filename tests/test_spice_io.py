@@ -2,7 +2,7 @@ import pytest
 
 from numtune import spice
 
-NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
+NAMES = spice.S_NAMES
 
 
 def write(tmp_path, text):
