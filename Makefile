@@ -2,12 +2,14 @@
 
 CELLS := lna_core lna_bias lna_capbank
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(CELLS:%=build/layout/%.gds)
 PYTHON ?= python3
 
-.PHONY: all netlists match plots test signoff check typical clean
+.PHONY: all netlists layout match plots test signoff check typical clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
 
@@ -17,6 +19,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' --log build/xschem/$*.log -o build/xschem $< > /dev/null
 	@grep -qi "^\.subckt $* " $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
+
+# Each script draws its cell with the kit's device generators and writes build/layout/CELL.gds
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null \
+	  || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 match: netlists
 	$(PYTHON) -m numtune.match

@@ -1,4 +1,5 @@
 numtune captrim: S11 minimum against the cap code
+.include $ROOT/benches/defaults.spice
 .include $ROOT/benches/environment.spice
 
 .include $ROOT/benches/ports.spice
@@ -6,6 +7,7 @@ numtune captrim: S11 minimum against the cap code
 .control
 set num_threads=1
 let fmin = vector(8)
+let peak = vector(2)
 let code = 0
 while code < 8
   alterparam cap_code = $&code
@@ -14,6 +16,11 @@ while code < 8
   let s11_mag = abs(s_1_1)
   meas sp f_at min_at s11_mag
   let fmin[code] = f_at
+  if code = 4
+    let s21_mag = abs(s_2_1)
+    meas sp f_s21 max_at s21_mag
+    let peak[0] = f_s21 / 1e9
+  end
   echo "f_code$&code = $&f_at"
   let code = code + 1
 end
@@ -37,5 +44,10 @@ let monotonic = rising + falling
 echo "f_lowest_ghz = $&f_lowest_ghz"
 echo "f_highest_ghz = $&f_highest_ghz"
 echo "monotonic = $&monotonic"
+let s21_peak_ghz = peak[0]
+echo "s21_peak_ghz = $&s21_peak_ghz"
+op
+let lead_nh = v(lead_probe)
+echo "lead_nh = $&lead_nh"
 .endc
 .end

@@ -8,9 +8,6 @@
 .include $ROOT/spice/numtune_lna.spice
 .include $ROOT/benches/surroundings.spice
 
-* Lg sized by the captrim bench: the S11 minimum of cap code 3 sits at 2.6 GHz at tt
-.param lg_nh=9.4
-
 * Input coil on the board, and the macro
 XLg src rfin coil_board l={lg_nh*1n} q=30
 Xlna rfin rfout vdd vss iref b0 b1 b2 b3 c0 c1 c2 numtune_lna

@@ -1,9 +1,7 @@
 * numtune bench surroundings, less the input coil and the macro
 
-.param bias_code=8 cap_code=4
-
 * Package and board
-Lvss vss vss_bond 0.1n
+Lvss vss vss_bond {lvss_nh*1n}
 Rvss vss_bond 0 0.05
 Vsupply vdd_board 0 {vdd}
 Lvdd vdd_board vdd_bond 1n
@@ -15,17 +13,20 @@ Cpad rfin vss 40f
 XDesdn vss rfin sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24
 XDesdp rfin vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24
 
+* The lead inductance in nH as a node voltage, so that every bench can print the lead it ran with
+Vlead_probe lead_probe 0 {lvss_nh}
+
 * Reference current, flat with temperature
 Iref 0 iref dc 100u
 
-* Trim codes, from 1.8 V sources through 1 kohm
-Vb0 b0_drive 0 {1.8*(floor(bias_code/1)-2*floor(bias_code/2))}
-Vb1 b1_drive 0 {1.8*(floor(bias_code/2)-2*floor(bias_code/4))}
-Vb2 b2_drive 0 {1.8*(floor(bias_code/4)-2*floor(bias_code/8))}
-Vb3 b3_drive 0 {1.8*(floor(bias_code/8)-2*floor(bias_code/16))}
-Vc0 c0_drive 0 {1.8*(floor(cap_code/1)-2*floor(cap_code/2))}
-Vc1 c1_drive 0 {1.8*(floor(cap_code/2)-2*floor(cap_code/4))}
-Vc2 c2_drive 0 {1.8*(floor(cap_code/4)-2*floor(cap_code/8))}
+* Trim codes, from the supply through 1 kohm, as the trim register on VDD drives them
+Vb0 b0_drive 0 {vdd*(floor(bias_code/1)-2*floor(bias_code/2))}
+Vb1 b1_drive 0 {vdd*(floor(bias_code/2)-2*floor(bias_code/4))}
+Vb2 b2_drive 0 {vdd*(floor(bias_code/4)-2*floor(bias_code/8))}
+Vb3 b3_drive 0 {vdd*(floor(bias_code/8)-2*floor(bias_code/16))}
+Vc0 c0_drive 0 {vdd*(floor(cap_code/1)-2*floor(cap_code/2))}
+Vc1 c1_drive 0 {vdd*(floor(cap_code/2)-2*floor(cap_code/4))}
+Vc2 c2_drive 0 {vdd*(floor(cap_code/4)-2*floor(cap_code/8))}
 Rb0 b0_drive b0 1k
 Rb1 b1_drive b1 1k
 Rb2 b2_drive b2 1k

@@ -17,6 +17,7 @@ SETTLE = 20e-9
 WINDOW = 50e-9
 
 DECK = """numtune iip3
+.include $ROOT/benches/defaults.spice
 {header}
 .include {netlist}
 .include $ROOT/benches/environment.spice

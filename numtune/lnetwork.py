@@ -1,7 +1,12 @@
-"""L-network synthesis between a resistive termination and a wanted impedance."""
+"""L-networks between a resistive termination and a wanted impedance, lossless and lossy."""
 
 import math
 from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize
+
+from numtune.twoport import transducer_gain
 
 Z0 = 50.0
 
@@ -70,3 +75,85 @@ def element(reactance, frequency):
     if reactance > 0:
         return "L", reactance / omega
     return "C", -1 / (omega * reactance)
+
+
+def series_abcd(z):
+    return [[1, z], [0, 1]]
+
+
+def shunt_abcd(y):
+    return [[1, 0], [y, 1]]
+
+
+@dataclass(frozen=True)
+class LossyOutput:
+    """A shunt coil across the device and a series capacitor to the load, with their losses.
+
+    The coil is L with a series resistance of omega L / Q; the capacitor has a series resistance
+    and a plate capacitance on the load side. Losses are fractions of the power that enters the
+    network.
+    """
+    inductance: float
+    capacitance: float
+    gain: float
+    coil_loss: float
+    capacitor_loss: float
+
+
+def output_chain(inductance, capacitance, frequency, coil_q, capacitor_esr=0.0, plate=0.0, oxide=0.0):
+    """ABCD of the shunt coil (with oxide capacitance of oxide farad per henry on the device side),
+    the series capacitor and its plate capacitance."""
+    omega = 2 * math.pi * frequency
+    coil = complex(omega * inductance / coil_q, omega * inductance)
+    capacitor = complex(capacitor_esr, -1 / (omega * capacitance))
+    return (np.array(shunt_abcd(1 / coil + 1j * omega * oxide * inductance), dtype=complex)
+            @ np.array(series_abcd(capacitor), dtype=complex) @ np.array(shunt_abcd(1j * omega * plate), dtype=complex))
+
+
+def output_losses(inductance, capacitance, frequency, coil_q, capacitor_esr=0.0, plate=0.0, r_load=Z0):
+    """(coil, capacitor) loss as fractions of the power into the network, for 1 V across the load."""
+    omega = 2 * math.pi * frequency
+    coil = complex(omega * inductance / coil_q, omega * inductance)
+    load_current = 1 / r_load
+    capacitor_current = load_current + 1j * omega * plate
+    drain = 1 + capacitor_current * complex(capacitor_esr, -1 / (omega * capacitance))
+    coil_power = abs(drain / coil) ** 2 * coil.real / 2
+    capacitor_power = abs(capacitor_current) ** 2 * capacitor_esr / 2
+    load_power = 1 / (2 * r_load)
+    total = coil_power + capacitor_power + load_power
+    return coil_power / total, capacitor_power / total
+
+
+def lossy_output(device_abcd, z_source, frequency, coil_q, capacitor_esr=0.0, plate=0.0, r_load=Z0, start=None, oxide=0.0):
+    """The shunt coil and series capacitor that give the most power into r_load.
+
+    With lossy elements the conjugate match is not the most efficient network ("Globally optimal
+    impedance transformation with lossy passives", Section II), so the transducer gain of the
+    whole chain is maximised directly. start is a first guess (henry, farad).
+    """
+    if not (coil_q > 0 and math.isfinite(coil_q)) or capacitor_esr < 0 or plate < 0 or oxide < 0:
+        raise ValueError("the coil needs a finite positive Q, and the capacitor's losses must not be negative")
+    device_abcd = np.asarray(device_abcd, dtype=complex)
+    if device_abcd.shape != (2, 2) or not np.all(np.isfinite(device_abcd)):
+        raise ValueError("the device needs a finite 2 by 2 ABCD matrix")
+    omega = 2 * math.pi * frequency
+
+    def loss(logs):
+        inductance, capacitance = math.exp(logs[0]), math.exp(logs[1])
+        chain = device_abcd @ output_chain(inductance, capacitance, frequency, coil_q, capacitor_esr, plate, oxide)
+        return -transducer_gain(chain, z_source, r_load)
+
+    # a coarse grid first, since the gain has one ridge in L and C
+    inductances = np.geomspace(0.5 / omega, 2000 / omega, 60)
+    capacitances = np.geomspace(1 / (2000 * omega), 1 / (0.5 * omega), 60)
+    grid = [(loss((math.log(l), math.log(c))), l, c) for l in inductances for c in capacitances]
+    _, inductance, capacitance = min(grid)
+    if start is not None:
+        candidate = loss((math.log(start[0]), math.log(start[1])))
+        if candidate < min(grid)[0]:
+            inductance, capacitance = start
+    found = optimize.minimize(loss, (math.log(inductance), math.log(capacitance)), method="Nelder-Mead",
+                              options={"xatol": 1e-6, "fatol": 1e-12, "maxiter": 4000})
+    inductance, capacitance = math.exp(found.x[0]), math.exp(found.x[1])
+    coil_loss, capacitor_loss = output_losses(inductance, capacitance, frequency, coil_q, capacitor_esr, plate, r_load)
+    return LossyOutput(inductance, capacitance, -found.fun, coil_loss, capacitor_loss)

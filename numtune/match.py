@@ -1,19 +1,24 @@
 """Simultaneous conjugate match of the amplifier at 2.6 GHz, from its simulated two-port.
 
-The two-port runs from RFIN, with the pad, ESD diodes, Cdc, RB, the bank at code 0 and the
-package in place, to the drain, with Rq and the supply bond in place. A bias tee of the
-measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out.
+The two-port runs from RFIN, with the pad, ESD diodes, Cdc, RB, the bank, the routes between the
+blocks and the package in place, to the drain, with Rq and the drain feed in place. A bias tee of
+the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out.
 """
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
-
 
 from numtune import lnetwork, spice, twoport
 
 FREQUENCY = 2.6e9
+RESET_CAP_CODE = 4
+COIL_Q = 6
+COIL_OXIDE = 25e-6
+CO_ESR = 0.5
+BOARD_Q = 30
 
 COMMON = """
 {cells}
@@ -24,83 +29,188 @@ COMMON = """
 
 # Bias tee and ports of the measurement, from the input node to the drain
 FIXTURE = """
-Lchoke vdd d 1u
+Lchoke vdd_rf d 1u
 Cblock_out d out_port 1u
 Cblock_in in_port {input} 1u
 Vport1 in_port 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 out_port vss dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
-sp lin 1 {frequency} {frequency}
-wrdata {data} {names}
+{runs}
 .endc
 .end
 """
 
 TWO_PORT = """numtune match two-port
+.include $ROOT/benches/defaults.spice
 {header}{common}
-.param cap_code=0
-Xamp rfin d vdd vss iref b0 b1 b2 b3 c0 c1 c2 numtune_amp
+Xamp rfin d vdd vdd_rf vss iref b0 b1 b2 b3 c0 c1 c2 numtune_amp
 """
 
 GATE = """numtune match gate
+.include $ROOT/benches/defaults.spice
 {header}{common}
-.param cap_code=0
 Xbias iref b0 b1 b2 b3 rep g vcas vdd vss lna_bias
 Xcore g s d vcas rep vss lna_core
 XLs s vss vss coil_onchip l={ls}n q=6
-XRq vdd d vss sky130_fd_pr__res_high_po w=2.85 l={rq_l}
+XRq vdd_rf d vss sky130_fd_pr__res_high_po w=2.85 l={rq_l}
+Vfeed vdd vdd_rf 0
 * RFIN is held at ground through 50 ohm, as Lg and the source hold it in the bench
 Rsource rfin 0 50
+"""
+
+# The core alone with an ideal replica feed, for the sweep of the room against the kit's levers
+SWEEP = """numtune match room sweep
+{header}
+.include $ROOT/spice/coils.spice
+.param fingers=50 core=5m ls=1.5
+XM1 casc g s 0 sky130_fd_pr__nfet_01v8 L=0.15 W={{4*fingers}} nf={{fingers}} ad={{0.58*fingers}} as={{0.6*fingers}} pd={{4.3*fingers}} ps={{4.46*fingers}} nrd=0 nrs=0 sa=0 sb=0 sd=0
+XM2 vdd vcas casc 0 sky130_fd_pr__nfet_01v8 L=0.15 W={{4*fingers}} nf={{fingers}} ad={{0.58*fingers}} as={{0.6*fingers}} pd={{4.3*fingers}} ps={{4.46*fingers}} nrd=0 nrs=0 sa=0 sb=0 sd=0
+XM1r xr rep rsrc 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+XM2r rep vcas xr 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0
+Rrep rsrc 0 {{4.08*ls*fingers/1.5}}
+Vsup vdd 0 1.8
+Irep vdd rep dc {{core/fingers}}
+Vcas vcas 0 1.2
+Rb rep gate_bias 60k
+Vrb gate_bias g 0
+XLs s lead 0 coil_onchip l={{ls*1n}} q=6
+Llead lead 0 0.1n
+Iin 0 g dc 0 ac 1
+.control
+set num_threads=1
+foreach n {fingers}
+  foreach i {currents}
+    foreach l {coils}
+      alterparam fingers=$n
+      alterparam core=$i
+      alterparam ls=$l
+      reset
+      ac lin 1 {frequency} {frequency}
+      let z = v(g) / (1 + i(vrb))
+      let r = real(z)
+      let x = imag(z)
+      echo "point $n $i $l $&r $&x"
+    end
+  end
+end
+.endc
+.end
 """
 
 
 def simulate(cells, folder, ls_nh):
     common = COMMON.format(cells=spice.cell_includes(cells))
-    values = dict(header=spice.header(), common=common, frequency=FREQUENCY, ls=ls_nh, rq_l=amp_parameter("rq_l"),
-                  names=" ".join(spice.S_NAMES))
-    spice.run(TWO_PORT.format(**values) + FIXTURE.format(input="rfin", data="twoport.txt", **values), folder, "twoport")
-    spice.run(GATE.format(**values) + FIXTURE.format(input="g", data="gate.txt", **values), folder, "gate")
-    two_port = spice.read_sparameters(folder, "twoport.txt")[0]
-    gate = spice.read_sparameters(folder, "gate.txt")[0]
-    return two_port, gate
+    values = dict(header=spice.header(), common=common, ls=ls_nh, rq_l=amp_parameter("rq_l"))
+    names = " ".join(spice.S_NAMES)
+    runs = "\n".join(f"alterparam cap_code = {code}\nreset\nsp lin 1 {FREQUENCY} {FREQUENCY}\nwrdata code{code}.txt {names}"
+                     for code in range(8))
+    spice.run(TWO_PORT.format(**values) + FIXTURE.format(input="rfin", runs=runs), folder, "twoport")
+    gate_run = f"sp lin 1 {FREQUENCY} {FREQUENCY}\nwrdata gate.txt {names}"
+    spice.run(GATE.format(**values) + FIXTURE.format(input="g", runs=gate_run), folder, "gate")
+    two_ports = [spice.read_sparameters(folder, f"code{code}.txt")[0] for code in range(8)]
+    return two_ports, spice.read_sparameters(folder, "gate.txt")[0]
 
 
-def design(two_port, gate, cdc):
+def room_sweep(folder, fingers=(30, 50, 80), currents=(5e-3, 6.5e-3, 8e-3), coils=(1.0, 1.5, 2.5)):
+    """Rin, Cin and the room (sqrt(Rin/50) - 1) Cin of the core alone, against M1's fingers of 4 um,
+    the core current and Ls."""
+    log = spice.run(SWEEP.format(header=spice.header(), fingers=" ".join(map(str, fingers)),
+                                 currents=" ".join(f"{one:g}" for one in currents), coils=" ".join(map(str, coils)),
+                                 frequency=FREQUENCY), folder, "sweep")
     omega = 2 * math.pi * FREQUENCY
-    factors = twoport.stability(two_port)
-    gamma_g, gamma_l = twoport.simultaneous_match(two_port)
+    points = []
+    for line in log.splitlines():
+        if line.startswith("point "):
+            _, count, current, coil, resistance, reactance = line.split()
+            resistance, reactance = float(resistance), float(reactance)
+            capacitance = -1 / (omega * reactance) if reactance < 0 else math.nan
+            points.append((int(count), float(current), float(coil), resistance, capacitance,
+                           (math.sqrt(max(resistance / 50, 1)) - 1) * capacitance))
+    if len(points) != len(fingers) * len(currents) * len(coils):
+        raise spice.SimulationError(f"the room sweep gave {len(points)} points of {len(fingers) * len(currents) * len(coils)}")
+    return points
+
+
+def design(two_ports, gate, cdc, lg):
+    omega = 2 * math.pi * FREQUENCY
+    floor = two_ports[0]
+    factors = twoport.stability(floor)
+    gamma_g, gamma_l = twoport.simultaneous_match(floor)
     z_g, z_l = twoport.impedance(gamma_g), twoport.impedance(gamma_l)
     z_gate = twoport.impedance(gate[0, 0])
     rin, cin = z_gate.real, -1 / (omega * z_gate.imag)
-    y_rfin = 1 / twoport.impedance(two_port[0, 0])
+    y_rfin = 1 / twoport.impedance(floor[0, 0])
     fixed = (y_rfin - 1 / (z_gate + 1 / (1j * omega * cdc))).imag / omega
+    bank = [(1 / twoport.impedance(one[0, 0]) - y_rfin).imag / omega for one in two_ports]
     source = [one for one in lnetwork.synthesise(z_g) if one.series > 0 and one.shunt < 0 and one.shunt_side == "device"]
     load = [one for one in lnetwork.synthesise(z_l) if one.series < 0 and one.shunt > 0 and one.shunt_side == "device"]
-    # A series coil alone, where the wanted resistance is too low for a shunt capacitor on chip
-    series_only = twoport.reflection(complex(z_g.real, 0))
+
+    # The output network with the coil's loss, at the reset cap code and with Lg as the bench has it
+    z_source = 50 + complex(omega * lg / BOARD_Q, omega * lg)
+    device = twoport.abcd(two_ports[RESET_CAP_CODE])
+    lossless = [lnetwork.element(load[0].shunt, FREQUENCY)[1], lnetwork.element(load[0].series, FREQUENCY)[1]] if load else None
+    lossy = lnetwork.lossy_output(device, z_source, FREQUENCY, COIL_Q, CO_ESR, start=lossless, oxide=COIL_OXIDE)
+    lossless_gain = None
+    if lossless:
+        chain = device @ lnetwork.output_chain(*lossless, FREQUENCY, COIL_Q, CO_ESR, oxide=COIL_OXIDE)
+        lossless_gain = twoport.transducer_gain(chain, z_source)
     return dict(k=factors["k"], delta=abs(factors["delta"]), gamma_g=gamma_g, gamma_l=gamma_l, z_g=z_g, z_l=z_l,
-                series_only_l=z_g.imag / omega if z_g.imag > 0 else math.nan, series_only_gamma=abs(series_only),
-                mag_db=twoport.db(twoport.maximum_available_gain(two_port)), rin=rin, cin=cin, fixed=fixed,
-                room=(math.sqrt(max(rin / 50, 1)) - 1) * cin, source=source, load=load)
+                series_only_l=z_g.imag / omega if z_g.imag > 0 else math.nan,
+                series_only_gamma=abs(twoport.reflection(complex(z_g.real, 0))),
+                mag_db=twoport.db(twoport.maximum_available_gain(floor)), rin=rin, cin=cin, fixed=fixed, bank=bank,
+                room=(math.sqrt(max(rin / 50, 1)) - 1) * cin, source=source, load=load, lossy=lossy,
+                lossless=lossless, lossless_gain=lossless_gain)
 
 
-def report(result):
+def shunt_code(bank, wanted):
+    """The cap code whose added capacitance is nearest the wanted shunt capacitance, or None."""
+    if wanted <= bank[0] - (bank[1] - bank[0]) / 2 or wanted >= 2 * bank[-1] - bank[-2]:
+        return None
+    return min(range(len(bank)), key=lambda code: abs(bank[code] - wanted))
+
+
+def report(result, routes, sweep):
+    omega = 2 * math.pi * FREQUENCY
     lines = [
-        f"two-port at {FREQUENCY / 1e9:g} GHz: K {result['k']:.3f}, |delta| {result['delta']:.3f}, MAG {result['mag_db']:.2f} dB",
-        f"Gamma_G {result['gamma_g']:.4f}, Z_G {result['z_g']:.2f} ohm",
+        f"two-port at {FREQUENCY / 1e9:g} GHz, cap code 0: K {result['k']:.3f}, |delta| {result['delta']:.3f}, MAG {result['mag_db']:.2f} dB",
+        f"Gamma_G {result['gamma_g']:.4f}, Z_G {result['z_g']:.2f} ohm (Re(Z_G) {result['z_g'].real:.1f} ohm)",
         f"Gamma_L {result['gamma_l']:.4f}, Z_L {result['z_l']:.2f} ohm",
         f"core at the gate: Rin {result['rin']:.1f} ohm, Cin {result['cin'] * 1e15:.0f} fF",
-        f"fixed shunt capacitance {result['fixed'] * 1e15:.0f} fF against a room of (sqrt(Rin/50) - 1) Cin = {result['room'] * 1e15:.0f} fF",
+        "estimated routes between the blocks: " + ", ".join(f"{net} {value * 1e15:g} fF" for net, value in routes),
+        f"fixed shunt capacitance at RFIN and G (pad, ESD, Cdc plate, bank at code 0, routes) {result['fixed'] * 1e15:.0f} fF "
+        f"against a room of (sqrt(Rin/50) - 1) Cin = {result['room'] * 1e15:.0f} fF",
+        "bank, added to code 0: " + ", ".join(f"code {code} {value * 1e15:.0f} fF" for code, value in enumerate(result["bank"])),
     ]
-    if not result["source"]:
+    if result["source"]:
+        for one in result["source"]:
+            series, shunt = lnetwork.element(one.series, FREQUENCY), lnetwork.element(one.shunt, FREQUENCY)
+            code = shunt_code(result["bank"], shunt[1])
+            where = f"cap code {code}" if code is not None else "outside the bank's range"
+            lines.append(f"input: series {series[0]} {series[1] * 1e9:.2f} nH, shunt {shunt[0]} {shunt[1] * 1e15:.1f} fF across "
+                         f"the device beyond code 0, which is {where}")
+    else:
         lines.append(f"input: Z_G has {result['z_g'].real:.1f} ohm, below 50 ohm, so no shunt capacitor on chip fits; "
                      f"Lg alone would be {result['series_only_l'] * 1e9:.2f} nH and leave |Gamma| "
                      f"{result['series_only_gamma']:.3f} ({20 * math.log10(result['series_only_gamma']):.1f} dB) at code 0")
-    for side, networks in (("input", result["source"]), ("output", result["load"])):
-        for one in networks:
-            series, shunt = lnetwork.element(one.series, FREQUENCY), lnetwork.element(one.shunt, FREQUENCY)
-            lines.append(f"{side}: series {series[0]} {series[1]:.4g}, shunt {shunt[0]} {shunt[1]:.4g} across the {one.shunt_side}")
+    for one in result["load"]:
+        series, shunt = lnetwork.element(one.series, FREQUENCY), lnetwork.element(one.shunt, FREQUENCY)
+        lines.append(f"output, lossless conjugate match: series {series[0]} {series[1] * 1e15:.0f} fF, shunt {shunt[0]} "
+                     f"{shunt[1] * 1e9:.3f} nH across the device")
+    lossy = result["lossy"]
+    lines.append(f"output, most power into 50 ohm with Ld at Q {COIL_Q} and Co with {CO_ESR} ohm (cap code {RESET_CAP_CODE}): "
+                 f"Ld {lossy.inductance * 1e9:.3f} nH, Co {lossy.capacitance * 1e15:.0f} fF, transducer gain "
+                 f"{twoport.db(lossy.gain):.2f} dB")
+    lines.append(f"  loss in the output network: Ld {-10 * math.log10(1 - lossy.coil_loss):.2f} dB, "
+                 f"Co {-10 * math.log10(1 - lossy.capacitor_loss):.3f} dB")
+    if result["lossless_gain"] is not None:
+        lines.append(f"  the lossless sizing built with the same lossy parts gives {twoport.db(result['lossless_gain']):.2f} dB")
+    best = max(sweep, key=lambda point: point[5])
+    lines.append("room sweep of the core alone (M1 fingers of 4 um, core current, Ls): Rin ohm, Cin fF, room fF")
+    for point in sweep:
+        lines.append(f"  {point[0]:3d} fingers {point[1] * 1e3:4.1f} mA {point[2]:3.1f} nH: {point[3]:6.1f} {point[4] * 1e15:5.0f} "
+                     f"{point[5] * 1e15:5.0f}")
+    lines.append(f"largest room {best[5] * 1e15:.0f} fF ({best[0]} fingers, {best[1] * 1e3:.1f} mA, {best[2]:.1f} nH)")
     return "\n".join(lines)
 
 
@@ -112,8 +222,10 @@ def main(argv=None):
     parser.add_argument("--cdc-pf", type=float, default=3.0, help="Cdc, for the fixed-capacitance estimate")
     args = parser.parse_args(argv)
     ls_nh = args.ls_nh if args.ls_nh is not None else amp_parameter("ls_nh")
-    two_port, gate = simulate(Path(args.cells).resolve(), Path(args.out), ls_nh)
-    print(report(design(two_port, gate, args.cdc_pf * 1e-12)))
+    folder = Path(args.out)
+    two_ports, gate = simulate(Path(args.cells).resolve(), folder, ls_nh)
+    result = design(two_ports, gate, args.cdc_pf * 1e-12, bench_parameter("lg_nh") * 1e-9)
+    print(report(result, routes(), room_sweep(folder)))
     return 0
 
 
@@ -125,6 +237,22 @@ def amp_parameter(name):
         if word.startswith(name + "="):
             return float(word.split("=")[1])
     raise SystemExit(f"match: numtune_amp declares no {name}")
+
+
+def bench_parameter(name):
+    """A default of the bench surroundings."""
+    found = re.search(rf"\b{re.escape(name)}=([-+0-9.eE]+)", (spice.ROOT / "benches" / "defaults.spice").read_text())
+    if not found:
+        raise SystemExit(f"match: benches/defaults.spice sets no {name}")
+    return float(found.group(1))
+
+
+def routes():
+    """(net, farad) of the estimated routes between the blocks in numtune_amp."""
+    found = re.findall(r"(?m)^Croute_(\w+)\s+\S+\s+\S+\s+([0-9.]+)f\s*$", (spice.ROOT / "spice" / "numtune_lna.spice").read_text())
+    if not found:
+        raise SystemExit("match: numtune_amp carries no estimated routes (Croute_...)")
+    return [(net.upper(), float(value) * 1e-15) for net, value in found]
 
 
 if __name__ == "__main__":

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 from numtune import spice  # noqa: E402
 
 DECK = """numtune plots
+.include $ROOT/benches/defaults.spice
 {header}
 {cells}
 .include $ROOT/benches/environment.spice

@@ -1,7 +1,7 @@
 """Trimmed bench: trim at 27 C and 1.8 V, then measure at the corner with the codes held.
 
 Run by sign-off as a command bench. The trim step searches the bias code whose supply current
-is nearest the 5.4 mA target, then the cap code with the lowest S11 at 2.6 GHz, as alter loops
+is nearest the design's target, then the cap code with the lowest S11 at 2.6 GHz, as alter loops
 in one ngspice process. The measure step, a second process on the same netlist and seed, first
 repeats the trim step's operating point and stops unless the supply current agrees to 1e-4.
 """
@@ -12,14 +12,14 @@ from pathlib import Path
 
 
 from numtune import measure, spice, twoport
+from numtune.design import RESET_CODES, SUPPLY_TARGET
 
-SUPPLY_TARGET = 5.4e-3
-RESET_CODES = (8, 4)
 EXTREMES = ((0, 0), (0, 7), (15, 0), (15, 7))
 AGREEMENT = 1e-4
 SWEEP = "sp dec 20 1e8 1e10"
 
 DECK = """numtune trimmed, {step}
+.include $ROOT/benches/defaults.spice
 {header}
 .include {netlist}
 .include $ROOT/benches/environment.spice
@@ -37,11 +37,15 @@ let best_bias = 0
 let best_error = 1
 let best_cap = 0
 let best_s11 = 10
+let reset_supply = vector(2)
 let code = 0
 while code < 16
   alterparam bias_code = $&code
   reset
   op
+  if code = 8
+    let reset_supply[0] = -i(vsupply)
+  end
   let error = abs(-i(vsupply) - {target})
   if error < best_error
     let best_error = error
@@ -67,7 +71,8 @@ alterparam cap_code = $&best_cap
 reset
 op
 let trim_supply = -i(vsupply)
-print best_bias best_cap trim_supply
+let code8_supply = reset_supply[0]
+print best_bias best_cap trim_supply code8_supply
 """
 
 
@@ -95,7 +100,7 @@ def measure_control(bias, cap, vdd, temp):
     lines = codes(bias, cap)[:2] + ["alterparam vdd = 1.8", "reset", "option temp = 27", "op",
                                     "let check_supply = -i(vsupply)", "print check_supply"]
     lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}", "op",
-              "let supply = -i(vsupply)", "print supply"]
+              "let supply = -i(vsupply)", "let lead_nh = v(lead_probe)", "print supply lead_nh"]
     lines += spot_lines("spot.txt") + noise_lines("noise.txt") + sweep_lines("sweep_trimmed.txt")
     for n, (b, c) in enumerate(EXTREMES):
         lines += codes(b, c) + [f"option temp = {temp}"] + sweep_lines(f"sweep_extreme{n}.txt")
@@ -133,11 +138,12 @@ def trim(header, netlist, folder):
     trim_header = spice.corner_header(header, temp=27, vdd=1.8)
     log = spice.run(DECK.format(step="trim at 27 C and 1.8 V", header=trim_header, netlist=netlist,
                                 control=TRIM.format(target=SUPPLY_TARGET)), folder, "trim")
-    found = spice.read_values(log, ("best_bias", "best_cap", "trim_supply"))
+    found = spice.read_values(log, ("best_bias", "best_cap", "trim_supply", "code8_supply"))
     bias, cap = int(round(found["best_bias"])), int(round(found["best_cap"]))
     print(f"trim_bias_code = {bias}")
     print(f"trim_cap_code = {cap}")
     print(f"trim_supply_ma = {found['trim_supply'] * 1e3:.6f}")
+    print(f"target_offset_pct = {(found['code8_supply'] / SUPPLY_TARGET - 1) * 100:.4f}")
     return bias, cap, found["trim_supply"]
 
 
@@ -147,11 +153,12 @@ def main():
 
     log = spice.run(DECK.format(step=f"measure at {temp:g} C and {vdd:g} V", header=header, netlist=netlist,
                                 control=measure_control(bias, cap, vdd, temp)), folder, "measure")
-    again = spice.read_values(log, ("check_supply", "supply"))
+    again = spice.read_values(log, ("check_supply", "supply", "lead_nh"))
     if abs(again["check_supply"] / trim_supply - 1) > AGREEMENT:
         print(f"trimmed: the measure step draws {again['check_supply']:.9e} A at 27 C and 1.8 V where the trim "
               f"step drew {trim_supply:.9e} A, so the two did not see the same circuit", file=sys.stderr)
         return 1
+    print(f"lead_nh = {again['lead_nh']:.6g}")
     for name, value in figures(folder, again["supply"], vdd).items():
         print(f"{name} = {value:.6g}")
     return 0

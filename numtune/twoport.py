@@ -86,3 +86,24 @@ def maximum_available_gain(s):
 
 def db(power_ratio):
     return 10 * np.log10(power_ratio)
+
+
+def abcd(s, z0=Z0):
+    """The ABCD matrix of a two-port from its S-parameters at one frequency."""
+    s = as_sparameters(s)
+    if s.ndim != 2:
+        raise ValueError("the ABCD matrix is taken at one frequency")
+    s11, s12, s21, s22 = s[0, 0], s[0, 1], s[1, 0], s[1, 1]
+    if s21 == 0:
+        raise ValueError("S21 is zero, so the two-port has no ABCD matrix")
+    return np.array([[((1 + s11) * (1 - s22) + s12 * s21) / (2 * s21), z0 * ((1 + s11) * (1 + s22) - s12 * s21) / (2 * s21)],
+                     [((1 - s11) * (1 - s22) - s12 * s21) / (2 * s21 * z0), ((1 - s11) * (1 + s22) + s12 * s21) / (2 * s21)]])
+
+
+def transducer_gain(chain, z_source, r_load=Z0):
+    """P_load / P_available of a source z_source driving the ABCD chain into r_load."""
+    (a, b), (c, d) = np.asarray(chain, dtype=complex)
+    z_source = complex(z_source)
+    if z_source.real <= 0 or r_load <= 0:
+        raise ValueError("the source and the load need a positive resistance")
+    return 4 * z_source.real * r_load / abs(a * r_load + b + z_source * (c * r_load + d)) ** 2

@@ -10,11 +10,11 @@
 *     minimum of code 3 at 2.6 GHz with Lg's own loss and the bias cell's load in place.
 
 .subckt numtune_lna RFIN RFOUT VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
-+ ld_nh=7.1 co_w=15
-XAMP RFIN D VDD VSS IREF B0 B1 B2 B3 C0 C1 C2 numtune_amp
++ ld_nh=5.4 co_w=17
+XAMP RFIN D VDD vdd_rf VSS IREF B0 B1 B2 B3 C0 C1 C2 numtune_amp
 
 * Output network: shunt coil to the supply, series capacitor to the port
-XLd VDD D VSS coil_onchip l={ld_nh*1n} q=6
+XLd vdd_rf D VSS coil_onchip l={ld_nh*1n} q=6
 
 * Bottom plate on the port side
 XCo D co_mid sky130_fd_pr__cap_mim_m3_1 W={co_w} L={co_w} MF=1 m=1
@@ -26,7 +26,7 @@ Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
 * Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 89 ohm, Cin 242 fF):
 * the gate's overlap and bulk capacitance sit across the degenerated input, so a larger Ls no
 * longer raises Rin. Rq of about 485 ohm holds the drain load near 300 ohm.
-.subckt numtune_amp RFIN D VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
+.subckt numtune_amp RFIN D VDD VDDRF VSS IREF B0 B1 B2 B3 C0 C1 C2
 + ls_nh=1.5 rq_l=3
 
 * Input DC block, bottom plate on the pad side
@@ -39,9 +39,31 @@ XBANK G C0 C1 C2 VDD VSS lna_capbank
 XBIAS IREF B0 B1 B2 B3 REP G VCAS VDD VSS lna_bias
 XCORE G S D VCAS REP VSS lna_core
 
+* Routes between the drawn blocks
+* Estimates from a floorplan with Cdc beside the pad, the core to its right, the bank under the
+* gate end of Cdc and the bias block beyond the core: metal 4 over the substrate at 8.4 aF/um2 and
+* 37 aF/um of fringe a side, metal 2 at 17 aF/um2 and 40 aF/um. Each block's own wiring comes
+* from its extraction once it is drawn.
+*   G: 60 um of 2 um metal 4 from Cdc to the core, 20 um to the bank's top, 30 um of metal 2 to VG
+*   S: 20 um of 10 um metal 5 strap to the degeneration coil
+*   D: 40 um of 4 um metal 5 to Ld, Rq and Co
+*   VCAS, REP: 50 um of 1 um metal 2 each between the bias block and the core
+Croute_g G VSS 8f
+Croute_s S VSS 4f
+Croute_d D VSS 6f
+Croute_vcas VCAS VSS 5f
+Croute_rep REP VSS 5f
+
 * Degeneration coil, and the resistor that de-Qs the drain coil
 XLs S VSS VSS coil_onchip l={ls_nh*1n} q=6
-XRq VDD D VSS sky130_fd_pr__res_high_po w=2.85 l={rq_l}
+XRq VDDRF D VSS sky130_fd_pr__res_high_po w=2.85 l={rq_l}
+
+* Drain feed
+* The drain network draws its supply through 29 ohm and has its own 7.3 pF bypass, so that its RF
+* current loops on chip. Fed straight from VDD, that current returned through the supply bond and
+* the VSS lead that the input shares, and K fell to 0.39 at ff_cold with a 0.4 nH lead.
+XRfeed VDD VDDRF sky130_fd_pr__res_generic_po w=4 l=2.4
+XCrf VDDRF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
 
 * Supply decoupling
 * 14 units of 30 um, 26 pF, with a series resistor that holds the Q of the resonance with

@@ -10,16 +10,10 @@ T {M2 cascode: 200 um, same as M1. Keeps its
 Vdsat near 100 mV with 5 mA} 240 130 0 0 0.2 0.2 {}
 T {M1r replica: 1/50 of M1, one 4 um finger} 600 300 0 0 0.2 0.2 {}
 T {M2r: 1/50 of M2, holds M1r at the Vds of M1} 600 130 0 0 0.2 0.2 {}
-T {VCAS decoupling, about 2 pF. c0 top plate,
+T {VCAS decoupling, 1.9 pF at the generator's 30 um limit. c0 top plate,
 c1 bottom plate (met3) on the VSS side} 940 180 0 0 0.2 0.2 {}
 T {15 ohm damps 2 pF with the 0.1 nH
 ground bond (Z0 7 ohm, Q near 0.5)} 940 290 0 0 0.2 0.2 {}
-T {estimate: MIM plates and straps} 940 90 0 0 0.2 0.2 {}
-T {estimate: met3 bottom plate
-33 x 33 um to substrate} 1040 250 0 0 0.2 0.2 {}
-T {wire estimates: G gate bus 100 um met2, S source strap to the coil pin,
-casc local M1 drain to M2 source straps, D drain bus 80 um met2,
-VCAS 100 um met2 to the MIM, REP 50 um met1} 80 580 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -150 0 0 1 {name=p1 lab=G}
 C {devices/iopin.sym} -150 50 0 1 {name=p2 lab=S}
 C {devices/iopin.sym} -150 100 0 1 {name=p3 lab=D}
@@ -98,15 +92,8 @@ C {devices/lab_pin.sym} 580 110 0 1 {name=l13 sig_type=std_logic lab=REP}
 C {devices/lab_pin.sym} 540 140 0 0 {name=l14 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 580 170 0 1 {name=l15 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 580 140 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {devices/res.sym} 900 100 0 0 {name=Rmim
-value=1
-footprint=1206
-device=resistor
-m=1}
-C {devices/lab_pin.sym} 900 70 0 0 {name=l17 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 900 130 0 0 {name=l18 sig_type=std_logic lab=mim_top}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=C1 model=cap_mim_m3_1 W=31.5 L=31.5 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 900 170 0 0 {name=l19 sig_type=std_logic lab=mim_top}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 900 170 0 0 {name=l19 sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l20 sig_type=std_logic lab=mim_bot}
 C {sky130_fd_pr/res_generic_po.sym} 900 300 0 0 {name=R1
 W=4
@@ -116,63 +103,15 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 270 0 0 {name=l21 sig_type=std_logic lab=mim_bot}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 260 0 0 {name=Cmimbot
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1000 230 0 1 {name=l23 sig_type=std_logic lab=mim_bot}
-C {devices/lab_pin.sym} 1000 290 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 100 520 0 0 {name=CwG
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 100 490 0 0 {name=l25 sig_type=std_logic lab=G}
-C {devices/lab_pin.sym} 100 550 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 520 0 0 {name=CwS
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 490 0 0 {name=l27 sig_type=std_logic lab=S}
-C {devices/lab_pin.sym} 200 550 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 300 520 0 0 {name=CwX
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 300 490 0 0 {name=l29 sig_type=std_logic lab=casc}
-C {devices/lab_pin.sym} 300 550 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 520 0 0 {name=CwD
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 400 490 0 0 {name=l31 sig_type=std_logic lab=D}
-C {devices/lab_pin.sym} 400 550 0 0 {name=l32 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 500 520 0 0 {name=CwV
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 500 490 0 0 {name=l33 sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 500 550 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 520 0 0 {name=CwR
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 600 490 0 0 {name=l35 sig_type=std_logic lab=REP}
-C {devices/lab_pin.sym} 600 550 0 0 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_generic_po.sym} 700 400 0 0 {name=Rrep
-W=1
-L=4.2
-model=res_generic_po
+C {sky130_fd_pr/res_generic_m1.sym} 700 400 0 0 {name=Rrep
+W=0.3
+L=493
+model=res_generic_m1
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 700 370 0 0 {name=l40 sig_type=std_logic lab=rsrc}
 C {devices/lab_pin.sym} 700 430 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {Rrep, about 200 ohm: 50 times the DC resistance of
-the 1.5 nH degeneration coil, so the replica's source
-drops as much as M1's and the ratio holds} 740 380 0 0 0.2 0.2 {}
+T {Rrep, about 204 ohm of metal 1: 50 times the DC resistance of
+the 1.5 nH degeneration coil, so the replica's source drops as
+much as M1's. Metal (tc1 3.2e-3) follows the coil's top metal
+(3.5e-3) over temperature, where poly (0.5e-3) did not} 740 380 0 0 0.2 0.2 {}

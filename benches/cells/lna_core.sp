@@ -9,6 +9,9 @@ Vcas vcas 0 {vcas}
 Rb rep gbias 60k
 Vrb gbias g 0
 
+* replica feed through a 0 V source, since extraction renumbers the devices
+Vrepin rep repin 0
+
 * drain held at VDD, so D is an AC ground
 Vdrain vdd d 0
 
@@ -20,43 +23,23 @@ Llead lead 0 0.1n
 * test current into the gate
 Iin 0 g dc 0 ac 1
 
-X1 g s d vcas rep 0 lna_core
+X1 g s d vcas repin 0 lna_core
 
 .control
 set num_threads=1
 op
 
 let core_ma = i(vdrain) * 1e3
-let rep_ua = @m.x1.xm1r.msky130_fd_pr__nfet_01v8[id] * 1e6
+let rep_ua = i(vrepin) * 1e6
 let ratio = core_ma * 1e3 / rep_ua
 let vrep = v(rep)
 let vcasc = v(x1.casc)
-let m1_margin_mv = (@m.x1.xm1.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let m2_margin_mv = (@m.x1.xm2.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xm2.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let m1r_margin_mv = (@m.x1.xm1r.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xm1r.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let m2r_margin_mv = (@m.x1.xm2r.msky130_fd_pr__nfet_01v8[vds] - @m.x1.xm2r.msky130_fd_pr__nfet_01v8[vdsat]) * 1e3
-let gm_ms = @m.x1.xm1.msky130_fd_pr__nfet_01v8[gm] * 1e3
-let cgg_ff = @m.x1.xm1.msky130_fd_pr__nfet_01v8[cgg] * 1e15
-let omega_t = gm_ms / cgg_ff * 1e12
-
-* cgg leaves out the gate overlap capacitance, which is large in this model
-let cov_ff = (@m.x1.xm1.msky130_fd_pr__nfet_01v8[cgso] + @m.x1.xm1.msky130_fd_pr__nfet_01v8[cgdo]) * 1e15
-let omega_t_full = gm_ms / (cgg_ff + cov_ff) * 1e12
 echo "core_ma = $&core_ma"
 echo "rep_ua = $&rep_ua"
 echo "ratio = $&ratio"
 echo "vcas = $&v(vcas)"
 echo "vrep = $&vrep"
 echo "vcasc = $&vcasc"
-echo "m1_margin_mv = $&m1_margin_mv"
-echo "m2_margin_mv = $&m2_margin_mv"
-echo "m1r_margin_mv = $&m1r_margin_mv"
-echo "m2r_margin_mv = $&m2r_margin_mv"
-echo "gm_ms = $&gm_ms"
-echo "cgg_ff = $&cgg_ff"
-echo "omega_t = $&omega_t"
-echo "cov_ff = $&cov_ff"
-echo "omega_t_full = $&omega_t_full"
 
 * Rb current is removed so that zin is the cell's own
 ac lin 1 2.6e9 2.6e9

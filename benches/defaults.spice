@@ -1,0 +1,7 @@
+* numtune bench defaults
+* A plain deck may include this anywhere, because sign-off appends its own parameters after the
+* deck and the last .param wins. A command bench must write it ahead of the sign-off header, or
+* these values would override a row's `at`.
+
+* Input coil on the board, sized by the captrim bench; the VSS down-bonds; the reset codes
+.param lg_nh=9.4 lvss_nh=0.1 bias_code=8 cap_code=4
