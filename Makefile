@@ -5,9 +5,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
+# A drawn cell has its own sign-off configuration
+DRAWN := $(patsubst signoff/%.toml,%,$(filter $(CELLS:%=signoff/%.toml),$(wildcard signoff/*.toml)))
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout match plots test signoff check typical clean
+.PHONY: all netlists layout extracted match plots test signoff check typical crossings clean
 
 all: netlists layout
 
@@ -29,11 +32,17 @@ build/layout/%.gds: layout/%.tcl
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
-match: netlists
+# Extracted netlists of the drawn cells, for make match and the plots
+extracted: $(EXTRACTED)
+
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+
+match: netlists extracted
 	$(PYTHON) -m numtune.match
 
 # doc/s_parameters.png, committed with this generator
-plots: netlists
+plots: netlists extracted
 	$(PYTHON) -m numtune.plots
 
 test: netlists
@@ -54,6 +63,28 @@ typical: netlists
 	signoff sim signoff/numtune.toml func --corner tt
 	signoff sim signoff/numtune.toml captrim --corner tt
 	signoff sim signoff/numtune.toml trimmed --corner tt --samples 0
+
+# Crossings of the ranges, once, outside CI; doc/crossings.md is written from build/crossings.log
+CROSSING_CASES := \
+  "--corner ff_cold --at temp=125 --at vdd=1.62" \
+  "--corner ss_rclow_cold" "--corner ss_rclow_hot" "--corner ff_rchigh_cold" "--corner ff_rchigh_hot"
+LEAD_CASES := "--at lvss_nh=0.2" "--at lvss_nh=0.4"
+LOCK_CORNERS := tt ss_hot ff_cold ss_cold
+
+crossings: netlists layout
+	@rm -f build/crossings.log
+	@for case in $(CROSSING_CASES); do \
+	  for bench in func trimmed captrim powerup core_op bias_op capbank_ac; do \
+	    echo "signoff sim benches/crossings.toml $$bench $$case --samples 0" | tee -a build/crossings.log; \
+	    signoff sim benches/crossings.toml $$bench $$case --samples 0 2>&1 | tee -a build/crossings.log; \
+	  done; \
+	  echo "signoff sim benches/crossings.toml headroom $$case --schematic" | tee -a build/crossings.log; \
+	  signoff sim benches/crossings.toml headroom $$case --schematic 2>&1 | tee -a build/crossings.log; \
+	done
+	@for corner in $(LOCK_CORNERS); do for lead in $(LEAD_CASES); do for bench in func trimmed; do \
+	  echo "signoff sim benches/crossings.toml $$bench --corner $$corner $$lead --samples 0" | tee -a build/crossings.log; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $$lead --samples 0 2>&1 | tee -a build/crossings.log; \
+	done; done; done
 
 clean:
 	rm -rf build

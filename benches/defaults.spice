@@ -5,3 +5,6 @@
 
 * Input coil on the board, sized by the captrim bench; the VSS down-bonds; the reset codes
 .param lg_nh=9.4 lvss_nh=0.1 bias_code=8 cap_code=4
+
+* Supply and reference steady from the start; the powerup bench ramps them from zero
+.param power_ramp=0 ramp_us=1

@@ -3,7 +3,7 @@
 * Package and board
 Lvss vss vss_bond {lvss_nh*1n}
 Rvss vss_bond 0 0.05
-Vsupply vdd_board 0 {vdd}
+Vsupply vdd_board 0 dc {vdd} pwl(0 {vdd*(1-power_ramp)} {ramp_us*1u} {vdd})
 Lvdd vdd_board vdd_bond 1n
 Rvdd vdd_bond vdd 0.1
 
@@ -16,8 +16,8 @@ XDesdp rfin vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24
 * The lead inductance in nH as a node voltage, so that every bench can print the lead it ran with
 Vlead_probe lead_probe 0 {lvss_nh}
 
-* Reference current, flat with temperature
-Iref 0 iref dc 100u
+* Reference current, flat with temperature, following the supply by half a ramp
+Iref 0 iref dc 100u pwl(0 {100u*(1-power_ramp)} {ramp_us*0.5u} {100u*(1-power_ramp)} {ramp_us*1.5u} 100u)
 
 * Trim codes, from the supply through 1 kohm, as the trim register on VDD drives them
 Vb0 b0_drive 0 {vdd*(floor(bias_code/1)-2*floor(bias_code/2))}

@@ -99,8 +99,8 @@ end
 """
 
 
-def simulate(cells, folder, ls_nh):
-    common = COMMON.format(cells=spice.cell_includes(cells))
+def simulate(netlists, folder, ls_nh):
+    common = COMMON.format(cells=spice.cell_includes(netlists))
     values = dict(header=spice.header(), common=common, ls=ls_nh, rq_l=amp_parameter("rq_l"))
     names = " ".join(spice.S_NAMES)
     runs = "\n".join(f"alterparam cap_code = {code}\nreset\nsp lin 1 {FREQUENCY} {FREQUENCY}\nwrdata code{code}.txt {names}"
@@ -216,14 +216,15 @@ def report(result, routes, sweep):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--cells", default="build/xschem", help="folder of the leaf netlists")
     parser.add_argument("--out", default="build/match", help="run folder")
     parser.add_argument("--ls-nh", type=float, default=None, help="degeneration coil, as in numtune_amp")
     parser.add_argument("--cdc-pf", type=float, default=3.0, help="Cdc, for the fixed-capacitance estimate")
     args = parser.parse_args(argv)
     ls_nh = args.ls_nh if args.ls_nh is not None else amp_parameter("ls_nh")
     folder = Path(args.out)
-    two_ports, gate = simulate(Path(args.cells).resolve(), folder, ls_nh)
+    netlists = spice.leaf_netlists()
+    print(f"cells: {spice.describe(netlists)}")
+    two_ports, gate = simulate(netlists, folder, ls_nh)
     result = design(two_ports, gate, args.cdc_pf * 1e-12, bench_parameter("lg_nh") * 1e-9)
     print(report(result, routes(), room_sweep(folder)))
     return 0

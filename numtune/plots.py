@@ -29,7 +29,7 @@ set num_threads=1
 
 
 def main(folder="build/plots", out="doc"):
-    cells = spice.cell_includes("build/xschem")
+    cells = spice.cell_includes(spice.leaf_netlists())
     sweeps = "\n".join(f"alterparam cap_code = {code}\nreset\nsp lin 161 2.0e9 3.2e9\n"
                        f"wrdata code{code}.txt {' '.join(spice.S_NAMES)}" for code in range(8))
     spice.run(DECK.format(header=spice.header(), cells=cells, sweeps=sweeps), folder, "plots")

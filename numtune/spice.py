@@ -20,15 +20,25 @@ class SimulationError(RuntimeError):
     pass
 
 
-def cell_includes(folder):
-    """.include lines of the leaf netlists in folder; a missing one is an error."""
-    lines = []
+def leaf_netlists():
+    """{cell: netlist path}: the extracted netlist of a drawn cell (one with its own sign-off
+    configuration), else the schematic's. A missing netlist is an error."""
+    found = {}
     for name in CELLS:
-        path = Path(folder).resolve() / f"{name}.spice"
+        drawn = (ROOT / "signoff" / f"{name}.toml").is_file()
+        path = ROOT / "build" / ("extracted" if drawn else "xschem") / f"{name}.spice"
         if not path.is_file():
-            raise SimulationError(f"no netlist of {name} in {folder}; run make netlists first")
-        lines.append(f".include {path}")
-    return "\n".join(lines)
+            raise SimulationError(f"no netlist of {name} at {path}; run make {'extracted' if drawn else 'netlists'} first")
+        found[name] = path
+    return found
+
+
+def cell_includes(netlists):
+    return "\n".join(f".include {path}" for path in netlists.values())
+
+
+def describe(netlists):
+    return ", ".join(f"{name} {'extracted' if path.parent.name == 'extracted' else 'schematic'}" for name, path in netlists.items())
 
 
 def header(process="tt", temp=27.0, vdd=1.8):

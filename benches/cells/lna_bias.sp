@@ -29,15 +29,6 @@ CVCAS vcas 0 2p
 .control
 set num_threads=1
 
-* mirror devices that conduct at every code, then the switched bit branches
-set nfet = ".msky130_fd_pr__nfet_01v8"
-set pfet = ".msky130_fd_pr__pfet_01v8_lvt"
-set always = ( xmni xmnci xmnbase xmncbase )
-set bits = ( xmnb0 xmncb0 xmnb1 xmncb1 xmnb2 xmncb2 xmnb3 xmncb3 )
-set pmos = ( xmpi xmpci xmpo xmpco xmpv )
-set vds = "[vds]"
-set vdsat = "[vdsat]"
-
 * codes 0 and 15 first, so that the other codes can be held to their line
 foreach c 0 15 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alterparam code=$c
@@ -45,34 +36,6 @@ foreach c 0 15 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   op
   let value = i(vrep)*1e6
   set irep$c = "$&value"
-
-  if $c = 0 | $c = 15
-    let worst = 10
-    if $c = 0
-      set devices = ( $always )
-    else
-      set devices = ( $always $bits )
-    end
-    foreach d $devices
-      set path = "@m.x1.$d$nfet"
-      let margin = $path$vds - $path$vdsat
-      if margin < worst
-        let worst = margin
-        set worstdev$c = $d
-      end
-    end
-    foreach d $pmos
-      set path = "@m.x1.$d$pfet"
-      let margin = abs($path$vds) - abs($path$vdsat)
-      if margin < worst
-        let worst = margin
-        set worstdev$c = $d
-      end
-    end
-    set margin$c = "$&worst"
-    let replica = v(rmid) - @m.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
-    set m1r$c = "$&replica"
-  end
 
   if $c = 8
     let vrep = v(rep)
@@ -85,8 +48,6 @@ foreach c 0 15 1 2 3 4 5 6 7 8 9 10 11 12 13 14
     set vg8 = "$&vvg"
     set isup8 = "$&isup"
     set itot8 = "$&itot"
-    let replica = v(rmid) - @m.xm1r.msky130_fd_pr__nfet_01v8[vdsat]
-    set m1r8 = "$&replica"
   end
 
   if $c = 0
@@ -132,12 +93,6 @@ echo "vcas_v = $vcas8"
 echo "vg_v = $vg8"
 echo "isup_ma = $isup8"
 echo "isup_with_iref_ma = $itot8"
-echo "margin15_v = $margin15"
-echo "margin0_v = $margin0"
-echo "m1r_margin_v = $m1r8"
-echo "m1r_margin0_v = $m1r0"
-echo "m1r_margin15_v = $m1r15"
-echo "smallest margin at code 15 in $worstdev15, at code 0 in $worstdev0"
 .endc
 
 .end

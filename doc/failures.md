@@ -52,3 +52,106 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Cause: 14 fF steps give about 41 MHz a code, and Lg of 11 nH put the whole range low.
 - Fix: 3.2 um units (19 fF steps) and Lg of 9.4 nH: 2.425 to 2.815 GHz, code 3 at 2.6 GHz.
 - Run: the captrim bench.
+
+## Input room still short of the bank
+
+- Symptom: after the repairs below, `make match` at tt gave Re(Z_G) 49.1 ohm and 122 fF of fixed
+  shunt capacitance at RFIN and G (pad, ESD, Cdc plate, bank floor and the routes between the
+  blocks) against a room of 115 fF, so the bank's middle code could not be the shunt element of
+  the simultaneous conjugate match.
+- Cause: the room of the core alone, swept in `make match` over M1 (30, 50 and 80 fingers of
+  4 um), the core current (5, 6.5 and 8 mA) and Ls (1.0, 1.5 and 2.5 nH), peaks at 116 fF (50
+  fingers, 5 mA, 1.5 nH). More current raises the gate's overlap and bulk capacitance faster than
+  gm, and more fingers or more Ls lower Rin. The pad, ESD and Cdc plate alone take about 100 fF.
+- Fix: none within the kit. The input stays Lg alone, and Lg is centred on the extracted netlist
+  so that the typical die trims to the reset code.
+- Run: `make match` (room sweep at its end).
+
+## Replica resistor off the coil's temperature coefficient
+
+- Symptom: the core drew 5.73 mA at ss, -40 C and 4.94 mA at ff, 125 C, 1.62 V from the same
+  replica current.
+- Cause: the replica's 200 ohm source resistor was poly (tc1 0.5e-3) while the degeneration coil it
+  copies is top metal (3.5e-3), so their drops parted by several millivolts over temperature.
+- Fix: a metal 1 resistor (res_generic_m1, 0.3 um by 493 um, tc1 3.2e-3). The coil model now also
+  scales its loss with the kit's top-metal sheet resistance of the corner, as a real coil would,
+  so that the two track over process as well. The core then draws 5.27 to 5.50 mA over the four
+  corners and the ff, 125 C, 1.62 V crossing.
+- Run: the core_op bench at each corner, schematic.
+
+## PMOS input cascode of the bias mirror out of room when fast and hot
+
+- Symptom: the headroom bench gave MPCI -27 mV at ff, 125 C, 1.62 V, code 15, and MPV 38 mV at
+  ss_hot, code 15.
+- Cause: in a high-swing cascode the input device and its cascode share Vsg of the input device.
+  The lvt device's Vth falls to 0.16 V at ff and 125 C, which leaves the pair about 65 mV of
+  margin in all.
+- Attempt 1: a plain mirror with no PMOS cascode, twice as wide. Every margin held, but the copy
+  into REP read 22% high (125 uA at code 8 where 102 uA was meant), because in weak inversion
+  the lvt device's DIBL turns the 0.36 V between the input's and the output's Vds into that much
+  current. Best margin at the crossing: 51 mV (the replica M1r).
+- Attempt 2: the cascoded mirror in regular-Vt pfet_01v8. Its Vsg of 1.2 V at ss and -40 C left
+  the sinks no room (MNCBASE at -130 mV at ss_cold, -34 mV at ss_hot).
+- Attempt 3: the lvt cascode with RXA and RXB scaled from 0.6 to 1.5 times. The crossing's best
+  was 10 mV at 0.6 times, where tt and ff_cold fell under 100 mV. At 1.0 times all four corners
+  hold (112 to 131 mV) and the crossing gives -12 mV (MPCI, code 15).
+- Fix: none that holds the crossing with this kit's PMOS. The four corners are met and the
+  crossing stays in signoff/pending with its figure.
+- Run: the headroom bench of signoff/numtune_dc.toml, schematic.
+
+## VCAS followed the trim code
+
+- Symptom: with the mirror repaired, the replica M1r had 92 mV at code 0 (tt) and the VCAS source
+  MPV 3 to 38 mV at code 15 (ss_hot).
+- Cause: VCAS was an M2 finger's Vgs plus a drop across RV that grew linearly with the trim
+  current, so no RV suited both ends of the code range.
+- Fix: VCAS fed from its own flat 25 uA (15 mirror units into a PMOS diode), with RV at 13.5 kohm.
+  The core margins are then 136 to 198 mV at the corners and 104 mV at the crossing.
+- Run: the headroom bench.
+
+## Trim switches barely on
+
+- Symptom: the bit switches sat in the sinks' drains and had an overdrive of -13 mV at tt and
+  -1 mV at ff, 125 C, 1.62 V.
+- Cause: their sources rode near 0.8 V, so body effect took most of the gate drive.
+- Fix: one switch finger per unit in the source of every sink, the always-on ones with their gates
+  on VDD so that every branch drops the same. Overdrive is now 0.77 V or more.
+- Run: the headroom bench.
+
+## Sink currents high after the switch move
+
+- Symptom: the base sink gave 83 uA and the flat feed 34 uA where 75 and 25 uA were meant.
+- Cause: the new switches carried nrd and nrs of 0.29 squares whatever their width, which put tens
+  of ohms in each source; the schematic's convention is 0.29 / W.
+- Fix: nrd and nrs of 0.29 / W on every new device. Codes 0 and 15 then give 75 and 125 uA.
+- Run: a scratch operating-point run of the bias cell at tt.
+
+## K below 1 with a longer ground lead
+
+- Symptom: with 0.4 nH in the VSS down-bonds, K fell to 0.39 at ff_cold (codes 15 and 7) near
+  1 GHz.
+- Cause: the drain network's RF current returned through the supply bond and the VSS lead that
+  the input loop shares. More damping of the supply decoupling (Rsup 8 to 36 ohm) moved the dip up
+  in frequency and deepened it, and more undamped decoupling deepened the supply resonance.
+- Fix: the drain network (Ld and Rq) draws its supply through 29 ohm of poly and has its own 7.3 pF
+  bypass, so its RF current loops on chip. K at 0.4 nH is then 1.7 or more at every corner.
+- Run: the trimmed bench with `--at lvss_nh=0.4`.
+
+## Output network peaked low
+
+- Symptom: S21 peaked near 2.3 GHz, 4.1 dB under the maximum available gain.
+- Cause: Ld and Co were the lossless conjugate L-network built with a Q 6 coil.
+- Fix: `make match` maximises the transducer gain into 50 ohm with the coil's series loss and
+  oxide capacitance and Co's series resistance, following "Globally optimal impedance
+  transformation with lossy passives", Section II. It gave Ld 5.37 nH and Co 584 fF (13.56 dB,
+  against 13.14 dB for the lossless values built with the same parts), used as 5.4 nH and a
+  17 um MIM. The S21 peak moved to 2.58 GHz on the schematic.
+- Run: `make match` and the captrim bench (s21_peak_ghz).
+
+## Board coil scaled with the chip's metal
+
+- Symptom: an edit to the coil models scaled the off-chip coil's loss with the kit's top-metal
+  sheet resistance as well.
+- Cause: one text replacement hit both coil models.
+- Fix: the board coil keeps its copper loss alone.
+- Run: read in spice/coils.spice while the core was drawn.
