@@ -20,8 +20,8 @@ C {devices/iopin.sym} -680 -610 0 0 {name=p10 lab=VSS}
 
 T {NMOS input, self-biased wide-swing cascode} -420 -140 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} -300 -40 0 0 {name=RN
-W=1
-L=9
+W=1.41
+L=12.7
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -71,12 +71,12 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 170 0 1 {name=l_mni_d sig_type=std_logic lab=nin}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l_mni_g sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 20 230 0 1 {name=l_mni_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 230 0 1 {name=l_mni_s sig_type=std_logic lab=nsi}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l_mni_b sig_type=std_logic lab=VSS}
 T {60 units of 2/1 (100 uA): long L
 for matching and output resistance} -40 250 0 0 0.15 0.15 {}
 
-T {trim sinks: base 45 units, bits 2, 4, 8, 16 units, one 2/1 unit throughout} 300 -300 0 0 0.25 0.25 {}
+T {trim sinks: base 45 units, bits 2, 4, 8, 16 units, one 2/1 unit with a 2/0.5 cascode and a 1/0.15 switch throughout} 300 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNCBASE
 L=0.5
 W=90
@@ -113,31 +113,31 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 320 170 0 1 {name=l_mnbase_d sig_type=std_logic lab=nbase}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l_mnbase_g sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 320 230 0 1 {name=l_mnbase_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 230 0 1 {name=l_mnbase_s sig_type=std_logic lab=nsbase}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l_mnbase_b sig_type=std_logic lab=VSS}
 T {base, 45 units (75 uA):
-never switched, so code 0
+never switched off, so code 0
 still gives 75%; its current
 alone runs through RXB} 260 250 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MSB0
 L=0.15
-W=1
-nf=1
+W=2
+nf=2
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.58
+pd=5.16
+as=0.58
+ps=5.16
+nrd=0.145
+nrs=0.145
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -230 0 1 {name=l_msb0_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 620 -230 0 1 {name=l_msb0_d sig_type=std_logic lab=ns0}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l_msb0_g sig_type=std_logic lab=B0}
-C {devices/lab_pin.sym} 620 -170 0 1 {name=l_msb0_s sig_type=std_logic lab=sb0}
+C {devices/lab_pin.sym} 620 -170 0 1 {name=l_msb0_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -200 0 1 {name=l_msb0_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNCB0
 L=0.5
@@ -154,7 +154,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l_mncb0_d sig_type=std_logic lab=sb0}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l_mncb0_d sig_type=std_logic lab=vpm}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l_mncb0_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l_mncb0_s sig_type=std_logic lab=nb0}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l_mncb0_b sig_type=std_logic lab=VSS}
@@ -175,30 +175,31 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 170 0 1 {name=l_mnb0_d sig_type=std_logic lab=nb0}
 C {devices/lab_pin.sym} 580 200 0 0 {name=l_mnb0_g sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l_mnb0_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 230 0 1 {name=l_mnb0_s sig_type=std_logic lab=ns0}
 C {devices/lab_pin.sym} 620 200 0 1 {name=l_mnb0_b sig_type=std_logic lab=VSS}
-T {bit 0, 2 units (3.3 uA);
-switch 1 um a 2 units, drop
-under 10 mV at Vgs near 1 V} 560 250 0 0 0.15 0.15 {}
+T {bit 0, 2 units (3.3 uA); its switch
+sits in the sink's source with a full
+VDD on its gate, one 1/0.15 finger a
+unit as in every branch} 560 250 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MSB1
 L=0.15
-W=2
-nf=2
+W=4
+nf=4
 mult=1
-ad=0.29
-pd=2.58
-as=0.58
-ps=5.16
-nrd=0.145
-nrs=0.145
+ad=0.87
+pd=7.74
+as=0.87
+ps=7.74
+nrd=0.0725
+nrs=0.0725
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -230 0 1 {name=l_msb1_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l_msb1_d sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 880 -200 0 0 {name=l_msb1_g sig_type=std_logic lab=B1}
-C {devices/lab_pin.sym} 920 -170 0 1 {name=l_msb1_s sig_type=std_logic lab=sb1}
+C {devices/lab_pin.sym} 920 -170 0 1 {name=l_msb1_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l_msb1_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNCB1
 L=0.5
@@ -215,7 +216,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l_mncb1_d sig_type=std_logic lab=sb1}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l_mncb1_d sig_type=std_logic lab=vpm}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l_mncb1_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l_mncb1_s sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l_mncb1_b sig_type=std_logic lab=VSS}
@@ -236,28 +237,28 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 920 170 0 1 {name=l_mnb1_d sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 880 200 0 0 {name=l_mnb1_g sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 920 230 0 1 {name=l_mnb1_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 230 0 1 {name=l_mnb1_s sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 920 200 0 1 {name=l_mnb1_b sig_type=std_logic lab=VSS}
 T {bit 1, 4 units (6.7 uA)} 860 250 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MSB2
 L=0.15
-W=4
-nf=4
+W=8
+nf=8
 mult=1
-ad=0.58
-pd=5.16
-as=0.87
-ps=7.74
-nrd=0.0725
-nrs=0.0725
+ad=1.45
+pd=12.9
+as=1.45
+ps=12.9
+nrd=0.03625
+nrs=0.03625
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -230 0 1 {name=l_msb2_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 1220 -230 0 1 {name=l_msb2_d sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l_msb2_g sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 1220 -170 0 1 {name=l_msb2_s sig_type=std_logic lab=sb2}
+C {devices/lab_pin.sym} 1220 -170 0 1 {name=l_msb2_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -200 0 1 {name=l_msb2_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNCB2
 L=0.5
@@ -274,7 +275,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_mncb2_d sig_type=std_logic lab=sb2}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_mncb2_d sig_type=std_logic lab=vpm}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l_mncb2_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l_mncb2_s sig_type=std_logic lab=nb2}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l_mncb2_b sig_type=std_logic lab=VSS}
@@ -295,28 +296,28 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l_mnb2_d sig_type=std_logic lab=nb2}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l_mnb2_g sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 1220 230 0 1 {name=l_mnb2_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l_mnb2_s sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1220 200 0 1 {name=l_mnb2_b sig_type=std_logic lab=VSS}
 T {bit 2, 8 units (13.3 uA)} 1160 250 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 1500 -200 0 0 {name=MSB3
 L=0.15
-W=8
-nf=8
+W=16
+nf=16
 mult=1
-ad=1.16
-pd=10.32
-as=1.45
-ps=12.9
-nrd=0.03625
-nrs=0.03625
+ad=2.61
+pd=23.22
+as=2.61
+ps=23.22
+nrd=0.01812
+nrs=0.01812
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -230 0 1 {name=l_msb3_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 1520 -230 0 1 {name=l_msb3_d sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1480 -200 0 0 {name=l_msb3_g sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 1520 -170 0 1 {name=l_msb3_s sig_type=std_logic lab=sb3}
+C {devices/lab_pin.sym} 1520 -170 0 1 {name=l_msb3_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1520 -200 0 1 {name=l_msb3_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 0 0 0 {name=MNCB3
 L=0.5
@@ -333,7 +334,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l_mncb3_d sig_type=std_logic lab=sb3}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l_mncb3_d sig_type=std_logic lab=vpm}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l_mncb3_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l_mncb3_s sig_type=std_logic lab=nb3}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l_mncb3_b sig_type=std_logic lab=VSS}
@@ -354,7 +355,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 170 0 1 {name=l_mnb3_d sig_type=std_logic lab=nb3}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l_mnb3_g sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 1520 230 0 1 {name=l_mnb3_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1520 230 0 1 {name=l_mnb3_s sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l_mnb3_b sig_type=std_logic lab=VSS}
 T {bit 3, 16 units (26.7 uA)} 1460 250 0 0 0.15 0.15 {}
 
@@ -406,8 +407,8 @@ T {480/0.5: wide and short, Vdsat near
 Vsg(MPI) - Vsd(MPI) to work with} -420 -660 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/res_high_po.sym} 0 -440 0 0 {name=RXA
-W=1
-L=1
+W=1.41
+L=1.41
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -415,18 +416,20 @@ C {devices/lab_pin.sym} 0 -470 0 1 {name=l_rxa_p sig_type=std_logic lab=vpg}
 C {devices/lab_pin.sym} 0 -410 0 1 {name=l_rxa_m sig_type=std_logic lab=vpm}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l_rxa_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -340 0 0 {name=RXB
-W=1
-L=2.3
+W=1.41
+L=3.24
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -370 0 1 {name=l_rxb_p sig_type=std_logic lab=vpm}
 C {devices/lab_pin.sym} 0 -310 0 1 {name=l_rxb_m sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l_rxb_b sig_type=std_logic lab=VSS}
-T {RXA 0.7 k carries all of the trim current,
-RXB 1.1 k only the base: the cascode bias
-vpg - vpc grows about 1.25x from code 0 to 15,
-as the window between MPI and MPCI moves} -420 -400 0 0 0.15 0.15 {}
+T {RXA carries all of the trim current, RXB only
+the base: vpg - vpc grows about 1.25x from code 0
+to 15, as the window between MPI and MPCI moves.
+At ff 125 C and 1.62 V lvt's Vth of 0.16 V leaves
+the pair 65 mV in all, and no split of RXA and
+RXB gives both 100 mV there} -420 -400 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=MPO
 L=2
@@ -473,26 +476,26 @@ at ss -40 C and 1.62 V} 260 -550 0 0 0.15 0.15 {}
 T {VCAS stack} 600 -940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MPV
 L=2
-W=60
-nf=12
+W=120
+nf=24
 mult=1
-ad=8.7
-pd=63.48
-as=10.15
-ps=74.06
-nrd=0.00483
-nrs=0.00483
+ad=17.4
+pd=126.96
+as=18.85
+ps=137.54
+nrd=0.00242
+nrs=0.00242
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -830 0 1 {name=l_mpv_s sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 580 -800 0 0 {name=l_mpv_g sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=l_mpv_g sig_type=std_logic lab=vpf}
 C {devices/lab_pin.sym} 620 -770 0 1 {name=l_mpv_d sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 620 -800 0 1 {name=l_mpv_b sig_type=std_logic lab=VDD}
-T {quarter of MPO (25 uA), not cascoded:
-VDD - VCAS falls to 0.35 V at ss 125 C, code 15;
-it follows the code like the core} 560 -750 0 0 0.15 0.15 {}
+T {copy of MPF (25 uA, flat), not cascoded:
+VCAS is the Vgs of an M2 finger plus a fixed
+offset, so M1's margin holds from code 0 to 15} 560 -750 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=MNV
 L=0.15
@@ -517,48 +520,47 @@ T {1/0.15 at 25 uA: the current
 density of M2 (25 uA/um)} 560 -550 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=RV
-W=1
-L=32
+W=1.41
+L=58
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 900 -630 0 1 {name=l_rv_p sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 900 -570 0 1 {name=l_rv_m sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 -600 0 0 {name=l_rv_b sig_type=std_logic lab=VSS}
-T {10.5 kohm: sets the Vds of M1
-near 0.27 V at code 8} 860 -550 0 0 0.15 0.15 {}
+T {about 13.5 kohm at a flat 25 uA: 0.34 V over
+an M2 finger's Vgs sets the Vds of M1 and M1r} 860 -550 0 0 0.15 0.15 {}
 
 T {gate bias} 1200 -940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -800 0 0 {name=CREP
-W=45
-L=45
+W=26
+L=26
 MF=1
 model=cap_mim_m3_1
 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -800 0 0 {name=CREPB
+W=26
+L=26
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -830 0 1 {name=l_crepb_c0 sig_type=std_logic lab=REP}
+C {devices/lab_pin.sym} 1300 -770 0 1 {name=l_crepb_c1 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 -800 0 0 {name=CREPC
+W=26
+L=26
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -830 0 1 {name=l_crepc_c0 sig_type=std_logic lab=REP}
+C {devices/lab_pin.sym} 1400 -770 0 1 {name=l_crepc_c1 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1200 -830 0 1 {name=l_crep_c0 sig_type=std_logic lab=REP}
-C {devices/lab_pin.sym} 1200 -770 0 1 {name=l_crep_c1 sig_type=std_logic lab=repb}
-T {4.1 pF: with 1/gm of the replica
+C {devices/lab_pin.sym} 1200 -770 0 1 {name=l_crep_c1 sig_type=std_logic lab=VSS}
+T {4.1 pF in three 26 um units (the generator stops at 30 um): with 1/gm of the replica
 (about 0.6 k) a pole near 65 MHz
 filters mirror noise before RB.
 c0 (capm, top) on REP,
 c1 (met3, bottom) to VSS} 1160 -750 0 0 0.15 0.15 {}
-C {devices/res.sym} 1200 -620 0 0 {name=RESR
-value=5
-footprint=1206
-device=resistor
-m=1}
-C {devices/lab_pin.sym} 1200 -650 0 1 {name=l_resr_p sig_type=std_logic lab=repb}
-C {devices/lab_pin.sym} 1200 -590 0 1 {name=l_resr_m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1320 -620 0 0 {name=CBOT
-m=1
-value=30f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1320 -650 0 1 {name=l_cbot_p sig_type=std_logic lab=repb}
-C {devices/lab_pin.sym} 1320 -590 0 1 {name=l_cbot_m sig_type=std_logic lab=VSS}
-T {estimates for CREP: RESR 5 ohm plate and via
-series resistance, CBOT 30 fF bottom plate
-(45 x 45 um of met3) to substrate} 1160 -560 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/res_high_po.sym} 1500 -800 0 0 {name=RB
 W=0.69
@@ -573,58 +575,128 @@ T {60 kohm, 30 times the 2 kohm
 that the gate sees at match,
 so its noise stays near 0.15 dB} 1460 -750 0 0 0.15 0.15 {}
 
-T {wire estimates} 1800 -940 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1800 -800 0 0 {name=CWREP
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -830 0 1 {name=l_cwrep_p sig_type=std_logic lab=REP}
-C {devices/lab_pin.sym} 1800 -770 0 1 {name=l_cwrep_m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1900 -800 0 0 {name=CWVG
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -830 0 1 {name=l_cwvg_p sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1900 -770 0 1 {name=l_cwvg_m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -800 0 0 {name=CWVCAS
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -830 0 1 {name=l_cwvcas_p sig_type=std_logic lab=VCAS}
-C {devices/lab_pin.sym} 2000 -770 0 1 {name=l_cwvcas_m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1800 -600 0 0 {name=CWVNG
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 -630 0 1 {name=l_cwvng_p sig_type=std_logic lab=vng}
-C {devices/lab_pin.sym} 1800 -570 0 1 {name=l_cwvng_m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1900 -600 0 0 {name=CWIREF
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1900 -630 0 1 {name=l_cwiref_p sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 1900 -570 0 1 {name=l_cwiref_m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2000 -600 0 0 {name=CWVPG
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2000 -630 0 1 {name=l_cwvpg_p sig_type=std_logic lab=vpg}
-C {devices/lab_pin.sym} 2000 -570 0 1 {name=l_cwvpg_m sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 2100 -600 0 0 {name=CWVPC
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2100 -630 0 1 {name=l_cwvpc_p sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 2100 -570 0 1 {name=l_cwvpc_m sig_type=std_logic lab=VSS}
-T {REP 20 fF: 60 um of met2 to the core
-VG 15 fF: 40 um of met2 to the gate of M1
-VCAS 15 fF: 40 um of met2 to the core
-vng, IREF 10 fF: gate lines across the sink array
-vpg 15 fF, vpc 10 fF: gate lines of the PMOS array} 1760 -540 0 0 0.15 0.15 {}
+T {always-on switches and the flat VCAS feed} 0 340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSI
+L=0.15
+W=60
+nf=60
+mult=1
+ad=8.99
+pd=79.98
+as=8.99
+ps=79.98
+nrd=0.004833
+nrs=0.004833
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 370 0 1 {name=l_msi_d sig_type=std_logic lab=nsi}
+C {devices/lab_pin.sym} -20 400 0 0 {name=l_msi_g sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 430 0 1 {name=l_msi_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 400 0 1 {name=l_msi_b sig_type=std_logic lab=VSS}
+T {always on, one 1/0.15 finger a unit
+like every trim switch, so that
+every branch drops the same} -40 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MSBASE
+L=0.15
+W=45
+nf=45
+mult=1
+ad=6.67
+pd=59.34
+as=6.96
+ps=61.92
+nrd=0.006444
+nrs=0.006444
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 370 0 1 {name=l_msbase_d sig_type=std_logic lab=nsbase}
+C {devices/lab_pin.sym} 280 400 0 0 {name=l_msbase_g sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 430 0 1 {name=l_msbase_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 400 0 1 {name=l_msbase_b sig_type=std_logic lab=VSS}
+T {always on, 45 units} 260 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MNCF
+L=0.5
+W=30
+nf=15
+mult=1
+ad=4.64
+pd=36.64
+as=5.22
+ps=41.22
+nrd=0.009667
+nrs=0.009667
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 1 {name=l_mncf_d sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l_mncf_g sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2420 30 0 1 {name=l_mncf_s sig_type=std_logic lab=nf}
+C {devices/lab_pin.sym} 2420 0 0 1 {name=l_mncf_b sig_type=std_logic lab=VSS}
+T {flat 15 units (25 uA) for VCAS:
+its offset over the replica's Vgs
+must not follow the code} 2360 50 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MNF
+L=1
+W=30
+nf=15
+mult=1
+ad=4.64
+pd=36.64
+as=5.22
+ps=41.22
+nrd=0.009667
+nrs=0.009667
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 170 0 1 {name=l_mnf_d sig_type=std_logic lab=nf}
+C {devices/lab_pin.sym} 2380 200 0 0 {name=l_mnf_g sig_type=std_logic lab=vng}
+C {devices/lab_pin.sym} 2420 230 0 1 {name=l_mnf_s sig_type=std_logic lab=nsf}
+C {devices/lab_pin.sym} 2420 200 0 1 {name=l_mnf_b sig_type=std_logic lab=VSS}
+T {15 units} 2360 250 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MSF
+L=0.15
+W=15
+nf=15
+mult=1
+ad=2.32
+pd=20.64
+as=2.61
+ps=23.22
+nrd=0.01933
+nrs=0.01933
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 370 0 1 {name=l_msf_d sig_type=std_logic lab=nsf}
+C {devices/lab_pin.sym} 2380 400 0 0 {name=l_msf_g sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 430 0 1 {name=l_msf_s sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 400 0 1 {name=l_msf_b sig_type=std_logic lab=VSS}
+T {always on, 15 units} 2360 450 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -800 0 0 {name=MPF
+L=2
+W=120
+nf=24
+mult=1
+ad=18.85
+pd=137.5
+as=18.85
+ps=137.5
+nrd=0.002417
+nrs=0.002417
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -830 0 1 {name=l_mpf_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2380 -800 0 0 {name=l_mpf_g sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 2420 -770 0 1 {name=l_mpf_d sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 2420 -800 0 1 {name=l_mpf_b sig_type=std_logic lab=VDD}
+T {diode of the flat feed, as MPV} 2360 -750 0 0 0.15 0.15 {}
