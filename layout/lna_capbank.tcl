@@ -26,17 +26,20 @@ proc device {generator x y orient args} {
     getcell $def $orient child 0 0 parent ${x}um ${y}um
 }
 
-# unit cell, 4.8 um wide: MIM on top, switch under it, pull-up below
+# The pitch keeps each MIM 1.34 um from the next unit's met3 plate (capm.11)
+set pitch 5.3
+
+# unit cell: MIM on top, switch under it, pull-up below
 load lna_capbank_unit -silent
-device sky130_fd_pr__cap_mim_m3_1 2.4 69.18 90 w 3.2 l 3.2 ccov 40
+device sky130_fd_pr__cap_mim_m3_1 [expr {$pitch / 2}] 69.43 90 w 3.7 l 3.7 ccov 40
 device sky130_fd_pr__nfet_01v8 1.5 64.1 0 w 2.5 l 0.15 nf 2 guard 1 viadrn 0
 device sky130_fd_pr__res_high_po_0p35 3.16 31.0 0 w 0.35 l 26 nx 5 m 2 guard 0 vias 0
 
 # TOP strap on the MIM's top contact; it abuts in the array
-rect m4 0 69.485 4.8 70.335
+rect m4 0 69.735 $pitch 70.585
 
 # VSS rail on the switch's guard ring, sources tied to the ring
-rect m1 0 65.95 4.8 66.32
+rect m1 0 65.95 $pitch 66.32
 foreach x {0.8 1.5 2.2} { via mcon li m1 $x 66.135 }
 rect li 0.535 63.9 0.935 64.3
 rect li 2.065 63.9 2.465 64.3
@@ -97,29 +100,29 @@ foreach x {2.0 2.4 2.8} { via mcon li m1 $x 1.04 }
 # top cell: bits in array order, each as bit, first unit, unit after its last
 set groups {{0 0 1} {1 1 3} {2 3 7}}
 set units [lindex $groups end end]
-set width [expr {4.8 * $units}]
+set width [expr {$pitch * $units}]
 
 load lna_capbank -silent
 box values 0 0 0 0
 getcell lna_capbank_unit child 0 0 parent 0 0
-box values 0um 0um 4.8um 70um
+box values 0um 0um ${pitch}um 70um
 array $units 1
 identify unit
 
 foreach group $groups {
     lassign $group bit first last
-    set left [expr {4.8 * $first}]
-    set right [expr {4.8 * $last}]
+    set left [expr {$pitch * $first}]
+    set end [expr {$pitch * ($last - 1)}]
 
     # code and feed tracks of the bit
-    rect m1 [expr {$left + 2.1}] -0.91 [expr {$right - 0.15}] -0.59
-    rect m1 [expr {$left + 1.25}] -1.71 [expr {max($right - 3.05, $left + 3.5)}] -1.39
+    rect m1 [expr {$left + 2.1}] -0.91 [expr {$end + 4.65}] -0.59
+    rect m1 [expr {$left + 1.25}] -1.71 [expr {max($end + 1.75, $left + 3.5)}] -1.39
     box values [expr {$left + 3.3}]um -0.75um [expr {$left + 3.3}]um -0.75um
     label C$bit c m1
 
     # stubs from each unit down to the tracks
     for {set col $first} {$col < $last} {incr col} {
-        set x [expr {4.8 * $col}]
+        set x [expr {$pitch * $col}]
         rect m2 [expr {$x + 4.2}] -0.75 [expr {$x + 4.5}] 0
         via via1 m1 m2 [expr {$x + 4.35}] -0.75
         rect m2 [expr {$x + 1.35}] -1.55 [expr {$x + 1.65}] 0
@@ -142,8 +145,8 @@ rect m1 -0.9 -4.6 -0.5 66.32
 rect m1 -0.9 65.95 0 66.32
 
 # ports, all on metal of this cell
-rect m4 0 69.485 1.0 70.335
-box values 0.5um 69.91um 0.5um 69.91um
+rect m4 0 69.735 1.0 70.585
+box values 0.5um 70.16um 0.5um 70.16um
 label TOP c m4
 box values 1.0um -2.35um 1.0um -2.35um
 label VDD c m1

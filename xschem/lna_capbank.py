@@ -8,7 +8,7 @@ from pathlib import Path
 PDK = "sky130_fd_pr/"
 
 # Unit MIM side in um; the kit model gives 2 fF/um2 over the drawn side plus 0.15 um
-UNIT_SIDE = 3.2
+UNIT_SIDE = 3.7
 UNIT_FF = 2.0 * (UNIT_SIDE + 0.15) ** 2
 
 # Pull-up legs of each unit, in the order drawn from the switch drain to the inverter
@@ -80,9 +80,9 @@ for col, (bit, suffix) in enumerate(units):
     plate = "plate%s" % tag
     first = col == 0
     mim("Cunit%s" % tag, x, 0, "TOP", plate,
-        "%g x %g um, about %.0f fF:\\n19 fF steps, 56 MHz a code at the\\nS11 minimum on average" % (UNIT_SIDE, UNIT_SIDE, UNIT_FF) if first else "unit")
+        "%g x %g um, about %.0f fF a unit:\\n26 fF steps at tt, 22 to 31 fF\\nover the corners" % (UNIT_SIDE, UNIT_SIDE, UNIT_FF) if first else "unit")
     nmos("Mswitch%s" % tag, x, 160, plate, "C%d" % bit, "VSS", "VSS", 5, 2, 0.725, 1.45, 5.58, 11.16,
-         "5 um in 2 fingers, shared drain:\\nabout 130 ohm on, Q 21 at code 7;\\n2.3 fF off at 1.8 V, in series with\\nthe unit, sets most of the floor" if first else "unit switch")
+         "5 um in 2 fingers, shared drain:\\nabout 130 ohm on, Q 16 at code 7;\\n2.3 fF off at 1.8 V, in series with\\nthe unit, sets most of the floor" if first else "unit switch")
 
     # pull-up, leg by leg from the drain
     nodes = [plate] + ["pull%s_%d" % (tag, k) for k in range(1, LEGS)] + ["inv%d" % bit]
