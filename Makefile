@@ -51,7 +51,7 @@ test: netlists
 # Every configuration in signoff/ except the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff

@@ -3,8 +3,9 @@
 * deck and the last .param wins. A command bench must write it ahead of the sign-off header, or
 * these values would override a row's `at`.
 
-* Input coil on the board, sized by the captrim bench; the VSS down-bonds; the reset codes
-.param lg_nh=9.4 lvss_nh=0.1 bias_code=8 cap_code=4
+* Input coil on the board, centred by the captrim and trimmed benches on the extracted cells so that
+* the typical die trims to cap code 3; the VSS down-bonds; the reset codes
+.param lg_nh=8.5 lvss_nh=0.1 bias_code=8 cap_code=4
 
 * Supply and reference steady from the start; the powerup bench ramps them from zero
 .param power_ramp=0 ramp_us=1

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech"
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|unable to open", re.I | re.M)
 
 
@@ -41,9 +41,27 @@ def describe(netlists):
     return ", ".join(f"{name} {'extracted' if path.parent.name == 'extracted' else 'schematic'}" for name, path in netlists.items())
 
 
-def header(process="tt", temp=27.0, vdd=1.8):
-    """Models, temperature and supply for a deck run outside sign-off."""
-    return f".lib {KIT_LIBRARY} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+def header(process="tt", temp=27.0, vdd=1.8, rescap="typical"):
+    """Models, temperature and supply for a deck run outside sign-off, loaded from the kit's
+    continuous model files in the same order as sign-off loads them, without mismatch."""
+    passives = {"typical": ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
+                "low": ("low", "res_low__cap_low")}
+    if rescap not in passives:
+        raise ValueError(f"rescap is typical, high or low, not {rescap}")
+    level, corner = passives[rescap]
+    models = KIT / "combined"
+    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1"]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{level}.spice",
+             f"continuous/parameters_cap_{level}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice", f"rescap/{corner}.spice",
+              f"rescap/{corner}__lin.spice"]
+    for name in files:
+        if not (models / name).is_file():
+            raise SimulationError(f"the kit has no {models / name}")
+        lines.append(f".include {models / name}")
+    return "\n".join(lines + [f".temp {temp}", f".param vdd={vdd}"]) + "\n"
 
 
 def with_root(text):

@@ -1,16 +1,15 @@
 * numtune_lna: the macro's top level
 *
-* Element values follow `make match` at tt on the schematic cells (simultaneous conjugate match of
-* numtune_amp at 2.6 GHz, K 5.78, |delta| 0.715, MAG 16.2 dB):
-*   output: shunt Ld 7.05 nH and series Co 453 fF; used as Ld 7.1 nH and a 15 um MIM of 459 fF,
-*     the nearest round coil value and MIM side.
-*   input: Z_G is 39.4 + j163 ohm, whose real part is below 50 ohm, so the ideal L-network would
-*     put its shunt capacitor on the board side of Lg. We use Lg alone (ideal 9.97 nH, |Gamma|
-*     0.12 at code 0) and trim with the bank. Lg is 9.4 nH in the bench, which puts the S11
-*     minimum of code 3 at 2.6 GHz with Lg's own loss and the bias cell's load in place.
+* Element values follow `make match` at tt on the extracted cells (numtune_amp at 2.6 GHz, K 3.56,
+* |delta| 0.724, MAG 16.6 dB at cap code 0):
+*   output: the lossy-passive optimum with Ld at Q 6 is 5.30 nH and 575 fF; used as Ld 5.2 nH, which
+*     gives the most S21 at 2.6 GHz in the bench, and a 17 um MIM of 588 fF.
+*   input: Z_G is 39.1 + j165 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip fits
+*     the conjugate solution and Lg stands alone. Its value is a bench default (benches/defaults.spice),
+*     centred so that the typical die trims to cap code 3.
 
 .subckt numtune_lna RFIN RFOUT VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
-+ ld_nh=5.4 co_w=17
++ ld_nh=5.2 co_w=17
 XAMP RFIN D VDD vdd_rf VSS IREF B0 B1 B2 B3 C0 C1 C2 numtune_amp
 
 * Output network: shunt coil to the supply, series capacitor to the port
@@ -23,9 +22,9 @@ Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
 .ends numtune_lna
 
 * The amplifier up to its drain: the two-port that the output network matches
-* Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 89 ohm, Cin 242 fF):
-* the gate's overlap and bulk capacitance sit across the degenerated input, so a larger Ls no
-* longer raises Rin. Rq of about 485 ohm holds the drain load near 300 ohm.
+* Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 98 ohm, Cin 242 fF
+* extracted): the gate's overlap and bulk capacitance sit across the degenerated input, so a larger
+* Ls no longer raises Rin. Rq of about 485 ohm holds the drain load near 300 ohm.
 .subckt numtune_amp RFIN D VDD VDDRF VSS IREF B0 B1 B2 B3 C0 C1 C2
 + ls_nh=1.5 rq_l=3
 

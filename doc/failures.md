@@ -155,3 +155,28 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Cause: one text replacement hit both coil models.
 - Fix: the board coil keeps its copper loss alone.
 - Run: read in spice/coils.spice while the core was drawn.
+
+## Bank span short at the top codes
+
+- Symptom: with all three blocks extracted and the 3.2 um bank, the typical die trimmed to cap code 3
+  only with Lg at 8.8 nH or less, while captrim_low (2.45 GHz at most) needed Lg of 8.95 nH or more;
+  at 8.8 nH code 7 sat at 2.47 GHz.
+- Cause: binary steps move the S11 minimum less at the top codes, and the lower codes match deeper at
+  2.6 GHz (Re(Z_G) is 39 ohm), which pulls the trimmed code one to two codes under the one whose
+  minimum sits at 2.6 GHz.
+- Fix: unit MIMs of 3.7 um (about 25 fF steps extracted at tt) and Lg of 8.5 nH: the S11 minimum runs
+  from 2.405 to 2.890 GHz and the typical die trims to code 3. The coarser steps cost trimmed S11
+  (-13.6 dB at tt where the 3.2 um bank gave -16.5 dB at code 2), which is the range against
+  resolution trade of a 3-bit bank.
+- Runs: the captrim and trimmed benches at tt, extracted, with `--at lg_nh` from 8.3 to 9.2 nH, and a
+  scratch sweep of the unit side from 3.2 to 3.9 um on the extracted bank.
+
+## make match stalled on a floating pad
+
+- Symptom: `make match` ran for over 15 minutes; every cap code's operating point failed gmin and
+  source stepping and fell back to a transient one.
+- Cause: in the match two-port RFIN had no DC path, since Lg is not there, so the pad floated behind
+  the reverse-biased ESD diodes.
+- Fix: a 1 uH return from RFIN to ground in the two-port, as the board gives through Lg. Our own runs
+  also load the kit's models in the order sign-off does.
+- Run: `make match` (23 s after the fix).
