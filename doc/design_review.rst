@@ -3,9 +3,12 @@ Design review
 
 The plan of numtune was read against the specification by reviewers who had no part in it. They
 worked concrete cases by hand and in small nodal models, and each fault below comes with the case
-that shows it. A second reading of the plan added the trim-direction case at the end. The table
-keeps each fault, how serious it is, what was done about it, and which row, test or run covers it
-now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`` runs them all.
+that shows it. A second reading of the plan added the trim-direction case, a reading of the first
+cut added the cases from the input room on, and a reading of the plan for the drawn blocks added the
+last ones. The table keeps each fault, how serious it is, what was done about it, and which row,
+test or run covers it now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``, and
+``row numtune_dc:x`` of ``signoff/numtune_dc.toml``; ``make check`` runs them all. Figures are from
+the runs that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -22,8 +25,8 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
      - VSS through several down-bonds (0.1 nH, 0.05 ohm in the bench surroundings), RFOUT returns
        to the macro's VSS, the 26 pF supply decoupling has a series resistor for Q under 1, and
        the match two-port is taken in the bench surroundings.
-     - rows k and delta (0.1 to 10 GHz, trimmed codes and the four code extremes); ``make match``.
-       The crossing run with a 0.2 nH lead is not run yet (pending ``crossings``).
+     - rows k and delta (0.1 to 10 GHz, trimmed codes and the four code extremes); ``make match``;
+       the 0.2 and 0.4 nH lead runs of doc/crossings.md.
    * - Room for the bank: for an 80 ohm core the network takes about 40 fF of shunt
        capacitance while the pad and ESD alone are 100 to 150 fF, so no code could reach 2.6 GHz.
      - serious
@@ -34,14 +37,14 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
    * - S21 spread over 4 dB: the drain coil's Q moves from 7.8 to 4.5 over temperature, and with
        gm at a flat current the spread came to 4.7 to 5.4 dB.
      - serious
-     - Rq (res_high_po) across Ld inside the output two-port. The rising core current is not
-       built yet, so the bias is flat.
-     - rows s21 and s21_top and the s21_spread_db goal; the slope is pending
-       (``bias_temperature_slope``).
+     - Rq (res_high_po) across Ld inside the output two-port, and a replica resistor that tracks
+       the coil (see the core-current case below), which keeps the spread under 3 dB with a flat
+       current.
+     - rows s21 and s21_top and the s21_spread_db goal.
    * - Noise of RB, Lg and the bank pull-ups: a 5 kohm RB cost 1.1 to 2.4 dB, a 20 to 37 nH Lg
        0.8 to 1.5 dB, 20 kohm pull-ups 0.3 to 0.9 dB.
      - serious
-     - RB of res_high_po near 60 kohm, pull-ups of 260 kohm, Lg near 10 nH.
+     - RB of res_high_po near 60 kohm, a pull-up of 268 kohm on every bank unit, Lg of 8.5 nH.
      - rows nf and nf_mismatch, and the resistive-pad test of the noise figure
        (tests/test_noise_figure.py: -3.01 dB, 3.01 dB at 290 K and 3.75 dB at 125 C).
    * - Three-point parabola fit of S11 misplaces a minimum 91 MHz away by a further 149 MHz and
@@ -53,8 +56,8 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
    * - Bias target: the tester reads supply current (5.4 mA at code 8) while the plan aimed at the
        core's 5.0 mA.
      - moderate
-     - One target, the supply current at 27 C and 1.8 V, in numtune/trimmed.py.
-     - row power; the trimmed bench prints trim_supply_ma.
+     - One target, the supply current at code 8 at tt, 27 C and 1.8 V, in numtune/design.py.
+     - row trim_target; row power.
    * - Replica at Vds = Vgs left M1 10 to 20% low.
      - moderate
      - A 1/50 copy of M2 gated from VCAS sits above the replica in lna_core.
@@ -67,7 +70,7 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
      - every run of the trimmed bench.
    * - Seven steps of 50 MHz cannot span 2.40 to 2.80 GHz.
      - moderate
-     - Unit MIM of 3.2 um: steps of 25 to 80 MHz on the bench's 5 MHz grid, 56 MHz on average.
+     - Unit MIM of 3.7 um (see the bank-span case below): S11 minimum from 2.405 to 2.890 GHz at tt, 55 to 95 MHz a code, 69 MHz on average.
      - rows captrim_low and captrim_high.
    * - .noise counted the output port's resistor, 0.3 dB high at ss_hot.
      - moderate
@@ -87,13 +90,13 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
      - the trimmed bench takes about 10 s a run.
    * - RB settles the gate over 0.1 to 0.5 us.
      - moderate
-     - The func bench starts from the operating point and measures the tone after it has
-       settled.
-     - rows function_tt and function.
+     - The func bench starts from the operating point; the powerup bench ramps VDD and IREF from
+       zero and waits for the gate.
+     - rows function_tt and function; rows powerup_settle and powerup_idle (2.0 to 2.9 us and 5.60 to 5.78 mA over the corners).
    * - A plain cascode on the PMOS side has only 0.78 V at ss, 1.62 V, -40 C.
      - moderate
-     - Wide-swing cascodes in lna_bias, and the func bench prints the smallest margin.
-     - func bench figure headroom_mirror_mv (121 mV or more at the four corners).
+     - Wide-swing cascodes in lna_bias; the headroom bench reads every device's margin.
+     - row numtune_dc:headroom (112 to 131 mV over the corners).
    * - Trim direction (second reading): a die tuned low looks like the model at a higher code, so
        a rule that picks the code whose model S11 best matches the measurement adds capacitance
        and trims the wrong way.
@@ -108,5 +111,115 @@ now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``; ``make check`
      - serious
      - M1 cut to 200 um with Ls of 1.5 nH. The input is then a series coil alone, best near
        code 0, and the bank adds capacitance past the ideal match on the upper codes, which the
-       -10 dB row allows (trimmed S11 -13.5 to -15.6 dB over the corners).
+       -10 dB row allows.
      - rows s11 and captrim_*; ``make match``.
+   * - Input room used up before layout: Re(Z_G) 39.4 ohm, 143 fF of fixed shunt capacitance
+       against a room of 81 fF, the trimmed code 2 at tt, and 17 fF more at the gate broke
+       captrim_high.
+     - serious
+     - No combination of the kit's levers gets there. The sweep in ``make match`` (M1 of 30, 50
+       and 80 fingers, 5 to 8 mA, Ls of 1.0 to 2.5 nH) peaks at a room of 116 fF, while the pad,
+       ESD and Cdc plate alone take about 100 fF; on the extracted cells Re(Z_G) is 39.1 ohm with
+       138 fF fixed against 97 fF. Lg stays alone and is centred on the extracted netlist (8.5 nH),
+       with a wider bank so that the range holds at both ends.
+     - ``make match``; rows captrim_low, captrim_high, cap_code_centred (code 3 at tt), s11 and
+       s11_untrimmed.
+   * - K below 1 with a longer ground lead: 0.47 at ff_cold and 0.94 at tt with 0.4 nH in the
+       VSS down-bonds.
+     - serious
+     - The lead is a bench parameter (0.1 nH), printed by every bench. More damping of the supply
+       decoupling made the dip worse; the drain network now draws its supply through 29 ohm with
+       its own 7.3 pF bypass, so its RF current loops on chip.
+     - rows k_long_lead, delta_long_lead and long_lead_applied (K 1.76 or more at 0.4 nH); doc/crossings.md at
+       0.2 and 0.4 nH.
+   * - PMOS input cascode of the bias mirror out of saturation at ff, 125 C, 1.62 V (-23 mV), and
+       the replica M1r at 55 mV at code 0.
+     - serious
+     - Three attempts (doc/failures.md) found no PMOS sizing in this kit that holds the crossing:
+       a lvt high-swing cascode pair shares about 65 mV there. The four corners are met, and the
+       core devices hold the crossing, after a flat VCAS feed and trim switches in the sink
+       sources. The crossing's mirror margin stays open with its best figure.
+     - rows numtune_dc:headroom and switch_margin (112 to 131 mV over the corners); numtune_dc:headroom_fast_hot_low
+       (-12.5 mV, pending); row function_fast_hot_low (10.15 dB).
+   * - Core current falling with temperature (5.73 mA at ss, -40 C, 4.94 mA at ff, 125 C, 1.62 V)
+       from a poly replica resistor against a top-metal coil.
+     - serious
+     - Replica resistor of metal 1, and the coil model's loss follows the kit's top-metal sheet
+       corner. The core follows IREF within 5% over temperature (5.27 to 5.50 mA). The rising
+       current is not built, because the extracted S21 at ss_hot stays at 10 dB or more and the
+       spread over the four corners at 3 dB or less (10.51 dB at ss_hot, 2.49 dB of spread).
+     - rows s21, s21_mismatch and the s21_spread_db goal; the core_op bench at the corners.
+   * - Output network off centre: S21 peaked near 2.3 GHz, 4.1 dB under the maximum available gain.
+     - serious
+     - ``make match`` sizes Ld and Co for the most power into 50 ohm with the coil's loss and prints
+       each element's loss ("Globally optimal impedance transformation with lossy passives",
+       Section II). Ld 5.2 nH, Co 588 fF.
+     - row s21_peak (2.555 GHz at tt); ``make match``.
+   * - Code drivers at a fixed 1.8 V, and trim switches barely on at ff, 125 C, 1.62 V.
+     - moderate
+     - Code pins driven from {vdd} through 1 kohm; the switches moved to the sink sources.
+     - row numtune_dc:switch_margin (781 mV or more).
+   * - Headroom read at one code only, which hid the replica's 55 mV at code 0.
+     - moderate
+     - The headroom bench takes every device that carries current at codes 0, 8 and 15, on the
+       schematic, because device probes do not survive extraction.
+     - rows of signoff/numtune_dc.toml.
+   * - No power-up run.
+     - moderate
+     - The powerup bench ramps VDD over 1 us and IREF after it, and takes the idle current from
+       the transient once the gate has settled.
+     - rows powerup_settle and powerup_idle (2.0 to 2.9 us and 5.60 to 5.78 mA over the corners).
+   * - Trim direction: a code chosen as the one whose model S11 best copies the measurement adds
+       capacitance to a die tuned low.
+     - serious
+     - Stays with the production trim procedure, which is not built yet.
+     - pending ``trim_procedure``.
+   * - Trim at 27 C against cold S11 (-13.55 dB trimmed against -13.66 dB untrimmed at ff_cold).
+     - moderate
+     - Stays with the production trim procedure, which is not built yet. The trimmed bench already
+       trims at 27 C and measures at the corner's temperature.
+     - rows s11 and s11_untrimmed; pending ``trim_procedure``.
+   * - Circuit faults hidden once their block is drawn: a patch of a drawn block's schematic no
+       longer reaches the simulation.
+     - serious
+     - The bank fault exchanges C1 and C2 on the bank's instance line in the top level.
+     - the faults check of signoff/numtune.toml with all three layout keys.
+   * - Device probes void the function run on extracted netlists.
+     - serious
+     - func, core_op, bias_op and capbank_ac read node voltages and currents through 0 V
+       sources; headroom moved to signoff/numtune_dc.toml on the schematic.
+     - every row of signoff/numtune.toml on the extracted cells.
+   * - A parameter row that runs at its default, because a command bench put the surroundings'
+       defaults after the sign-off header.
+     - serious
+     - benches/defaults.spice holds the defaults; a command bench writes it ahead of the header,
+       and every bench prints the lead it ran with.
+     - row long_lead_applied.
+   * - A fixed trim target against a raised current.
+     - serious
+     - One definition in numtune/design.py: the supply current at code 8 at tt, 27 C and 1.8 V
+       (5.60 mA), read by the trimmed bench.
+     - row trim_target (0.07% at tt).
+   * - Wiring between the drawn blocks neither drawn nor estimated.
+     - serious
+     - The top level carries routes on G, S, D, VCAS and REP estimated from a floorplan (8, 4, 6,
+       5 and 5 fF); ``make match`` prints them and counts them in the fixed capacitance.
+     - ``make match``; every row on the extracted cells.
+   * - Where the trim procedure's typical model comes from.
+     - moderate
+     - Stays with the production trim procedure and the model, which are not built yet.
+     - pending ``trim_procedure`` and ``model``.
+   * - Two sizes that the generators cannot draw: a 31.5 um VCAS MIM and res_high_po of width 1 um.
+     - moderate
+     - VCAS MIM of 30 um; RN, RXA, RXB and RV at 1.41 um with the same values; CREP (45 um) as
+       three 26 um units.
+     - the drc and lvs checks of the three analog configurations.
+   * - A model fault needs a model figure that can move.
+     - moderate
+     - Stays with the model, which is not built yet.
+     - pending ``model`` and ``fault_model``.
+   * - Bank span short at the top codes once the blocks were drawn: the typical die trimmed to code 3
+       only where code 7 missed captrim_low.
+     - serious
+     - Unit MIM of 3.7 um and Lg of 8.5 nH, at the cost of coarser steps (doc/failures.md).
+     - rows captrim_low, captrim_high and cap_code_centred.

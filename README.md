@@ -2,32 +2,49 @@
 
 numtune is a 2.6 GHz low-noise amplifier hard macro for the receive front end of a SKY130 radio
 chip. A cascoded common-source stage with inductive degeneration drives the 50 ohm input of the
-mixer buffer on the same die. Both ports are matched by a simultaneous conjugate match computed
-from the amplifier's own S-parameters. A tester sets two codes once, at 27 C and 1.8 V: a 4-bit
-bias current trim and a 3-bit trim of the input network's shunt capacitance.
+mixer buffer on the same die. The match is computed from the amplifier's own S-parameters as a
+simultaneous conjugate match. A tester sets two codes once, at 27 C and 1.8 V: a 4-bit bias
+current trim and a 3-bit trim of the input network's shunt capacitance.
 
-This is the first cut. Every analog block is transistors of the kit, simulated as schematics with
-estimated wire loads. Nothing is drawn yet, and the model, the trim procedure and the trim
-register are still to come (see "Open items").
+The three leaf blocks (core, bias and capacitor bank) are drawn in Magic and simulated as
+extracted from their layouts. The top level, the coils and the bench surroundings stay SPICE. The
+Python model, the production trim procedure, the trim register and the datasheet are still to
+come (see "Open items").
 
 ```
             board (Q 30)  |                          numtune_lna                                      |
- 50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 459 fF ------------ RFOUT --- 50 ohm port
+ 50 ohm --- Lg 8.5 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm port
  source                   |      |              |    M1 + M2        |                                  (mixer buffer)
-                          |   pad, ESD      lna_capbank   S         Ld 7.1 nH || Rq 485 ohm to VDD
-                          |                 (3 bit)       Ls 1.5 nH to VSS
+                          |   pad, ESD      lna_capbank   S         Ld 5.2 nH || Rq 485 ohm to VDDRF
+                          |                 (3 bit)       Ls 1.5 nH to VSS      VDDRF: 29 ohm from VDD, 7.3 pF to VSS
                           |                 lna_bias: IREF in, trimmed replica current, VCAS, RB to G
 ```
+
+The input is matched by Lg alone. On the extracted cells the wanted source impedance Z_G has a real
+part of 39 ohm, under 50 ohm, so the conjugate solution's shunt capacitor has no place on chip,
+and no sizing of the core within the kit raises it (`make match` shows the sweep). The bank trims
+the input by detuning, and Lg is centred so that the typical die trims to cap code 3. A board must
+use Lg = 8.5 nH with a Q of 30 or better.
 
 ## Blocks
 
 | block | file | content |
 |---|---|---|
-| lna_core | xschem/lna_core.sch | M1 (200 um, L 0.15) and M2 cascode, a 1/50 replica of both, VCAS decoupling |
-| lna_bias | xschem/lna_bias.sch | IREF mirror, 4-bit binary trim (75 to 125%), wide-swing cascodes, VCAS, RB of 60 kohm |
-| lna_capbank | xschem/lna_capbank.sch (typed out by xschem/lna_capbank.py) | seven 3.2 um MIM units with switches, 200 kohm pull-ups |
-| numtune_lna | spice/numtune_lna.spice | Cdc, Ls, Ld, Rq, Co and the damped supply decoupling around the three cells |
-| coil models | spice/coils.spice | on-chip coils at Q 6 with the top metal's temperature coefficient, the board coil at Q 30 |
+| lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 and M2 (200 um, L 0.15, 50 fingers each), a one-finger replica of each in a common-centroid row with dummies, a metal 1 replica source resistor, VCAS decoupling |
+| lna_bias | xschem/lna_bias.sch, layout/lna_bias.tcl | IREF input, 150 mirror units in one common-centroid array (base 45, bits 2, 4, 8 and 16, a flat 15-unit VCAS feed), high-swing PMOS cascode mirror, VCAS stack, RB of 60 kohm |
+| lna_capbank | xschem/lna_capbank.sch (typed out by xschem/lna_capbank.py), layout/lna_capbank.tcl | seven 3.7 um MIM units, each with its own switch and 268 kohm pull-up, and three code inverters |
+| numtune_lna | spice/numtune_lna.spice | Cdc, Ls, Ld, Rq, Co, the drain feed, the damped supply decoupling and the estimated routes between the three cells |
+| coil models | spice/coils.spice | on-chip coils at Q 6 with the top metal's sheet corner and temperature coefficient, the board coil at Q 30 |
+
+| layout | size |
+|---|---|
+| ![lna_core](doc/lna_core_layout.png) | lna_core, 77.5 x 30.4 um |
+| ![lna_bias](doc/lna_bias_layout.png) | lna_bias, 170.1 x 141.1 um |
+| ![lna_capbank](doc/lna_capbank_layout.png) | lna_capbank, 38.2 x 76.9 um |
+
+`make layout` writes each cell's GDS into build/layout from its script. Each drawn cell has its own
+configuration, signoff/lna_core.toml, lna_bias.toml and lna_capbank.toml, with DRC, LVS,
+extraction and a row of its own on that cell.
 
 ## Ports
 
@@ -42,89 +59,121 @@ register are still to come (see "Open items").
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/numtune.toml` (the configuration's
-benches at the tt, ss_hot, ff_cold and ss_cold corners, with eight mismatch samples at tt at the
-range ends), on the schematic transistors with estimated wire loads, not on an extracted layout,
-and not from a model. Trimmed rows are trimmed at 27 C and 1.8 V at the corner's process, then
-measured at the corner's supply and temperature with the codes held. Power counts the VDD pin,
-whose current includes the bias cell's own, and leaves out the 100 uA reference, which is made
-outside the macro.
+The figures below come from `signoff sim signoff/numtune.toml BENCH --corner CORNER` on commit
+6eee1ce, one bench at one corner (the mismatch column from `--samples 8` at tt, eight samples at
+each of the four ends of the supply and temperature ranges). lna_core, lna_bias and lna_capbank
+are extracted from their layouts, with the estimated routes between them; headroom is on the
+schematic (signoff/numtune_dc.toml). None is from a model, which is not built yet. Trimmed rows are
+trimmed at 27 C and 1.8 V at the corner's process, then measured at the corner's supply and
+temperature with the codes held. Power counts the VDD pin, whose current includes the bias cell's
+own, and leaves out the 100 uA reference, which is made outside the macro.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
-| function: transient gain, reset codes | 8 dB min | 12.01 | 10.51 | 12.91 | 12.93 | | schematic |
-| S21 at 2.6 GHz, trimmed | 8 dB min | 12.06 | 10.80 | 12.82 | 13.06 | 10.69 | schematic |
-| S21 spread over the corners | 4 dB max | 2.26 | | | | | schematic |
-| S11 at 2.6 GHz, trimmed | -10 dB max | -15.61 | -15.26 | -13.55 | -15.17 | -14.74 | schematic |
-| S11 at 2.6 GHz, untrimmed (codes 8 and 4) | printed | -13.30 | -11.05 | -13.66 | -11.45 | | schematic |
-| noise figure at 2.6 GHz | 6 dB max | 1.42 | 2.37 | 0.90 | 1.01 | 2.22 | schematic |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 6.50 | 8.51 | 5.38 | 6.00 | 5.30 | schematic |
-| highest abs(delta), same sweeps | below 1 | 0.9983 | 0.9984 | 0.9982 | 0.9983 | 0.9984 | schematic |
-| power at 1.8 V and 27 C, trimmed | 16 mW max | 9.59 | | | | | schematic |
-| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.425 | | | | | schematic |
-| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.815 | | | | | schematic |
-| cap trim monotonic | 1 | 1 | | | | | schematic |
-| IIP3, trimmed (stretch) | -10 dBm min | -2.58 | | | | | schematic |
-| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -15.61 | | | | | schematic |
+| function: transient gain, reset codes | 8 dB min | 11.76 | 9.94 | 12.69 | 12.61 | | extracted |
+| S21 at 2.6 GHz, trimmed | 8 dB min | 11.84 | 10.51 | 12.61 | 13.00 | 10.49 | extracted |
+| S21 spread over the corners | 4 dB max | 2.49 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -13.56 | -14.50 | -11.81 | -13.41 | -12.60 | extracted |
+| S11 at 2.6 GHz, untrimmed (codes 8 and 4) | printed | -12.34 | -11.42 | -11.70 | -10.85 | | extracted |
+| noise figure at 2.6 GHz | 6 dB max | 1.61 | 2.60 | 0.97 | 1.13 | 2.50 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.68 | 3.95 | 3.40 | 3.05 | 3.22 | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.9976 | 0.9975 | 0.9981 | 0.9979 | 0.9981 | extracted |
+| power at 1.8 V and 27 C, trimmed | 16 mW max | 10.09 | | | | | extracted |
+| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.405 | | | | | extracted |
+| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.890 | | | | | extracted |
+| cap trim monotonic | 1 | 1 | | | | | extracted |
+| IIP3, trimmed (stretch) | -10 dBm min | -0.22 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -13.56, missed | | | | | extracted |
 | model against transistors, S21 | 0.5 dB max | not built | | | | | |
 | trim register bench, reset, route, slack | | not built | | | | | |
 
+Rows of the project's own, from the same runs:
+
+| row | limit | tt | ss_hot | ff_cold | ss_cold | source |
+|---|---|---|---|---|---|---|
+| lowest K with a 0.4 nH VSS lead | above 1 | 3.16 | 4.41 | 1.76 | 3.41 | extracted |
+| function at ff, 125 C, 1.62 V | 8 dB min | | | 10.15 | | extracted |
+| S21 peak at the reset cap code | 2.5 to 2.7 GHz | 2.555 | | | | extracted |
+| trimmed cap code of the typical die | 3 to 5 | 3 | | | | extracted |
+| supply current at code 8 against the trim target | within 2% | 0.07% | | | | extracted |
+| power-up settling of the gate | 6 us max | 2.38 | 2.85 | 2.02 | 2.70 | extracted |
+| idle current after power-up | 4.5 to 6.5 mA | 5.60 | 5.67 | 5.78 | 5.66 | extracted |
+| smallest device margin, codes 0, 8 and 15 | 100 mV min | 121.1 | 122.8 | 111.7 | 131.5 | schematic |
+| trim switch overdrive | 100 mV min | 1029 | 905 | 1173 | 781 | schematic |
+| smallest device margin at ff, 125 C, 1.62 V | 100 mV min | | | -12.5, pending | | schematic |
+
+Each drawn cell's own configuration passed with zero DRC errors and an LVS match when it was drawn
+(`signoff run signoff/lna_core.toml`, `lna_bias.toml` and `lna_capbank.toml`): the core draws 5.28
+mA at tt with Rin 102 ohm at the gate; the bias cell gives 102.1 uA at code 8 and a span of 1.663
+from code 0 to 15; the bank steps 25.3 fF a code from a floor of 38.1 fF at tt. The crossings of the
+ranges are in doc/crossings.md.
+
 ![S11 and S21 at each cap code](doc/s_parameters.png)
 
-The plot comes from `make plots` (numtune/plots.py), at tt on the schematic with bias code 8. Each
-cap code moves the S11 minimum by 25 to 80 MHz, and the trimmed code sits where S11 at 2.6 GHz is
-lowest.
-
-The binding rows of the specification call for extracted transistors. None of these figures is
-from an extracted layout yet, so every one of them still has to be repeated once the blocks are
-drawn.
+The plot comes from `make plots` (numtune/plots.py), at tt on the extracted cells with bias code 8.
 
 ## Commands
 
-The project needs these tools of the machine: ngspice, xschem and the SKY130 kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the specification.
-Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
-that failed stands in `signoff/pending`. The Python packages that numtune imports (numpy, scipy,
-scikit-rf, matplotlib and pytest) are all served by PyPI, and `requirements.txt` lists them.
+The project needs these tools of the machine: ngspice, xschem, Magic, Netgen, KLayout, the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`. The Python packages that numtune imports
+(numpy, scipy, scikit-rf, matplotlib and pytest) are all served by PyPI, and `requirements.txt`
+lists them.
 
 The whole amplifier at the typical corner, with its figures printed:
 
     make typical
 
-The tests, as CI runs them (netlists, unit tests, `signoff run` on every configuration in
+The tests, as CI runs them (netlists, layouts, unit tests, `signoff run` on every configuration in
 `signoff/`, then the open items):
 
     make check
 
-Other targets: `make netlists` writes build/xschem/CELL.spice from the schematics, and
-`make match` simulates the amplifier's two-port at 2.6 GHz, checks K and abs(delta), and prints the
-simultaneous conjugate match, the L-networks and the shunt capacitance at the gate against its
-room. `.ci/run` installs what the checks use and runs `make check`.
+Other targets: `make netlists` writes build/xschem/CELL.spice from the schematics, `make layout`
+the GDS of the drawn cells, and `make extracted` their extracted netlists. `make match` simulates
+the amplifier's two-port at 2.6 GHz on the extracted cells, checks K and abs(delta), prints the
+simultaneous conjugate match, the fixed shunt capacitance against its room, the output network
+that gives the most power with lossy parts and the loss of each element, and the sweep of the room
+against the kit's levers. `make crossings` runs each block's bench once at the crossings of the
+ranges (doc/crossings.md). `.ci/run` installs what the checks use and runs `make check`.
 
 ## Benches
 
 | bench | kind | what it measures |
 |---|---|---|
-| func | deck | -30 dBm tone at 2.6 GHz through the whole amplifier at the reset codes, idle current, headroom of the core and mirror devices |
+| func | deck | -30 dBm tone at 2.6 GHz through the whole amplifier at the reset codes, idle current |
+| powerup | deck | VDD ramped over 1 us and IREF after it, the gate settling through RB, idle current from the transient |
 | trimmed | numtune/trimmed.py | trim search at 27 C and 1.8 V, then S21, S11 (trimmed and reset codes), noise figure, K and abs(delta) over 0.1 to 10 GHz at the trimmed and extreme codes, power |
-| captrim | deck | frequency of the S11 minimum at each cap code |
+| captrim | deck | frequency of the S11 minimum at each cap code, and the S21 peak at the reset code |
 | iip3 | numtune/iip3.py | two tones of -30 dBm, 40 MHz apart, at the trimmed codes |
+| headroom | deck, signoff/numtune_dc.toml | smallest Vds - Vdsat of every device that carries current and the trim switches' overdrive, at codes 0, 8 and 15, on the schematic |
 | core_op, bias_op, capbank_ac | deck | each leaf cell on its own |
 
-Every bench includes benches/environment.spice: the board coil, the pad and ESD diodes, the
-package leads (VSS 0.1 nH and 0.05 ohm, VDD 1 nH and 0.1 ohm), the supply, IREF and the code
-drivers (1.8 V sources through 1 kohm). The noise figure takes the device noise from
-.noise with noiseless 50 ohm ports and adds the 290 K source itself. tests/test_noise_figure.py
-checks that computation on an ideal 3.01 dB pad (3.01 dB at 290 K, 3.75 dB at 125 C).
+Every bench includes benches/defaults.spice (the board coil, the VSS lead of 0.1 nH and the reset
+codes) and benches/environment.spice: the board coil, the pad and ESD diodes, the package leads
+(VSS 0.1 nH and 0.05 ohm, VDD 1 nH and 0.1 ohm), the supply, IREF and the code drivers (the
+supply through 1 kohm). Every bench prints the VSS lead it ran with. The noise figure takes the
+device noise from .noise with noiseless 50 ohm ports and adds the 290 K source itself.
+tests/test_noise_figure.py checks that computation on an ideal 3.01 dB pad (3.01 dB at 290 K,
+3.75 dB at 125 C). The trim target, the supply current at code 8 at tt, 27 C and 1.8 V (5.60 mA),
+is defined once in numtune/design.py.
+
+Capacitance-only extraction leaves the operating point as the schematic's, and device probes do
+not survive extraction, so the headroom of each device is judged on the schematic in
+signoff/numtune_dc.toml.
 
 ## Open items
 
 `signoff/pending` lists every row and part that is not met or not built yet, and `make check`
-prints it. In short: the model and its agreement row, the trim procedure, the trim register with
-its bench, reset test and flow, the three layouts, extraction, the rising bias current with
-temperature, the remaining planted faults, the crossing runs and the datasheet.
+prints it. In short: the model and its agreement row, the production trim procedure, the trim
+register with its bench, reset test and flow, their two planted faults, and the datasheet. The
+headroom of the bias mirror's PMOS input cascode at ff, 125 C and 1.62 V (a crossing, not one of
+the four corners) is missed after three recorded attempts (doc/failures.md) and stays printed
+with its figure.
 
 ## Documents
 
 - doc/design_review.rst: faults found in the plan, with their fixes and what covers them.
 - doc/failures.md: design failures met so far, with cause, fix and the run that showed them.
+- doc/crossings.md: each block's bench at the crossings of the ranges.
