@@ -100,11 +100,17 @@ class LossyOutput:
     capacitor_loss: float
 
 
+def coil_impedance(inductance, frequency, coil_q):
+    """L with a series resistance of omega L / Q."""
+    omega = 2 * math.pi * frequency
+    return complex(omega * inductance / coil_q, omega * inductance)
+
+
 def output_chain(inductance, capacitance, frequency, coil_q, capacitor_esr=0.0, plate=0.0, oxide=0.0):
     """ABCD of the shunt coil (with oxide capacitance of oxide farad per henry on the device side),
     the series capacitor and its plate capacitance."""
     omega = 2 * math.pi * frequency
-    coil = complex(omega * inductance / coil_q, omega * inductance)
+    coil = coil_impedance(inductance, frequency, coil_q)
     capacitor = complex(capacitor_esr, -1 / (omega * capacitance))
     return (np.array(shunt_abcd(1 / coil + 1j * omega * oxide * inductance), dtype=complex)
             @ np.array(series_abcd(capacitor), dtype=complex) @ np.array(shunt_abcd(1j * omega * plate), dtype=complex))
@@ -113,7 +119,7 @@ def output_chain(inductance, capacitance, frequency, coil_q, capacitor_esr=0.0, 
 def output_losses(inductance, capacitance, frequency, coil_q, capacitor_esr=0.0, plate=0.0, r_load=Z0):
     """(coil, capacitor) loss as fractions of the power into the network, for 1 V across the load."""
     omega = 2 * math.pi * frequency
-    coil = complex(omega * inductance / coil_q, omega * inductance)
+    coil = coil_impedance(inductance, frequency, coil_q)
     load_current = 1 / r_load
     capacitor_current = load_current + 1j * omega * plate
     drain = 1 + capacitor_current * complex(capacitor_esr, -1 / (omega * capacitance))
@@ -146,12 +152,9 @@ def lossy_output(device_abcd, z_source, frequency, coil_q, capacitor_esr=0.0, pl
     # a coarse grid first, since the gain has one ridge in L and C
     inductances = np.geomspace(0.5 / omega, 2000 / omega, 60)
     capacitances = np.geomspace(1 / (2000 * omega), 1 / (0.5 * omega), 60)
-    grid = [(loss((math.log(l), math.log(c))), l, c) for l in inductances for c in capacitances]
-    _, inductance, capacitance = min(grid)
-    if start is not None:
-        candidate = loss((math.log(start[0]), math.log(start[1])))
-        if candidate < min(grid)[0]:
-            inductance, capacitance = start
+    best, inductance, capacitance = min((loss((math.log(l), math.log(c))), l, c) for l in inductances for c in capacitances)
+    if start is not None and loss((math.log(start[0]), math.log(start[1]))) < best:
+        inductance, capacitance = start
     found = optimize.minimize(loss, (math.log(inductance), math.log(capacitance)), method="Nelder-Mead",
                               options={"xatol": 1e-6, "fatol": 1e-12, "maxiter": 4000})
     inductance, capacitance = math.exp(found.x[0]), math.exp(found.x[1])

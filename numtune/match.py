@@ -12,9 +12,9 @@ import sys
 from pathlib import Path
 
 from numtune import lnetwork, spice, twoport
+from numtune.design import RESET_CODES
 
 FREQUENCY = 2.6e9
-RESET_CAP_CODE = 4
 COIL_Q = 6
 COIL_OXIDE = 25e-6
 CO_ESR = 0.5
@@ -150,7 +150,7 @@ def design(two_ports, gate, cdc, lg):
 
     # The output network with the coil's loss, at the reset cap code and with Lg as the bench has it
     z_source = 50 + complex(omega * lg / BOARD_Q, omega * lg)
-    device = twoport.abcd(two_ports[RESET_CAP_CODE])
+    device = twoport.abcd(two_ports[RESET_CODES[1]])
     lossless = [lnetwork.element(load[0].shunt, FREQUENCY)[1], lnetwork.element(load[0].series, FREQUENCY)[1]] if load else None
     lossy = lnetwork.lossy_output(device, z_source, FREQUENCY, COIL_Q, CO_ESR, start=lossless, oxide=COIL_OXIDE)
     lossless_gain = None
@@ -173,7 +173,6 @@ def shunt_code(bank, wanted):
 
 
 def report(result, routes, sweep):
-    omega = 2 * math.pi * FREQUENCY
     lines = [
         f"two-port at {FREQUENCY / 1e9:g} GHz, cap code 0: K {result['k']:.3f}, |delta| {result['delta']:.3f}, MAG {result['mag_db']:.2f} dB",
         f"Gamma_G {result['gamma_g']:.4f}, Z_G {result['z_g']:.2f} ohm (Re(Z_G) {result['z_g'].real:.1f} ohm)",
@@ -200,7 +199,7 @@ def report(result, routes, sweep):
         lines.append(f"output, lossless conjugate match: series {series[0]} {series[1] * 1e15:.0f} fF, shunt {shunt[0]} "
                      f"{shunt[1] * 1e9:.3f} nH across the device")
     lossy = result["lossy"]
-    lines.append(f"output, most power into 50 ohm with Ld at Q {COIL_Q} and Co with {CO_ESR} ohm (cap code {RESET_CAP_CODE}): "
+    lines.append(f"output, most power into 50 ohm with Ld at Q {COIL_Q} and Co with {CO_ESR} ohm (cap code {RESET_CODES[1]}): "
                  f"Ld {lossy.inductance * 1e9:.3f} nH, Co {lossy.capacitance * 1e15:.0f} fF, transducer gain "
                  f"{twoport.db(lossy.gain):.2f} dB")
     lines.append(f"  loss in the output network: Ld {-10 * math.log10(1 - lossy.coil_loss):.2f} dB, "

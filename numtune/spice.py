@@ -41,14 +41,11 @@ def describe(netlists):
     return ", ".join(f"{name} {'extracted' if path.parent.name == 'extracted' else 'schematic'}" for name, path in netlists.items())
 
 
-def header(process="tt", temp=27.0, vdd=1.8, rescap="typical"):
+def header(process="tt", temp=27.0, vdd=1.8):
     """Models, temperature and supply for a deck run outside sign-off, loaded from the kit's
-    continuous model files in the same order as sign-off loads them, without mismatch."""
-    passives = {"typical": ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
-                "low": ("low", "res_low__cap_low")}
-    if rescap not in passives:
-        raise ValueError(f"rescap is typical, high or low, not {rescap}")
-    level, corner = passives[rescap]
+    continuous model files in the same order as sign-off loads them, with typical passives and
+    without mismatch."""
+    level, corner = "nom", "res_typical__cap_typical"
     models = KIT / "combined"
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
              ".param mismatch_factor=1"]

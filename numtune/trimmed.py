@@ -43,7 +43,7 @@ while code < 16
   alterparam bias_code = $&code
   reset
   op
-  if code = 8
+  if code = {reset_bias}
     let reset_supply[0] = -i(vsupply)
   end
   let error = abs(-i(vsupply) - {target})
@@ -137,7 +137,7 @@ def trim(header, netlist, folder):
     """The trim step at 27 C and 1.8 V: (bias code, cap code, supply current in A)."""
     trim_header = spice.corner_header(header, temp=27, vdd=1.8)
     log = spice.run(DECK.format(step="trim at 27 C and 1.8 V", header=trim_header, netlist=netlist,
-                                control=TRIM.format(target=SUPPLY_TARGET)), folder, "trim")
+                                control=TRIM.format(target=SUPPLY_TARGET, reset_bias=RESET_CODES[0])), folder, "trim")
     found = spice.read_values(log, ("best_bias", "best_cap", "trim_supply", "code8_supply"))
     bias, cap = int(round(found["best_bias"])), int(round(found["best_cap"]))
     print(f"trim_bias_code = {bias}")
