@@ -10,7 +10,7 @@ DRAWN := $(patsubst signoff/%.toml,%,$(filter $(CELLS:%=signoff/%.toml),$(wildca
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 PYTHON ?= python3
 
-.PHONY: all netlists layout extracted match plots test signoff check typical crossings clean
+.PHONY: all netlists layout extracted match plots records test signoff check typical crossings clean
 
 all: netlists layout
 
@@ -41,9 +41,15 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 match: netlists extracted
 	$(PYTHON) -m numtune.match
 
-# doc/s_parameters.png, committed with this generator
-plots: netlists extracted
+# The PNG files in doc/, committed with these generators. The layout pictures need the klayout
+# module, which $PYTHON_EXE has.
+plots: netlists extracted layout
 	$(PYTHON) -m numtune.plots
+	"$${PYTHON_EXE:?set PYTHON_EXE to a Python with the klayout module}" -m numtune.layout_plots
+
+# doc/model_records.md, committed with this generator: the model over code, supply and temperature
+records: netlists extracted
+	$(PYTHON) -m numtune.records
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

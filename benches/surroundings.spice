@@ -1,17 +1,13 @@
 * numtune bench surroundings, less the input coil and the macro
+.include $ROOT/benches/package.spice
 
 * Package and board
-Lvss vss vss_bond {lvss_nh*1n}
-Rvss vss_bond 0 0.05
+Xbonds vss 0 ground_bonds l={lvss_nh*1n}
 Vsupply vdd_board 0 dc {vdd} pwl(0 {vdd*(1-power_ramp)} {ramp_us*1u} {vdd})
 Lvdd vdd_board vdd_bond 1n
 Rvdd vdd_bond vdd 0.1
 
-* Pad and ESD at RFIN
-* The pad is an estimate of a 60 um square of met5 over the substrate, with its via stack.
-Cpad rfin vss 40f
-XDesdn vss rfin sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=24
-XDesdp rfin vdd sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=24
+Xpad rfin vdd vss rf_pad
 
 * The lead inductance in nH as a node voltage, so that every bench can print the lead it ran with
 Vlead_probe lead_probe 0 {lvss_nh}
@@ -34,4 +30,3 @@ Rb3 b3_drive b3 1k
 Rc0 c0_drive c0 1k
 Rc1 c1_drive c1 1k
 Rc2 c2_drive c2 1k
-

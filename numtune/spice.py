@@ -41,11 +41,14 @@ def describe(netlists):
     return ", ".join(f"{name} {'extracted' if path.parent.name == 'extracted' else 'schematic'}" for name, path in netlists.items())
 
 
-def header(process="tt", temp=27.0, vdd=1.8):
+def header(process="tt", temp=27.0, vdd=1.8, rescap="typical"):
     """Models, temperature and supply for a deck run outside sign-off, loaded from the kit's
-    continuous model files in the same order as sign-off loads them, with typical passives and
-    without mismatch."""
-    level, corner = "nom", "res_typical__cap_typical"
+    continuous model files in the same order as sign-off loads them, with the resistors and
+    capacitors both at rescap ("typical", "high" or "low") and without mismatch."""
+    levels = {"typical": "nom", "high": "high", "low": "low"}
+    if rescap not in levels:
+        raise SimulationError(f"no R and C corner '{rescap}'; the kit has {', '.join(levels)}")
+    level, corner = levels[rescap], f"res_{rescap}__cap_{rescap}"
     models = KIT / "combined"
     lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1", ".param process_mc_factor=1",
              ".param mismatch_factor=1"]

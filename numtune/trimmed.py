@@ -1,9 +1,12 @@
 """Trimmed bench: trim at 27 C and 1.8 V, then measure at the corner with the codes held.
 
-Run by sign-off as a command bench. The trim step searches the bias code whose supply current
-is nearest the design's target, then the cap code with the lowest S11 at 2.6 GHz, as alter loops
-in one ngspice process. The measure step, a second process on the same netlist and seed, first
-repeats the trim step's operating point and stops unless the supply current agrees to 1e-4.
+Run by sign-off as a command bench. The trim step simulates the tester's measurement of the die
+at 27 C and 1.8 V (supply current and S11 at the reset codes), and the production procedure picks
+the codes from it with the typical model, simulated at tt inside this run. The same ngspice
+process also searches the codes directly (the bias code nearest the target, then the cap code
+of lowest S11 at 2.6 GHz), and both sets are printed. The measure step, a second process on the
+same netlist and seed, first repeats the tester's operating point and stops unless the supply
+current agrees to 1e-4, then measures at the corner with the procedure's codes.
 """
 
 import os
@@ -11,7 +14,7 @@ import sys
 from pathlib import Path
 
 
-from numtune import measure, spice, twoport
+from numtune import measure, model, spice, trim, twoport
 from numtune.design import RESET_CODES, SUPPLY_TARGET
 
 EXTREMES = ((0, 0), (0, 7), (15, 0), (15, 7))
@@ -32,32 +35,68 @@ set numdgt=10
 .end
 """
 
+# Code pins are set by altering their drivers, because a reset reloads the kit's models
+CODE_BITS = """
+let b0 = {vdd} * (floor({bias}/1) - 2*floor({bias}/2))
+let b1 = {vdd} * (floor({bias}/2) - 2*floor({bias}/4))
+let b2 = {vdd} * (floor({bias}/4) - 2*floor({bias}/8))
+let b3 = {vdd} * (floor({bias}/8) - 2*floor({bias}/16))
+let c0 = {vdd} * (floor({cap}/1) - 2*floor({cap}/2))
+let c1 = {vdd} * (floor({cap}/2) - 2*floor({cap}/4))
+let c2 = {vdd} * (floor({cap}/4) - 2*floor({cap}/8))
+alter vb0 dc = $&b0
+alter vb1 dc = $&b1
+alter vb2 dc = $&b2
+alter vb3 dc = $&b3
+alter vc0 dc = $&c0
+alter vc1 dc = $&c1
+alter vc2 dc = $&c2
+"""
+
+# The search's vectors are made before the first analysis, so that they live in the constants
+# plot: made later, they vanish when the next analysis makes its own plot.
 TRIM = """
 let best_bias = 0
 let best_error = 1
 let best_cap = 0
 let best_s11 = 10
-let reset_supply = vector(2)
+let cap = {reset_cap}
 let code = 0
-while code < 16
-  alterparam bias_code = $&code
-  reset
+let low = 0
+let high = 15
+
+* the tester's measurement at the reset codes
+op
+let tester_supply = -i(vsupply)
+print tester_supply
+sp lin 3 2.45e9 2.75e9
+wrdata tester.txt s_1_1
+
+* direct search: the bias code by bisection, because the supply current rises with the code
+while high - low > 1
+  let code = floor((low + high) / 2)
+{bits_code_cap}
   op
-  if code = {reset_bias}
-    let reset_supply[0] = -i(vsupply)
+  if -i(vsupply) < {target}
+    let low = code
+  else
+    let high = code
   end
-  let error = abs(-i(vsupply) - {target})
-  if error < best_error
-    let best_error = error
-    let best_bias = code
-  end
-  let code = code + 1
+end
+let code = low
+{bits_code_cap}
+op
+let best_bias = low
+let best_error = abs(-i(vsupply) - {target})
+let code = high
+{bits_code_cap}
+op
+if abs(-i(vsupply) - {target}) < best_error
+  let best_bias = high
 end
 let code = 0
 while code < 8
-  alterparam bias_code = $&best_bias
-  alterparam cap_code = $&code
-  reset
+{bits_best_code}
   sp lin 1 2.6e9 2.6e9
   let s11 = abs(s_1_1)
   if s11 < best_s11
@@ -66,13 +105,7 @@ while code < 8
   end
   let code = code + 1
 end
-alterparam bias_code = $&best_bias
-alterparam cap_code = $&best_cap
-reset
-op
-let trim_supply = -i(vsupply)
-let code8_supply = reset_supply[0]
-print best_bias best_cap trim_supply code8_supply
+print best_bias best_cap
 """
 
 
@@ -92,19 +125,20 @@ def noise_lines(name, frequency=2.6e9):
     return [f"noise v(rfout, vss) vport1 lin 1 {frequency:g} {frequency:g}", f"wrdata {name} onoise_spectrum"]
 
 
-def codes(bias, cap):
-    return [f"alterparam bias_code = {bias}", f"alterparam cap_code = {cap}", "reset"]
+def codes(bias, cap, vdd):
+    return CODE_BITS.format(vdd=vdd, bias=bias, cap=cap).strip().splitlines()
 
 
 def measure_control(bias, cap, vdd, temp):
-    lines = codes(bias, cap)[:2] + ["alterparam vdd = 1.8", "reset", "option temp = 27", "op",
-                                    "let check_supply = -i(vsupply)", "print check_supply"]
-    lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}", "op",
-              "let supply = -i(vsupply)", "let lead_nh = v(lead_probe)", "print supply lead_nh"]
+    """At 27 C and 1.8 V the reset codes first, as the tester had them, then the corner."""
+    lines = ["alterparam vdd = 1.8", "reset", "option temp = 27", "op", "let check_supply = -i(vsupply)",
+             "print check_supply"]
+    lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}"] + codes(bias, cap, vdd)
+    lines += ["op", "let supply = -i(vsupply)", "let lead_nh = v(lead_probe)", "print supply lead_nh"]
     lines += spot_lines("spot.txt") + noise_lines("noise.txt") + sweep_lines("sweep_trimmed.txt")
     for n, (b, c) in enumerate(EXTREMES):
-        lines += codes(b, c) + [f"option temp = {temp}"] + sweep_lines(f"sweep_extreme{n}.txt")
-    lines += codes(*RESET_CODES) + [f"option temp = {temp}"] + spot_lines("spot_reset.txt")
+        lines += codes(b, c, vdd) + sweep_lines(f"sweep_extreme{n}.txt")
+    lines += codes(*RESET_CODES, vdd) + spot_lines("spot_reset.txt")
     return "\n".join(lines)
 
 
@@ -133,30 +167,61 @@ def signoff_environment():
         raise SystemExit(f"the sign-off environment is incomplete: {error}") from None
 
 
-def trim(header, netlist, folder):
-    """The trim step at 27 C and 1.8 V: (bias code, cap code, supply current in A)."""
+def tester(header, netlist, folder, search=True):
+    """The trim step at 27 C and 1.8 V on the die: the tester's measurement at the reset codes as
+    the production procedure reads it, and the codes of the direct search (None without it)."""
     trim_header = spice.corner_header(header, temp=27, vdd=1.8)
-    log = spice.run(DECK.format(step="trim at 27 C and 1.8 V", header=trim_header, netlist=netlist,
-                                control=TRIM.format(target=SUPPLY_TARGET, reset_bias=RESET_CODES[0])), folder, "trim")
-    found = spice.read_values(log, ("best_bias", "best_cap", "trim_supply", "code8_supply"))
-    bias, cap = int(round(found["best_bias"])), int(round(found["best_cap"]))
-    print(f"trim_bias_code = {bias}")
-    print(f"trim_cap_code = {cap}")
-    print(f"trim_supply_ma = {found['trim_supply'] * 1e3:.6f}")
-    print(f"target_offset_pct = {(found['code8_supply'] / SUPPLY_TARGET - 1) * 100:.4f}")
-    return bias, cap, found["trim_supply"]
+    loop = dict(vdd=1.8, bias="code", cap="cap")
+    control = TRIM.format(reset_cap=RESET_CODES[1], target=SUPPLY_TARGET,
+                          bits_code_cap=CODE_BITS.format(**loop),
+                          bits_best_code=CODE_BITS.format(vdd=1.8, bias="best_bias", cap="code"))
+    if not search:
+        control = control[:control.index("* direct search")]
+    log = spice.run(DECK.format(step="trim at 27 C and 1.8 V", header=trim_header, netlist=netlist, control=control),
+                    folder, "trim")
+    frequency, vectors = spice.read_wrdata(Path(folder) / "tester.txt", ("s_1_1",))
+    if not search:
+        found = spice.read_values(log, ("tester_supply",))
+        return _measurement(found["tester_supply"], frequency, vectors["s_1_1"]), None
+    found = spice.read_values(log, ("tester_supply", "best_bias", "best_cap"))
+    return (_measurement(found["tester_supply"], frequency, vectors["s_1_1"]),
+            (int(round(found["best_bias"])), int(round(found["best_cap"]))))
+
+
+def _measurement(supply, frequency, s11):
+    return {"die": "simulated at 27 C and 1.8 V", "supply_ma": supply * 1e3,
+            "s11": {f"{f:.4g}": {"re": value.real, "im": value.imag} for f, value in zip(frequency, s11)}}
+
+
+def production_codes(header, netlist, folder, search=True):
+    """(measurement, procedure's Trim, search codes or None): the trim that ships, for this die."""
+    measurement, search = tester(header, netlist, folder, search)
+    typical = model.typical(Path(folder) / "typical", netlist)
+    return measurement, trim.trim(measurement, typical), search
 
 
 def main():
     header, netlist, folder, vdd, temp = signoff_environment()
-    bias, cap, trim_supply = trim(header, netlist, folder)
+    measurement, result, search = production_codes(header, netlist, folder)
+    bias, cap = result.bias_code, result.cap_code
+    tester_supply = measurement["supply_ma"] * 1e-3
+    print(f"trim_bias_code = {bias}")
+    print(f"trim_cap_code = {cap}")
+    print(f"search_bias_code = {search[0]}")
+    print(f"search_cap_code = {search[1]}")
+    if (bias, cap) != search:
+        print(f"trimmed: the procedure chose codes {bias} and {cap}, the direct search {search[0]} and {search[1]}")
+    for note in result.notes:
+        print(f"trimmed: {note}")
+    print(f"trim_offset_ff = {result.offset * 1e15:.4f}")
+    print(f"target_offset_pct = {(tester_supply / SUPPLY_TARGET - 1) * 100:.4f}")
 
     log = spice.run(DECK.format(step=f"measure at {temp:g} C and {vdd:g} V", header=header, netlist=netlist,
                                 control=measure_control(bias, cap, vdd, temp)), folder, "measure")
     again = spice.read_values(log, ("check_supply", "supply", "lead_nh"))
-    if abs(again["check_supply"] / trim_supply - 1) > AGREEMENT:
+    if abs(again["check_supply"] / tester_supply - 1) > AGREEMENT:
         print(f"trimmed: the measure step draws {again['check_supply']:.9e} A at 27 C and 1.8 V where the trim "
-              f"step drew {trim_supply:.9e} A, so the two did not see the same circuit", file=sys.stderr)
+              f"step drew {tester_supply:.9e} A, so the two did not see the same circuit", file=sys.stderr)
         return 1
     print(f"lead_nh = {again['lead_nh']:.6g}")
     for name, value in figures(folder, again["supply"], vdd).items():

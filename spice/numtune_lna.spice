@@ -11,15 +11,18 @@
 .subckt numtune_lna RFIN RFOUT VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
 + ld_nh=5.2 co_w=17
 XAMP RFIN D VDD vdd_rf VSS IREF B0 B1 B2 B3 C0 C1 C2 numtune_amp
+XOUT D RFOUT vdd_rf VSS numtune_output ld_nh={ld_nh} co_w={co_w}
+.ends numtune_lna
 
-* Output network: shunt coil to the supply, series capacitor to the port
-XLd vdd_rf D VSS coil_onchip l={ld_nh*1n} q=6
+* Output network: shunt coil to the drain supply, series capacitor to the port
+.subckt numtune_output D RFOUT VDDRF VSS ld_nh=5.2 co_w=17
+XLd VDDRF D VSS coil_onchip l={ld_nh*1n} q=6
 
 * Bottom plate on the port side
 XCo D co_mid sky130_fd_pr__cap_mim_m3_1 W={co_w} L={co_w} MF=1 m=1
 Rco_series co_mid RFOUT 0.5
 Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
-.ends numtune_lna
+.ends numtune_output
 
 * The amplifier up to its drain: the two-port that the output network matches
 * Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 98 ohm, Cin 242 fF
@@ -28,12 +31,7 @@ Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
 .subckt numtune_amp RFIN D VDD VDDRF VSS IREF B0 B1 B2 B3 C0 C1 C2
 + ls_nh=1.5 rq_l=3
 
-* Input DC block, bottom plate on the pad side
-* Two 27 um units, 3.0 pF. Plate estimate from metal 3 over field (12.4 aF/um2) plus fringe.
-XCdc RFIN dc_mid sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=2 m=2
-Rdc_series dc_mid G 0.5
-Cdc_plate RFIN VSS 20f
-
+XIN RFIN G VSS numtune_input
 XBANK G C0 C1 C2 VDD VSS lna_capbank
 XBIAS IREF B0 B1 B2 B3 REP G VCAS VDD VSS lna_bias
 XCORE G S D VCAS REP VSS lna_core
@@ -53,16 +51,10 @@ Croute_d D VSS 6f
 Croute_vcas VCAS VSS 5f
 Croute_rep REP VSS 5f
 
-* Degeneration coil, and the resistor that de-Qs the drain coil
+* Degeneration coil
 XLs S VSS VSS coil_onchip l={ls_nh*1n} q=6
-XRq VDDRF D VSS sky130_fd_pr__res_high_po w=2.85 l={rq_l}
 
-* Drain feed
-* The drain network draws its supply through 29 ohm and has its own 7.3 pF bypass, so that its RF
-* current loops on chip. Fed straight from VDD, that current returned through the supply bond and
-* the VSS lead that the input shares, and K fell to 0.39 at ff_cold with a 0.4 nH lead.
-XRfeed VDD VDDRF sky130_fd_pr__res_generic_po w=4 l=2.4
-XCrf VDDRF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
+XDRAIN VDD VDDRF D VSS numtune_drain rq_l={rq_l}
 
 * Supply decoupling
 * 14 units of 30 um, 26 pF, with a series resistor that holds the Q of the resonance with
@@ -70,3 +62,21 @@ XCrf VDDRF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
 XCsup VDD sup_damp sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=14 m=14
 XRsup sup_damp VSS sky130_fd_pr__res_generic_po w=4 l=0.7
 .ends numtune_amp
+
+* Input DC block, bottom plate on the pad side
+* Two 27 um units, 3.0 pF. Plate estimate from metal 3 over field (12.4 aF/um2) plus fringe.
+.subckt numtune_input RFIN G VSS
+XCdc RFIN dc_mid sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=2 m=2
+Rdc_series dc_mid G 0.5
+Cdc_plate RFIN VSS 20f
+.ends numtune_input
+
+* Drain feed, and the resistor that de-Qs the drain coil
+* The drain network draws its supply through 29 ohm and has its own 7.3 pF bypass, so that its RF
+* current loops on chip. Fed straight from VDD, that current returned through the supply bond and
+* the VSS lead that the input shares, and K fell to 0.39 at ff_cold with a 0.4 nH lead.
+.subckt numtune_drain VDD VDDRF D VSS rq_l=3
+XRq VDDRF D VSS sky130_fd_pr__res_high_po w=2.85 l={rq_l}
+XRfeed VDD VDDRF sky130_fd_pr__res_generic_po w=4 l=2.4
+XCrf VDDRF VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=4 m=4
+.ends numtune_drain

@@ -1,0 +1,396 @@
+"""numtune's model: its blocks simulated at one corner, cascaded into S21, S11, NF and supply current."""
+
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from numtune import spice
+from numtune.design import RESET_CODES
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+FREQUENCY = 2.6e9
+TESTER_FREQUENCIES = (2.45e9, 2.6e9, 2.75e9)
+
+# 2.0 to 3.2 GHz in 50 MHz steps, which holds the tester's three frequencies
+SWEEP = (25, 2.0e9, 3.2e9)
+TESTER_SWEEP = (3, 2.45e9, 2.75e9)
+BIAS_CODES = range(16)
+CAP_CODES = range(8)
+
+PREAMBLE = """numtune model, {block}
+.include $ROOT/benches/defaults.spice
+{header}{cells}
+.include $ROOT/spice/coils.spice
+.include $ROOT/spice/numtune_lna.spice
+.include $ROOT/benches/package.spice
+"""
+
+# Bias and core with the degeneration coil and the routes at the gate, source, drain and the
+# bias lines, as numtune_amp wires them. The drain is fed through a choke from a copy of the
+# drain and output networks, so that it sits at its own DC voltage while the two-port sees no
+# load; the bias block's draw and the drain current are read through 0 V sources.
+STAGE = """
+Vsupply vdd 0 {{vdd}}
+Vdrain_supply vdd_drain 0 {{vdd}}
+Iref 0 iref dc 100u
+Vb0 b0 0 dc 0
+Vb1 b1 0 dc 0
+Vb2 b2 0 dc 0
+Vb3 b3 0 dc 0
+Xbias iref b0 b1 b2 b3 rep g vcas vdd 0 lna_bias
+Xcore g s d vcas rep 0 lna_core
+XLs s 0 0 coil_onchip l={ls_nh}n q=6
+{routes}
+Xdrain vdd_drain vdd_rf d_feed 0 numtune_drain rq_l={rq_l}
+Xout d_feed rfout_feed vdd_rf 0 numtune_output ld_nh={ld_nh} co_w={co_w}
+Rload rfout_feed 0 50
+Vdrain_sense d_feed d_choke 0
+Lchoke d_choke d 1u
+Cblock_gate port_gate g 1u
+Cblock_drain port_drain d 1u
+Vport1 port_gate 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 port_drain 0 dc 0 ac 0 portnum 2 z0 50
+"""
+
+# Passive blocks, each on ports of its own: the board coil and the VSS bonds as series elements
+# (one port, far end grounded), the pad as a shunt element at one port, and the input and output
+# networks as two-ports
+PASSIVE = """
+Vsupply vdd 0 {{vdd}}
+XLg lg 0 coil_board l={{lg_nh*1n}} q=30
+Xbonds bonds 0 ground_bonds l={{lvss_nh*1n}}
+Xpad pad vdd 0 rf_pad
+Xin in_rfin in_g 0 numtune_input
+Xdrain vdd out_rf out_d 0 numtune_drain rq_l={rq_l}
+Xout out_d out_rfout out_rf 0 numtune_output ld_nh={ld_nh} co_w={co_w}
+Cblock_out port_out_d out_d 1u
+Vport1 lg 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 bonds 0 dc 0 ac 0 portnum 2 z0 50
+Vport3 pad 0 dc 0 ac 0 portnum 3 z0 50
+Vport4 in_rfin 0 dc 0 ac 0 portnum 4 z0 50
+Vport5 in_g 0 dc 0 ac 0 portnum 5 z0 50
+Vport6 port_out_d 0 dc 0 ac 0 portnum 6 z0 50
+Vport7 out_rfout 0 dc 0 ac 0 portnum 7 z0 50
+"""
+
+# The bank at one port, its top plate at the gate's DC voltage
+BANK = """
+Vsupply vdd 0 {{vdd}}
+Vc0 c0 0 dc 0
+Vc1 c1 0 dc 0
+Vc2 c2 0 dc 0
+Xbank bank c0 c1 c2 vdd 0 lna_capbank
+Vport1 bank 0 dc {vg} ac 1 portnum 1 z0 50
+* ngspice's sp wants two ports
+Vport2 spare 0 dc 0 ac 0 portnum 2 z0 50
+Rspare spare 0 50
+"""
+
+CONTROL = """.control
+set num_threads=1
+set numdgt=10
+{lines}
+.endc
+.end
+"""
+
+# Which ports of the passive deck belong to which block
+ONE_PORTS = {"board_coil": 1, "bonds": 2, "pad": 3}
+TWO_PORTS = {"input": (4, 5), "output": (6, 7)}
+
+
+@dataclass
+class Blocks:
+    """Block simulations at one corner, temperature and supply: admittances Y and their noise
+    current correlations Cy (one-sided, A^2/Hz), per frequency."""
+    frequency: np.ndarray
+    supply: np.ndarray            # supply current per bias code, A
+    gate_voltage: float           # at the reset bias code
+    stage: dict                   # bias code: (Y, Cy), each (n, 2, 2)
+    bank: dict                    # cap code: (y, cy), each (n,)
+    one_ports: dict               # name: (y, cy)
+    two_ports: dict               # name: (Y, Cy)
+    more_stage: object = None     # simulates the stage at another bias code
+
+    def stage_at(self, code):
+        if code not in self.stage:
+            if self.more_stage is None:
+                raise ValueError(f"the stage was not simulated at bias code {code}")
+            self.stage[code] = self.more_stage(code)
+        return self.stage[code]
+
+
+def _names(ports, noise=True):
+    kinds = ("y", "cy") if noise else ("y",)
+    return [f"{kind}_{i}_{j}" for i in ports for j in ports for kind in kinds]
+
+
+def _sweep(sweep, noise):
+    count, start, stop = sweep
+    return f"sp lin {count} {start:g} {stop:g} {1 if noise else 0}"
+
+
+def _top_parameter(subckt, name):
+    """A parameter default of a subcircuit in the top level."""
+    text = (spice.ROOT / "spice" / "numtune_lna.spice").read_text()
+    found = re.search(rf"(?ms)^\.subckt {subckt}\b.*?\.ends", text)
+    if not found:
+        raise spice.SimulationError(f"spice/numtune_lna.spice has no subcircuit {subckt}")
+    value = re.search(rf"\b{name}=([-+0-9.eE]+)", found.group(0))
+    if not value:
+        raise spice.SimulationError(f"{subckt} declares no {name}")
+    return float(value.group(1))
+
+
+def _routes():
+    text = (spice.ROOT / "spice" / "numtune_lna.spice").read_text()
+    found = re.findall(r"(?m)^(Croute_\w+)\s+(\S+)\s+\S+\s+(\S+)\s*$", text)
+    if not found:
+        raise spice.SimulationError("numtune_amp carries no estimated routes (Croute_...)")
+    return "\n".join(f"{name} {node.lower()} 0 {value}" for name, node, value in found)
+
+
+def _values():
+    return dict(ls_nh=_top_parameter("numtune_amp", "ls_nh"), rq_l=_top_parameter("numtune_amp", "rq_l"),
+                ld_nh=_top_parameter("numtune_lna", "ld_nh"), co_w=_top_parameter("numtune_lna", "co_w"))
+
+
+def _read(folder, name, ports, noise=True):
+    names = _names(ports, noise)
+    frequency, vectors = spice.read_wrdata(Path(folder) / name, names)
+    size = len(ports)
+    y = np.zeros((len(frequency), size, size), complex)
+    cy = np.zeros_like(y)
+    for a, i in enumerate(ports):
+        for b, j in enumerate(ports):
+            y[:, a, b] = vectors[f"y_{i}_{j}"]
+            if noise:
+                cy[:, a, b] = vectors[f"cy_{i}_{j}"]
+    return frequency, y, cy
+
+
+def _code_lines(pin, bits, code, vdd):
+    """Code pins set by altering their sources, which needs no reset: a reset reloads the kit."""
+    return [f"alter v{pin}{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(bits)]
+
+
+def _header_vdd(header):
+    found = re.findall(r"(?m)^\.param vdd=([-+0-9.eE]+)\s*$", header)
+    if len(found) != 1:
+        raise spice.SimulationError(f"the header sets vdd {len(found)} times, not once")
+    return float(found[0])
+
+
+def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, stage_codes=(RESET_CODES[0],)):
+    """Runs the block decks with the given header and cells over sweep (points, start, stop);
+    without noise the correlation matrices are zero. The stage two-port is simulated at
+    stage_codes now and at any other bias code when the model first asks for it. Returns Blocks."""
+    folder = Path(folder)
+    cells = f".include {netlist}" if netlist else ""
+    values = _values()
+    vdd = _header_vdd(header)
+    stage_deck = (PREAMBLE.format(block="bias and core", header=header, cells=cells)
+                  + STAGE.format(routes=_routes(), **values))
+
+    # Supply current per bias code from one DC sweep of the code, then the stage two-port
+    lines = []
+    for code in BIAS_CODES:
+        lines += _code_lines("b", 4, code, vdd) + ["op", f"let supply{code} = -i(vsupply) + i(vdrain_sense)",
+                                                   f"print supply{code}"]
+        if code == RESET_CODES[0]:
+            lines += ["let gate_voltage = v(g)", "print gate_voltage"]
+    for code in stage_codes:
+        lines += _code_lines("b", 4, code, vdd) + [_sweep(sweep, noise),
+                                                   f"wrdata {tag}_stage{code}.txt {' '.join(_names((1, 2), noise))}"]
+    log = spice.run(stage_deck + CONTROL.format(lines="\n".join(lines)), folder, f"{tag}_stage")
+    found = spice.read_values(log, [f"supply{code}" for code in BIAS_CODES] + ["gate_voltage"])
+    supply = np.array([found[f"supply{code}"] for code in BIAS_CODES])
+    gate_voltage = found["gate_voltage"]
+    stage = {code: _read(folder, f"{tag}_stage{code}.txt", (1, 2), noise)[1:] for code in stage_codes}
+    frequency = _read(folder, f"{tag}_stage{stage_codes[0]}.txt", (1, 2), noise)[0]
+
+    def more_stage(code):
+        name = f"{tag}_stage_more{code}"
+        lines = _code_lines("b", 4, code, vdd) + [_sweep(sweep, noise), f"wrdata {name}.txt {' '.join(_names((1, 2), noise))}"]
+        spice.run(stage_deck + CONTROL.format(lines="\n".join(lines)), folder, name)
+        return _read(folder, f"{name}.txt", (1, 2), noise)[1:]
+
+    # Passive blocks once, then the bank alone at each code
+    all_ports = list(ONE_PORTS.values()) + [p for pair in TWO_PORTS.values() for p in pair]
+    lines = [_sweep(sweep, noise), f"wrdata {tag}_passive.txt {' '.join(_names(all_ports, noise))}"]
+    deck = (PREAMBLE.format(block="passive blocks", header=header, cells=cells)
+            + PASSIVE.format(**values) + CONTROL.format(lines="\n".join(lines)))
+    spice.run(deck, folder, f"{tag}_passive")
+    lines = []
+    for code in CAP_CODES:
+        lines += _code_lines("c", 3, code, vdd) + [_sweep(sweep, noise),
+                                                   f"wrdata {tag}_bank{code}.txt {' '.join(_names((1,), noise))}"]
+    deck = (PREAMBLE.format(block="bank", header=header, cells=cells)
+            + BANK.format(vg=gate_voltage) + CONTROL.format(lines="\n".join(lines)))
+    spice.run(deck, folder, f"{tag}_bank")
+
+    passive_frequency, y, cy = _read(folder, f"{tag}_passive.txt", all_ports, noise)
+    if not np.allclose(passive_frequency, frequency):
+        raise spice.SimulationError("the stage and passive decks ran on different frequencies")
+    one_ports = {name: (y[:, n, n], cy[:, n, n]) for n, name in enumerate(ONE_PORTS)}
+    two_ports = {}
+    for name, pair in TWO_PORTS.items():
+        index = [all_ports.index(p) for p in pair]
+        two_ports[name] = (y[:, index][:, :, index], cy[:, index][:, :, index])
+    bank = {}
+    for code in CAP_CODES:
+        _, y, cy = _read(folder, f"{tag}_bank{code}.txt", (1,), noise)
+        bank[code] = (y[:, 0, 0], cy[:, 0, 0])
+    return Blocks(frequency, supply, gate_voltage, stage, bank, one_ports, two_ports, more_stage)
+
+
+# Chain (ABCD) matrices and their noise correlation matrices C_A of the input-referred noise
+# voltage and current (Hillbrand and Russer, "An efficient method for computer aided noise
+# analysis of linear amplifier networks", section II).
+
+def series(z, cv):
+    n = len(z)
+    a = np.tile(np.eye(2, dtype=complex), (n, 1, 1))
+    a[:, 0, 1] = z
+    ca = np.zeros((n, 2, 2), complex)
+    ca[:, 0, 0] = cv
+    return a, ca
+
+
+def shunt(y, ci):
+    n = len(y)
+    a = np.tile(np.eye(2, dtype=complex), (n, 1, 1))
+    a[:, 1, 0] = y
+    ca = np.zeros((n, 2, 2), complex)
+    ca[:, 1, 1] = ci
+    return a, ca
+
+
+def two_port(y, cy):
+    """Chain matrix and C_A of a two-port given as Y and its short-circuit noise currents C_Y."""
+    y11, y12, y21, y22 = y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1]
+    a = np.stack([np.stack([-y22 / y21, -1 / y21], -1), np.stack([-(y11 * y22 - y12 * y21) / y21, -y11 / y21], -1)], -2)
+    t = np.zeros_like(a)
+    t[:, 0, 1] = a[:, 0, 1]
+    t[:, 1, 0] = 1
+    t[:, 1, 1] = a[:, 1, 1]
+    return a, t @ cy @ np.conj(np.transpose(t, (0, 2, 1)))
+
+
+def cascade(*stages):
+    a, ca = stages[0]
+    for a2, ca2 in stages[1:]:
+        ca = ca + a @ ca2 @ np.conj(np.transpose(a, (0, 2, 1)))
+        a = a @ a2
+    return a, ca
+
+
+def one_port_series(y, cy):
+    """A one-port measured with its far end grounded, placed in series: Z = 1/y, noise voltage |Z|^2 cy."""
+    z = 1 / y
+    return series(z, np.real(cy) * abs(z) ** 2)
+
+
+def noise_figure_db(ca, source=Z0):
+    """Noise figure of a chain with noise matrix C_A from a source impedance at 290 K."""
+    x = np.array([1, np.conj(source)])
+    added = np.real(np.einsum("i,nij,j->n", np.conj(x), ca, x))
+    return 10 * np.log10(1 + added / (4 * BOLTZMANN * T0 * np.real(source)))
+
+
+class Model:
+    """The cascade of the blocks: 50 ohm source, board coil and VSS bonds in series, pad and ESD,
+    input DC block, bank at the gate (with an offset capacitance), stage, output network, 50 ohm."""
+
+    def __init__(self, blocks):
+        self.blocks = blocks
+        self.frequency = blocks.frequency
+        self.omega = 2 * math.pi * blocks.frequency
+
+    def chain(self, bias_code, cap_code, offset=0.0):
+        blocks = self.blocks
+        _check_code("bias", bias_code, BIAS_CODES)
+        _check_code("cap", cap_code, CAP_CODES)
+        return cascade(
+            self.chain_to_gate(bias_code, cap_code, offset),
+            two_port(*blocks.stage_at(bias_code)),
+            two_port(*blocks.two_ports["output"]),
+        )
+
+    def chain_to_gate(self, bias_code, cap_code, offset=0.0):
+        """The source side up to the gate node, bank included."""
+        blocks = self.blocks
+        bank_y, bank_cy = blocks.bank[cap_code]
+        return cascade(
+            one_port_series(*blocks.one_ports["board_coil"]),
+            one_port_series(*blocks.one_ports["bonds"]),
+            shunt(*blocks.one_ports["pad"]),
+            two_port(*blocks.two_ports["input"]),
+            shunt(bank_y + 1j * self.omega * offset, np.real(bank_cy)),
+        )
+
+    def stage_input_impedance(self, bias_code, load=Z0):
+        """Impedance into the gate with the output network and its 50 ohm load behind the stage."""
+        a, _ = cascade(two_port(*self.blocks.stage_at(bias_code)), two_port(*self.blocks.two_ports["output"]))
+        return (a[:, 0, 0] * load + a[:, 0, 1]) / (a[:, 1, 0] * load + a[:, 1, 1])
+
+    def network(self, bias_code, cap_code, offset=0.0):
+        a, _ = self.chain(bias_code, cap_code, offset)
+        return skrf.Network(frequency=skrf.Frequency.from_f(self.frequency, unit="hz"), a=a, z0=Z0,
+                            name=f"model bias {bias_code} cap {cap_code}")
+
+    def sparameters(self, bias_code, cap_code, offset=0.0):
+        return self.network(bias_code, cap_code, offset).s
+
+    def noise_figure_db(self, bias_code, cap_code, offset=0.0):
+        return noise_figure_db(self.chain(bias_code, cap_code, offset)[1])
+
+    def at(self, frequency, values):
+        """Values over the model's frequencies, interpolated (real and imaginary parts) at frequency."""
+        frequency = np.asarray(frequency, dtype=float)
+        if np.any(frequency < self.frequency[0]) or np.any(frequency > self.frequency[-1]):
+            raise ValueError(f"the model covers {self.frequency[0] / 1e9:g} to {self.frequency[-1] / 1e9:g} GHz only")
+        return np.interp(frequency, self.frequency, np.real(values)) + 1j * np.interp(frequency, self.frequency, np.imag(values))
+
+    # What the trim procedure asks of the typical model
+    def supply_current(self, bias_code):
+        _check_code("bias", bias_code, BIAS_CODES)
+        return float(self.blocks.supply[bias_code])
+
+    def s11(self, frequency, bias_code, cap_code, offset=0.0):
+        return self.at(frequency, self.sparameters(bias_code, cap_code, offset)[:, 0, 0])
+
+    def s21(self, frequency, bias_code, cap_code, offset=0.0):
+        return self.at(frequency, self.sparameters(bias_code, cap_code, offset)[:, 1, 0])
+
+    def bank_capacitance(self, cap_code, frequency=FREQUENCY):
+        _check_code("cap", cap_code, CAP_CODES)
+        return float(np.imag(self.at(frequency, self.blocks.bank[cap_code][0])) / (2 * math.pi * frequency))
+
+    def bank_q(self, cap_code, frequency=FREQUENCY):
+        y = complex(self.at(frequency, self.blocks.bank[cap_code][0]))
+        return y.imag / y.real
+
+
+def _check_code(kind, code, codes):
+    if not isinstance(code, (int, np.integer)) or code not in codes:
+        raise ValueError(f"{kind} code {code!r} is not one of {codes[0]}..{codes[-1]}")
+
+
+def typical(folder, netlist=None, sweep=TESTER_SWEEP, noise=False):
+    """The typical model that the trim procedure uses: tt, 27 C, 1.8 V, without mismatch, on the
+    cells of netlist (or the drawn cells' extracted netlists), by default at the tester's three
+    frequencies and without noise."""
+    if netlist is None:
+        netlist_text = spice.cell_includes(spice.leaf_netlists())
+        path = Path(folder) / "typical_cells.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(netlist_text + "\n")
+        netlist = path.resolve()
+    return Model(simulate(spice.header("tt", 27.0, 1.8), netlist, folder, tag="typical", sweep=sweep, noise=noise))

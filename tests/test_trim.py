@@ -1,0 +1,450 @@
+import copy
+import json
+import math
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq, minimize_scalar
+
+from numtune import trim
+from numtune.design import RESET_CODES, SUPPLY_TARGET
+
+CASES = Path(__file__).parent / "cases"
+RESET_BIAS, RESET_CAP = RESET_CODES
+MIRROR_BASE = 45
+
+
+class Synthetic:
+    """Lumped input network: 50 ohm source, board coil, bank and offset at the gate, series RC gate load.
+
+    With follow_bias the gate resistance follows the square root of the supply current, as gm does,
+    which detunes the match away from the reset bias code.
+    """
+
+    def __init__(self, gate_r=100.0, gate_c=326e-15, coil=8.5e-9, follow_bias=False):
+        self.coil = coil
+        self.coil_q = 30
+        self.bank_base = 40e-15
+        self.bank_step = 25e-15
+        self.gate_r = gate_r
+        self.gate_c = gate_c
+        self.follow_bias = follow_bias
+
+    def supply_current(self, bias_code):
+        assert bias_code in range(16)
+        return SUPPLY_TARGET * (MIRROR_BASE + 2 * bias_code) / (MIRROR_BASE + 2 * RESET_BIAS)
+
+    def bank_capacitance(self, cap_code):
+        assert cap_code in range(8)
+        return self.bank_base + self.bank_step * cap_code
+
+    def s11(self, frequency, bias_code, cap_code, offset=0.0):
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        gate_r = self.gate_r
+        if self.follow_bias:
+            gate_r *= math.sqrt(self.supply_current(bias_code) / SUPPLY_TARGET)
+        shunt = self.bank_capacitance(cap_code) + offset
+        load = gate_r + 1 / (1j * omega * self.gate_c)
+        z = 1j * omega * self.coil * (1 - 1j / self.coil_q) + 1 / (1j * omega * shunt + 1 / load)
+        return (z - 50) / (z + 50)
+
+
+class Untouchable:
+    def __getattr__(self, name):
+        raise AssertionError(f"the model was asked for {name} on a measurement that should have been refused")
+
+
+TYPICAL = Synthetic()
+
+
+# Synthetic dies
+
+def minimum_frequency(model, bias_code, cap_code, offset):
+    grid = np.arange(1.8e9, 3.6e9, 1e6)
+    start = grid[np.argmin(abs(model.s11(grid, bias_code, cap_code, offset)))]
+    found = minimize_scalar(lambda ghz: abs(model.s11(ghz * 1e9, bias_code, cap_code, offset)),
+                            bounds=(start / 1e9 - 2e-3, start / 1e9 + 2e-3), method="bounded", options={"xatol": 1e-7})
+    return found.x * 1e9
+
+
+def offset_for_minimum(frequency, model=TYPICAL):
+    """Offset in F that puts the S11 minimum at the reset codes at frequency."""
+    offset_ff = brentq(lambda ff: minimum_frequency(model, *RESET_CODES, ff * 1e-15) - frequency, -150, 250, xtol=1e-6)
+    return offset_ff * 1e-15
+
+
+def nearest_minimum_code(bias_code, offset, model=TYPICAL):
+    return int(np.argmin([abs(minimum_frequency(model, bias_code, code, offset) - trim.CENTRE) for code in range(8)]))
+
+
+def expected_bias(scale):
+    """Inverse of the synthetic mirror: the code whose current, scaled as the die's, meets the target."""
+    ideal = ((MIRROR_BASE + 2 * RESET_BIAS) / scale - MIRROR_BASE) / 2
+    return int(min(max(round(ideal), 0), 15))
+
+
+def point(value, form, digits=None):
+    if form == "complex":
+        re, im = value.real, value.imag
+        return {"re": round(re, digits) if digits else re, "im": round(im, digits) if digits else im}
+    db, degrees = 20 * math.log10(abs(value)), math.degrees(np.angle(value))
+    if digits:
+        db, degrees = round(db, digits), round(degrees, digits - 1)
+    return {"db": db, "deg": degrees}
+
+
+def measurement(offset, scale=1.0, forms=("complex",) * 3, digits=None, model=TYPICAL, die=None):
+    values = model.s11(np.array(trim.FREQUENCIES), *RESET_CODES, offset)
+    supply_ma = scale * model.supply_current(RESET_BIAS) * 1e3
+    data = {"die": die} if die else {}
+    data["supply_ma"] = round(supply_ma, 4) if digits else supply_ma
+    data["s11"] = {f"{frequency / 1e9:.2f}e9": point(value, form, digits)
+                   for frequency, value, form in zip(trim.FREQUENCIES, values, forms)}
+    return data
+
+
+NOMINAL = measurement(0.0)
+
+
+def test_synthetic_minimum_sits_at_the_centre_at_the_reset_codes():
+    minima = [minimum_frequency(TYPICAL, RESET_BIAS, code, 0.0) for code in range(8)]
+    print("S11 minimum per cap code, GHz:", " ".join(f"{one / 1e9:.4f}" for one in minima))
+    assert minima[RESET_CAP] == pytest.approx(trim.CENTRE, abs=3e6)
+    steps = -np.diff(minima)
+    assert np.all(steps > 50e6) and np.all(steps < 100e6)
+
+
+# Cap code
+
+def test_nominal_die_keeps_the_reset_codes():
+    result = trim.trim(NOMINAL, TYPICAL)
+    assert (result.bias_code, result.cap_code) == RESET_CODES
+    assert result.offset == pytest.approx(0.0, abs=0.01e-15)
+    assert result.s11 == pytest.approx(complex(TYPICAL.s11(trim.CENTRE, *RESET_CODES)), abs=1e-6)
+    assert not result.clamped and not result.notes
+
+
+SPLIT_REASON = ("near the midpoint between two codes, or on a network not matched at the centre code, the lowest "
+                "S11 at 2.6 GHz can be one code off the code whose minimum is nearest 2.6 GHz. The procedure keeps "
+                "the lowest S11.")
+
+
+@pytest.mark.parametrize("minimum_ghz", [2.40, 2.47, 2.53, 2.57, 2.64, 2.68, 2.74, 2.80,
+                                         pytest.param(2.50, marks=pytest.mark.xfail(strict=False, reason=SPLIT_REASON))])
+def test_known_minimum_is_recovered(minimum_ghz):
+    offset = offset_for_minimum(minimum_ghz * 1e9)
+    result = trim.trim(measurement(offset), TYPICAL)
+    assert result.offset == pytest.approx(offset, abs=0.01e-15)
+    assert result.cap_code == nearest_minimum_code(result.bias_code, offset)
+
+
+def test_trim_moves_against_the_detuning():
+    minima = np.linspace(2.35e9, 2.85e9, 11)
+    codes = [trim.trim(measurement(offset_for_minimum(minimum)), TYPICAL).cap_code for minimum in minima]
+    print("cap code per reset-code minimum:", dict(zip((minima / 1e6).round().astype(int).tolist(), codes)))
+    assert codes == sorted(codes)
+    assert all(code < RESET_CAP for minimum, code in zip(minima, codes) if minimum < 2.55e9)
+    assert all(code > RESET_CAP for minimum, code in zip(minima, codes) if minimum > 2.65e9)
+    assert codes[0] <= 1 and codes[-1] == 7
+
+
+def test_die_tuned_low_gets_less_capacitance():
+    offset = offset_for_minimum(trim.CENTRE - 115e6)
+    assert offset > 0
+    result = trim.trim(measurement(offset), TYPICAL)
+    assert result.cap_code < RESET_CAP
+    assert result.cap_code == nearest_minimum_code(result.bias_code, offset)
+
+
+def lowest_code(model, bias_code, offset):
+    return int(np.argmin([abs(model.s11(trim.CENTRE, bias_code, code, offset)) for code in range(8)]))
+
+
+def test_chosen_cap_code_has_the_lowest_s11_at_the_centre():
+    result = trim.trim(measurement(offset_for_minimum(2.66e9)), TYPICAL)
+    assert result.cap_code == lowest_code(TYPICAL, result.bias_code, result.offset)
+    assert result.s11 == pytest.approx(complex(TYPICAL.s11(trim.CENTRE, result.bias_code, result.cap_code, result.offset)))
+
+
+def test_cap_code_is_chosen_at_the_trimmed_bias_code():
+    model = Synthetic(follow_bias=True)
+    offset = 25e-15
+    result = trim.trim(measurement(offset, scale=0.6, model=model), model)
+    assert result.bias_code == 15
+    assert result.cap_code == lowest_code(model, 15, result.offset)
+    assert result.cap_code != lowest_code(model, RESET_BIAS, result.offset)
+
+
+# Dies whose network is not the model's: the code must still give the die its own lowest S11
+SPREAD = {
+    "gate resistance 10% low": Synthetic(gate_r=90.0),
+    "gate resistance 10% high": Synthetic(gate_r=110.0),
+    "board coil 3% low": Synthetic(coil=8.25e-9),
+    "board coil 3% high": Synthetic(coil=8.75e-9),
+}
+
+
+@pytest.mark.parametrize("minimum_ghz", [2.50, 2.60, 2.70])
+@pytest.mark.parametrize("name", SPREAD)
+def test_die_off_the_model_gets_its_own_lowest_s11(name, minimum_ghz):
+    die = SPREAD[name]
+    offset = offset_for_minimum(minimum_ghz * 1e9, model=die)
+    result = trim.trim(measurement(offset, model=die), TYPICAL)
+    assert result.cap_code == lowest_code(die, result.bias_code, offset)
+    assert result.misfit < 0.1
+
+
+@pytest.mark.xfail(strict=False, reason=SPLIT_REASON)
+def test_die_off_the_model_gets_its_nearest_minimum():
+    die = SPREAD["gate resistance 10% high"]
+    offset = offset_for_minimum(2.50e9, model=die)
+    result = trim.trim(measurement(offset, model=die), TYPICAL)
+    assert result.cap_code == nearest_minimum_code(result.bias_code, offset, model=die)
+
+
+# A network that is not matched at the centre code, trimmed with its own model
+MISMATCHED = Synthetic(gate_r=60.0, gate_c=302e-15)
+
+
+def test_mismatched_network_keeps_the_lowest_s11_at_the_centre():
+    offset = 8e-15
+    result = trim.trim(measurement(offset, model=MISMATCHED), MISMATCHED)
+    assert result.offset == pytest.approx(offset, abs=0.01e-15)
+    assert result.cap_code == lowest_code(MISMATCHED, result.bias_code, offset)
+
+
+@pytest.mark.xfail(strict=False, reason=SPLIT_REASON)
+def test_mismatched_network_recovers_the_nearest_minimum():
+    offset = 8e-15
+    result = trim.trim(measurement(offset, model=MISMATCHED), MISMATCHED)
+    assert result.cap_code == nearest_minimum_code(result.bias_code, offset, model=MISMATCHED)
+
+
+# Clamping at the ends of the cap range, in bank steps of offset past the reset code
+
+@pytest.mark.parametrize("steps, code, clamped", [(6.5, 0, True), (4.0, 0, False), (-3.0, 7, False), (-5.0, 7, True)])
+def test_cap_clamp(steps, code, clamped):
+    step = TYPICAL.bank_capacitance(1) - TYPICAL.bank_capacitance(0)
+    result = trim.trim(measurement(steps * step), TYPICAL)
+    assert result.cap_code == code
+    assert result.cap_clamped is clamped
+    assert result.clamped is clamped
+    assert any(f"cap code clamped at {code}" in note for note in result.notes) is clamped
+
+
+# Bias code
+
+@pytest.mark.parametrize("scale, code, clamped", [
+    (1.00, 8, False), (0.90, 11, False), (1.10, 5, False), (0.83, 14, False), (0.807, 15, False), (1.374, 0, False),
+    (0.60, 15, True), (1.45, 0, True), (1.90, 0, True)])
+def test_bias_code(scale, code, clamped):
+    assert expected_bias(scale) == code
+    result = trim.trim(measurement(0.0, scale=scale), TYPICAL)
+    assert result.bias_code == code
+    assert result.bias_clamped is clamped
+    assert any(f"bias code clamped at {code}" in note for note in result.notes) is clamped
+    assert result.supply == pytest.approx(scale * TYPICAL.supply_current(code), rel=1e-12)
+    if not clamped:
+        step = TYPICAL.supply_current(1) - TYPICAL.supply_current(0)
+        assert abs(result.supply - SUPPLY_TARGET) <= scale * step / 2
+
+
+def test_supply_current_moves_the_bias_code_the_right_way():
+    low = trim.trim(measurement(0.0, scale=0.9), TYPICAL)
+    high = trim.trim(measurement(0.0, scale=1.1), TYPICAL)
+    assert low.bias_code > RESET_BIAS > high.bias_code
+
+
+# Polar and complex forms
+
+@pytest.mark.parametrize("minimum_ghz, scale", [(2.60, 1.0), (2.485, 0.9), (2.69, 1.1), (2.38, 1.0)])
+def test_polar_form_gives_the_codes_of_the_complex_form(minimum_ghz, scale):
+    offset = offset_for_minimum(minimum_ghz * 1e9)
+    complex_form = trim.trim(measurement(offset, scale), TYPICAL)
+    exact = trim.trim(measurement(offset, scale, forms=("polar",) * 3), TYPICAL)
+    rounded = trim.trim(measurement(offset, scale, forms=("polar",) * 3, digits=2), TYPICAL)
+    mixed = trim.trim(measurement(offset, scale, forms=("polar", "complex", "polar")), TYPICAL)
+    for other in (exact, rounded, mixed):
+        assert (other.bias_code, other.cap_code) == (complex_form.bias_code, complex_form.cap_code)
+    assert exact.offset == pytest.approx(complex_form.offset, abs=1e-3 * 1e-15)
+    assert rounded.offset == pytest.approx(complex_form.offset, abs=0.5e-15)
+
+
+# Refused measurements
+
+def changed(edit):
+    data = copy.deepcopy(NOMINAL)
+    edit(data)
+    return data
+
+
+def set_point(key, value):
+    return lambda data: data["s11"].__setitem__(key, value)
+
+
+BAD = {
+    "missing supply": (lambda data: data.pop("supply_ma"), "supply_ma: missing"),
+    "missing frequency": (lambda data: data["s11"].pop("2.75e9"), "s11 at 2.75 GHz: missing"),
+    "extra frequency": (set_point("2.90e9", {"re": 0.1, "im": 0.1}), "2.90e9 Hz is not one of"),
+    "other frequency": (lambda data: data["s11"].__setitem__("2.40e9", data["s11"].pop("2.45e9")),
+                        "2.40e9 Hz is not one of"),
+    "frequency twice": (set_point("2.6e9", {"re": 0.1, "im": 0.1}), "s11 at 2.60 GHz: given twice"),
+    "frequency as text": (set_point("centre", {"re": 0.1, "im": 0.1}), "s11: key 'centre'"),
+    "NaN": (set_point("2.60e9", {"re": math.nan, "im": 0.0}), "s11 at 2.60 GHz, re"),
+    "NaN in dB": (set_point("2.60e9", {"db": math.nan, "deg": 0.0}), "s11 at 2.60 GHz, db"),
+    "inf": (lambda data: data.__setitem__("supply_ma", math.inf), "supply_ma"),
+    "inf angle": (set_point("2.45e9", {"db": -10.0, "deg": -math.inf}), "s11 at 2.45 GHz, deg"),
+    "text supply": (lambda data: data.__setitem__("supply_ma", "5.6"), "supply_ma: expected a number, not the text"),
+    "text S11": (set_point("2.75e9", {"re": "0.1", "im": 0.2}), "s11 at 2.75 GHz, re: expected a number"),
+    "boolean": (set_point("2.75e9", {"re": True, "im": 0.2}), "s11 at 2.75 GHz, re"),
+    "null supply": (lambda data: data.__setitem__("supply_ma", None), "supply_ma: expected a number"),
+    "S11 above 1": (set_point("2.60e9", {"re": 0.9, "im": 0.6}), "s11 at 2.60 GHz: abs(S11) of 1.082 is above 1"),
+    "S11 above 0 dB": (set_point("2.45e9", {"db": 0.5, "deg": 10.0}), "s11 at 2.45 GHz: 0.5 dB is above 0 dB"),
+    "angle out of range": (set_point("2.45e9", {"db": -3.0, "deg": 400.0}), "s11 at 2.45 GHz: 400 degrees"),
+    "negative current": (lambda data: data.__setitem__("supply_ma", -5.6), "supply_ma: -5.6 mA is not positive"),
+    "zero current": (lambda data: data.__setitem__("supply_ma", 0), "supply_ma: 0 mA is not positive"),
+    "current far high": (lambda data: data.__setitem__("supply_ma", 11.3), "supply_ma: 11.3 mA is outside"),
+    "current far low": (lambda data: data.__setitem__("supply_ma", 2.7), "supply_ma: 2.7 mA is outside"),
+    "current in A": (lambda data: data.__setitem__("supply_a", data.pop("supply_ma") / 1e3), "unknown key 'supply_a'"),
+    "extra key": (lambda data: data.__setitem__("temperature_c", 27), "unknown key 'temperature_c'"),
+    "magnitude and radians": (set_point("2.60e9", {"mag": 0.1, "rad": 0.5}), "s11 at 2.60 GHz: expected re and im"),
+    "mixed point": (set_point("2.60e9", {"re": 0.1, "im": 0.1, "db": -17.0}), "s11 at 2.60 GHz: expected re and im"),
+    "point as number": (set_point("2.60e9", 0.1), "s11 at 2.60 GHz: expected re and im"),
+    "S11 as list": (lambda data: data.__setitem__("s11", [0.1, 0.2, 0.3]), "s11: expected an object"),
+    "missing S11": (lambda data: data.pop("s11"), "s11: missing"),
+    "die as number": (lambda data: data.__setitem__("die", 17), "die: expected a text label"),
+}
+
+
+@pytest.mark.parametrize("name", BAD)
+def test_bad_measurement_is_refused(name):
+    edit, message = BAD[name]
+    with pytest.raises(trim.MeasurementError) as caught:
+        trim.trim(changed(edit), Untouchable())
+    assert message in str(caught.value)
+
+
+@pytest.mark.parametrize("magnitude, degrees, message", [
+    (1.0, 0.0, "s11: no capacitance offset"), (0.95, 90.0, "s11: no capacitance offset"),
+    (0.9, 180.0, "s11: the typical model follows"), (0.9, -90.0, "s11: the typical model follows")])
+def test_open_or_shorted_probe_is_refused(magnitude, degrees, message):
+    reading = {"db": 20 * math.log10(magnitude), "deg": degrees}
+    data = changed(lambda data: data["s11"].update({key: reading for key in data["s11"]}))
+    with pytest.raises(trim.MeasurementError, match=message):
+        trim.trim(data, TYPICAL)
+
+
+def test_measurement_is_not_a_mapping():
+    with pytest.raises(trim.MeasurementError, match="measurement: expected an object"):
+        trim.trim([5.6], Untouchable())
+
+
+BAD_FILES = {
+    "trim_bad_nan.json": "s11 at 2.60 GHz, im: nan is not a finite number",
+    "trim_bad_text.json": "supply_ma: expected a number, not the text '5.6 mA'",
+    "trim_bad_fourth_frequency.json": "2.90e9 Hz is not one of",
+    "trim_bad_above_one.json": "s11 at 2.75 GHz: abs(S11) of 1.118 is above 1",
+    "trim_bad_unit.json": "unknown key 'supply_ua'",
+    "trim_bad_duplicate.json": "key 'supply_ma' given twice",
+    "trim_bad_truncated.json": "is not valid JSON",
+}
+
+
+@pytest.mark.parametrize("name", BAD_FILES)
+def test_bad_file_is_refused(name):
+    with pytest.raises(trim.MeasurementError) as caught:
+        trim.load(CASES / name)
+    assert BAD_FILES[name] in str(caught.value)
+
+
+# Die files, written by write_dies() below from the synthetic model
+
+DIES = {
+    "trim_die_nominal.json": dict(minimum=2.60e9, scale=1.0, forms=("complex",) * 3),
+    "trim_die_low.json": dict(minimum=2.485e9, scale=0.9, forms=("polar",) * 3),
+    "trim_die_high.json": dict(minimum=2.69e9, scale=1.1, forms=("complex", "polar", "complex")),
+    "trim_die_beyond.json": dict(minimum=2.25e9, scale=1.0, forms=("polar",) * 3),
+}
+
+
+def die_label(case):
+    return (f"synthetic die of tests/test_trim.py, S11 minimum at {case['minimum'] / 1e9:.3f} GHz at the reset codes, "
+            f"supply {case['scale']:.2f} of the target")
+
+
+def write_dies():
+    for name, case in DIES.items():
+        data = measurement(offset_for_minimum(case["minimum"]), case["scale"], case["forms"], digits=5,
+                           die=die_label(case))
+        (CASES / name).write_text(json.dumps(data, indent=2) + "\n")
+
+
+@pytest.mark.parametrize("name", DIES)
+def test_die_file(name):
+    case = DIES[name]
+    offset = offset_for_minimum(case["minimum"])
+    loaded = trim.load(CASES / name)
+    truth = trim.read(measurement(offset, case["scale"], case["forms"], die=die_label(case)))
+    assert loaded.die == truth.die
+    assert loaded.supply == pytest.approx(truth.supply, abs=1e-7)
+    assert np.allclose(loaded.s11, truth.s11, rtol=0, atol=1e-4)
+
+    result = trim.trim(loaded, TYPICAL)
+    assert result.bias_code == expected_bias(case["scale"])
+    assert result.offset == pytest.approx(offset, abs=0.05e-15)
+    assert result.cap_code == nearest_minimum_code(result.bias_code, offset)
+
+
+def test_die_files_cover_both_directions_and_a_clamp():
+    results = {name: trim.trim(trim.load(CASES / name), TYPICAL) for name in DIES}
+    assert results["trim_die_low.json"].cap_code < RESET_CAP < results["trim_die_high.json"].cap_code
+    assert results["trim_die_beyond.json"].cap_code == 0 and results["trim_die_beyond.json"].cap_clamped
+
+
+# Command line, with the synthetic model standing in for the simulated one
+
+@pytest.fixture
+def typical_model(monkeypatch):
+    calls = []
+
+    def typical(folder):
+        calls.append(folder)
+        return TYPICAL
+
+    monkeypatch.setitem(sys.modules, "numtune.model", types.SimpleNamespace(typical=typical))
+    return calls
+
+
+def test_command_line_prints_the_codes(typical_model, capsys, tmp_path):
+    assert trim.main([str(CASES / "trim_die_low.json"), "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert typical_model == [tmp_path]
+    assert "bias code 11 " in out
+    assert "cap code 2\n" in out
+    assert "capacitance offset +" in out and "predicted S11 at 2.6 GHz" in out
+    assert "note:" not in out
+
+
+def test_command_line_prints_the_clamp(typical_model, capsys):
+    assert trim.main([str(CASES / "trim_die_beyond.json")]) == 0
+    assert "note: cap code clamped at 0" in capsys.readouterr().out
+
+
+def test_command_line_refuses_bad_input_before_the_model(typical_model, capsys):
+    assert trim.main([str(CASES / "trim_bad_text.json")]) != 0
+    assert typical_model == []
+    assert "supply_ma" in capsys.readouterr().err
+
+
+def test_command_line_refuses_a_missing_file(typical_model, capsys, tmp_path):
+    assert trim.main([str(tmp_path / "absent.json")]) != 0
+    assert typical_model == []
+    assert "cannot read" in capsys.readouterr().err
+
+
+if __name__ == "__main__":
+    # Rewrite the die files: PYTHONPATH=. python3 tests/test_trim.py
+    write_dies()
