@@ -50,14 +50,18 @@ the runs that the README names.
    * - Three-point parabola fit of S11 misplaces a minimum 91 MHz away by a further 149 MHz and
        has none beyond 120 MHz.
      - serious
-     - The trim procedure is not built yet. Until it is, the trimmed bench searches the codes
-       directly (bias nearest 5.4 mA, then the cap code of lowest S11 at 2.6 GHz).
-     - trim-fit tests come with the trim procedure (pending ``trim_procedure``).
+     - numtune/trim.py fits the die's capacitance offset to the three complex S11 values with
+       the typical model and takes the code of lowest predicted S11 at 2.6 GHz, clamping at the
+       end codes with a note. The trimmed bench calls it on every die.
+     - tests/test_trim.py (synthetic minima from 2.35 to 2.85 GHz on both sides, clamps, bad
+       inputs); every trimmed row.
    * - Bias target: the tester reads supply current (5.4 mA at code 8) while the plan aimed at the
        core's 5.0 mA.
      - moderate
-     - One target, the supply current at code 8 at tt, 27 C and 1.8 V, in numtune/design.py.
-     - row trim_target; row power.
+     - One target, the supply current at code 8 at tt, 27 C and 1.8 V, in numtune/design.py,
+       read by the trimmed bench, the model and the procedure.
+     - row trim_target; row power; the bias-code cases of tests/test_trim.py (a nominal die gets
+       code 8, one reading 10% low a code above 8).
    * - Replica at Vds = Vgs left M1 10 to 20% low.
      - moderate
      - A 1/50 copy of M2 gated from VCAS sits above the replica in lna_core.
@@ -65,8 +69,8 @@ the runs that the README names.
    * - The measure step ran at another supply and temperature, so its current could not show that
        both steps saw the same draw.
      - moderate
-     - The measure step repeats the trim point at 27 C and 1.8 V and exits non-zero unless the
-       supply current agrees to 1e-4.
+     - The measure step repeats the tester's operating point at 27 C and 1.8 V and exits
+       non-zero unless the supply current agrees to 1e-4.
      - every run of the trimmed bench.
    * - Seven steps of 50 MHz cannot span 2.40 to 2.80 GHz.
      - moderate
@@ -78,16 +82,17 @@ the runs that the README names.
      - tests/test_noise_figure.py.
    * - Resetting only the holding register leaves sdo unknown.
      - moderate
-     - Rule kept for the trim register, which is not built yet.
-     - row trim_reset (pending).
+     - rtl/numtune_trim.sv resets both registers to codes 8 and 4 on rst_n.
+     - row trim_reset (unknown_outputs 0 in Icarus with every input unknown).
    * - A 3 kohm drain load gave IIP3 near -18 dBm.
      - moderate
      - Rq holds the drain load near 300 ohm.
      - stretch row iip3.
    * - One ngspice process per candidate code costs about 300 s a trimmed run.
      - moderate
-     - Both searches are alter loops in two processes.
-     - the trimmed bench takes about 10 s a run.
+     - The trim step and the measure step are two processes, their codes set with alter (a
+       reset reloads the kit), and the direct search finds the bias code by bisection.
+     - the trimmed bench's run time, printed by sign-off.
    * - RB settles the gate over 0.1 to 0.5 us.
      - moderate
      - The func bench starts from the operating point; the powerup bench ramps VDD and IREF from
@@ -101,10 +106,10 @@ the runs that the README names.
        a rule that picks the code whose model S11 best matches the measurement adds capacitance
        and trims the wrong way.
      - serious
-     - Held for the trim procedure: fit the die's capacitance offset from the reset-code data with
-       the typical model, then choose the code of lowest predicted S11 at 2.6 GHz. The trimmed
-       bench's direct search is not affected, because it measures each code.
-     - pending ``trim_procedure``, with a test that a die tuned low gets a code below 4.
+     - The procedure fits the die's capacitance offset from the reset-code data with the typical
+       model, then chooses the code of lowest predicted S11 at 2.6 GHz.
+     - tests/test_trim.py: a die tuned 115 MHz low gets a code below 4, and minima from 2.35 to
+       2.85 GHz move the code the right way.
    * - Input room in this kit: gate overlap (0.25 fF/um a side) and gate-bulk capacitance sit in
        parallel with the degenerated input, so a 400 um M1 gave Rin 55 ohm and a room of 25 fF,
        and no Ls raised Rin above about 80 ohm.
@@ -172,34 +177,37 @@ the runs that the README names.
    * - Trim direction: a code chosen as the one whose model S11 best copies the measurement adds
        capacitance to a die tuned low.
      - serious
-     - Stays with the production trim procedure, which is not built yet.
-     - pending ``trim_procedure``.
+     - Fixed in numtune/trim.py, as the case above.
+     - tests/test_trim.py.
    * - Trim at 27 C against cold S11 (-13.55 dB trimmed against -13.66 dB untrimmed at ff_cold).
      - moderate
-     - Stays with the production trim procedure, which is not built yet. The trimmed bench already
-       trims at 27 C and measures at the corner's temperature.
-     - rows s11 and s11_untrimmed; pending ``trim_procedure``.
+     - The procedure trims at 27 C and 1.8 V only, and the trimmed bench holds its codes while it
+       measures at the corner's temperature and supply, and at both temperature ends over the
+       mismatch run. doc/model_records.md shows the typical die's trimmed S11 over supply and
+       temperature from the model.
+     - rows s11 and s11_mismatch; ``make records``.
    * - Circuit faults hidden once their block is drawn: a patch of a drawn block's schematic no
        longer reaches the simulation.
      - serious
-     - The bank fault exchanges C1 and C2 on the bank's instance line in the top level.
+     - The bank fault exchanges C1 and C2 on the bank's instance line in the top level, and the
+       model fault returns Rq to VSS in the drain network, both in what stays SPICE.
      - the faults check of signoff/numtune.toml with all three layout keys.
    * - Device probes void the function run on extracted netlists.
      - serious
-     - func, core_op, bias_op and capbank_ac read node voltages and currents through 0 V
-       sources; headroom moved to signoff/numtune_dc.toml on the schematic.
+     - func, core_op, bias_op, capbank_ac and the model's block decks read node voltages and
+       currents through 0 V sources; headroom moved to signoff/numtune_dc.toml on the schematic.
      - every row of signoff/numtune.toml on the extracted cells.
    * - A parameter row that runs at its default, because a command bench put the surroundings'
        defaults after the sign-off header.
      - serious
-     - benches/defaults.spice holds the defaults; a command bench writes it ahead of the header,
-       and every bench prints the lead it ran with.
+     - benches/defaults.spice holds the defaults; a command bench (trimmed, iip3, model) writes
+       it ahead of the header, and every bench prints the lead it ran with.
      - row long_lead_applied.
    * - A fixed trim target against a raised current.
      - serious
      - One definition in numtune/design.py: the supply current at code 8 at tt, 27 C and 1.8 V
-       (5.60 mA), read by the trimmed bench.
-     - row trim_target (0.07% at tt).
+       (5.60 mA), read by the trimmed bench, the model bench and the procedure.
+     - row trim_target (0.07% at tt); tests/test_trim.py gives a nominal die code 8.
    * - Wiring between the drawn blocks neither drawn nor estimated.
      - serious
      - The top level carries routes on G, S, D, VCAS and REP estimated from a floorplan (8, 4, 6,
@@ -207,8 +215,10 @@ the runs that the README names.
      - ``make match``; every row on the extracted cells.
    * - Where the trim procedure's typical model comes from.
      - moderate
-     - Stays with the production trim procedure and the model, which are not built yet.
-     - pending ``trim_procedure`` and ``model``.
+     - The trimmed and model benches simulate the blocks at tt, 27 C and 1.8 V without mismatch
+       inside their own run (numtune.model.typical), on the cells that sign-off gives them, so
+       no table can go stale and no die's own corner reaches the procedure.
+     - every trimmed and model run.
    * - Two sizes that the generators cannot draw: a 31.5 um VCAS MIM and res_high_po of width 1 um.
      - moderate
      - VCAS MIM of 30 um; RN, RXA, RXB and RV at 1.41 um with the same values; CREP (45 um) as
@@ -216,10 +226,14 @@ the runs that the README names.
      - the drc and lvs checks of the three analog configurations.
    * - A model fault needs a model figure that can move.
      - moderate
-     - Stays with the model, which is not built yet.
-     - pending ``model`` and ``fault_model``.
+     - The model bench prints the model's supply current per bias code against the whole
+       amplifier's, with row model_supply (1% at most) beside model_s21. With Rq returned to VSS
+       S21 still agrees to 0.04 dB at tt, and the supply current is 42.6% off.
+     - rows model_s21 and model_supply; the fault tests/faults/drain_resistor_on_vss.patch.
    * - Bank span short at the top codes once the blocks were drawn: the typical die trimmed to code 3
        only where code 7 missed captrim_low.
      - serious
-     - Unit MIM of 3.7 um and Lg of 8.5 nH, at the cost of coarser steps (doc/failures.md).
+     - Unit MIM of 3.7 um and Lg of 8.5 nH, at the cost of coarser steps (doc/failures.md). Lg
+       went to 8.4 nH when the production procedure tipped the typical die's tie between codes 2
+       and 3 to code 2 (doc/failures.md).
      - rows captrim_low, captrim_high and cap_code_centred.

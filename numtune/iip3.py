@@ -1,7 +1,8 @@
 """Two-tone bench: IIP3 at 2.6 GHz at the trimmed codes, at the corner's supply and temperature.
 
-Run by sign-off as a command bench. The trim step is the trimmed bench's own, and the codes it
-returns are held for a transient with two tones of -30 dBm each, 40 MHz apart.
+Run by sign-off as a command bench. The die is trimmed as the trimmed bench trims it, by the
+production procedure from its tester measurement at 27 C and 1.8 V, and the codes are held for a
+transient with two tones of -30 dBm each, 40 MHz apart.
 """
 
 import sys
@@ -41,7 +42,8 @@ wrdata waveform.txt v(rfout)
 
 def main():
     header, netlist, folder, vdd, temp = trimmed.signoff_environment()
-    bias, cap, _ = trimmed.trim(header, netlist, folder)
+    _, result, _ = trimmed.production_codes(header, netlist, folder, search=False)
+    bias, cap = result.bias_code, result.cap_code
     amplitude = 2 * (2 * 50 * 10 ** (INPUT_DBM / 10) * 1e-3) ** 0.5
     spice.run(DECK.format(header=header, netlist=netlist, input_dbm=INPUT_DBM, amplitude=f"{amplitude:.6g}",
                           f1=TONES[0], f2=TONES[1], bias=bias, cap=cap, step=STEP, stop=SETTLE + WINDOW), folder, "iip3")

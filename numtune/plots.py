@@ -164,8 +164,8 @@ def codes_words(names):
     codes = {name: corner_codes(name) for name in names}
     if len(set(codes.values())) == 1:
         bias, cap = next(iter(codes.values()))
-        return f"bias code {bias} and cap code {cap} at every corner"
-    return "trimmed at 27 C and 1.8 V, codes (bias, cap) " + ", ".join(f"{name} {bias}, {cap}" for name, (bias, cap) in codes.items())
+        return f"trimmed at 27 C and 1.8 V to bias code {bias} and cap code {cap} at every corner"
+    return "trimmed at 27 C and 1.8 V\ncodes (bias, cap): " + ", ".join(f"{name} {bias}, {cap}" for name, (bias, cap) in codes.items())
 
 
 def save(figure, path):

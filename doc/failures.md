@@ -180,3 +180,46 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Fix: a 1 uH return from RFIN to ground in the two-port, as the board gives through Lg. Our own runs
   also load the kit's models in the order sign-off does.
 - Run: `make match` (23 s after the fix).
+
+## Typical die trimmed one code low by the production procedure
+
+- Symptom: once the trimmed bench called the production procedure, the typical die trimmed to cap
+  code 2 at tt, and row cap_code_centred (3 to 5) missed. The direct search in the same run still
+  chose code 3.
+- Cause: with Lg of 8.5 nH, codes 2 and 3 gave S11 of -13.555 and -13.559 dB at 2.6 GHz, a tie.
+  The procedure's fitted offset of +0.9 fF at tt was enough to tip it to code 2.
+- Fix: Lg of 8.4 nH. On the model at tt, code 3 then leads code 2 by about 0.2 dB (0.43 dB at
+  8.3 nH), and the trimmed S11 at tt stays near -13.3 dB.
+- Runs: `signoff sim signoff/numtune.toml trimmed --corner tt --samples 0`, before and after, and
+  a scan of Lg from 7.9 to 8.5 nH on the model built from tt block simulations.
+
+## Search vectors lost in the trim step
+
+- Symptom: the first trimmed run with the procedure stopped in ngspice with `RHS "code + 1"
+  invalid` in the direct search.
+- Cause: the search's vectors were made after the tester's operating point and S-parameter run,
+  so they lived in that analysis's plot and vanished when the search's first operating point made
+  its own.
+- Fix: every vector of the search is made before the first analysis.
+- Run: `signoff sim signoff/numtune.toml trimmed --corner tt`.
+
+## Slow operating points in the model's blocks
+
+- Symptom: the first model took 69 s to build at one corner.
+- Cause: each bias code was set with alterparam and reset, and a reset reloads the kit's models
+  (about 2.5 s); each operating point of the bias and core also needs dynamic gmin stepping (about
+  1 s), which node sets from an earlier solution did not avoid.
+- Fix: the code pins are driven by their own sources and set with alter, which needs no reset, and
+  the stage two-port is simulated only at the codes that are asked for. The typical model builds
+  in about 20 s.
+- Run: `python3 -c "from numtune import model; model.typical('build/model_try')"`, timed.
+
+## Two-tone bench left on the old trim step
+
+- Symptom: in `signoff run signoff/numtune.toml` on commit aa171d5 the stretch row iip3 was not
+  measured; the bench stopped with `TypeError: 'module' object is not callable`.
+- Cause: numtune/iip3.py still called the trimmed bench's old trim function, whose name the
+  trimmed bench now gives to the imported procedure module.
+- Fix: the two-tone bench takes its codes from the production procedure, as the trimmed bench
+  does. It then gave -0.52 dBm at tt.
+- Run: `signoff sim signoff/numtune.toml iip3 --corner tt`.
