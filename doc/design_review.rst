@@ -92,7 +92,8 @@ the runs that the README names.
      - moderate
      - The trim step and the measure step are two processes, their codes set with alter (a
        reset reloads the kit), and the direct search finds the bias code by bisection.
-     - the trimmed bench's run time, printed by sign-off.
+     - the spec check's time in the sign-off report: 858 s for every row of signoff/numtune.toml on
+       aa171d5, 40 trimmed runs among them, on 8 cores.
    * - RB settles the gate over 0.1 to 0.5 us.
      - moderate
      - The func bench starts from the operating point; the powerup bench ramps VDD and IREF from
