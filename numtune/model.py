@@ -175,7 +175,7 @@ def _read(folder, name, ports, noise=True):
     return frequency, y, cy
 
 
-def _code_lines(pin, bits, code, vdd):
+def code_lines(pin, bits, code, vdd):
     """Code pins set by altering their sources, which needs no reset: a reset reloads the kit."""
     return [f"alter v{pin}{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(bits)]
 
@@ -198,27 +198,29 @@ def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, sta
     stage_deck = (PREAMBLE.format(block="bias and core", header=header, cells=cells)
                   + STAGE.format(routes=_routes(), **values))
 
-    # Supply current per bias code from one DC sweep of the code, then the stage two-port
+    def stage_lines(code, name):
+        return code_lines("b", 4, code, vdd) + [_sweep(sweep, noise), f"wrdata {name}.txt {' '.join(_names((1, 2), noise))}"]
+
+    # Supply current per bias code from an operating point at each, then the stage two-port
     lines = []
     for code in BIAS_CODES:
-        lines += _code_lines("b", 4, code, vdd) + ["op", f"let supply{code} = -i(vsupply) + i(vdrain_sense)",
+        lines += code_lines("b", 4, code, vdd) + ["op", f"let supply{code} = -i(vsupply) + i(vdrain_sense)",
                                                    f"print supply{code}"]
         if code == RESET_CODES[0]:
             lines += ["let gate_voltage = v(g)", "print gate_voltage"]
     for code in stage_codes:
-        lines += _code_lines("b", 4, code, vdd) + [_sweep(sweep, noise),
-                                                   f"wrdata {tag}_stage{code}.txt {' '.join(_names((1, 2), noise))}"]
+        lines += stage_lines(code, f"{tag}_stage{code}")
     log = spice.run(stage_deck + CONTROL.format(lines="\n".join(lines)), folder, f"{tag}_stage")
     found = spice.read_values(log, [f"supply{code}" for code in BIAS_CODES] + ["gate_voltage"])
     supply = np.array([found[f"supply{code}"] for code in BIAS_CODES])
     gate_voltage = found["gate_voltage"]
-    stage = {code: _read(folder, f"{tag}_stage{code}.txt", (1, 2), noise)[1:] for code in stage_codes}
-    frequency = _read(folder, f"{tag}_stage{stage_codes[0]}.txt", (1, 2), noise)[0]
+    read = {code: _read(folder, f"{tag}_stage{code}.txt", (1, 2), noise) for code in stage_codes}
+    stage = {code: found[1:] for code, found in read.items()}
+    frequency = read[stage_codes[0]][0]
 
     def more_stage(code):
         name = f"{tag}_stage_more{code}"
-        lines = _code_lines("b", 4, code, vdd) + [_sweep(sweep, noise), f"wrdata {name}.txt {' '.join(_names((1, 2), noise))}"]
-        spice.run(stage_deck + CONTROL.format(lines="\n".join(lines)), folder, name)
+        spice.run(stage_deck + CONTROL.format(lines="\n".join(stage_lines(code, name))), folder, name)
         return _read(folder, f"{name}.txt", (1, 2), noise)[1:]
 
     # Passive blocks once, then the bank alone at each code
@@ -229,7 +231,7 @@ def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, sta
     spice.run(deck, folder, f"{tag}_passive")
     lines = []
     for code in CAP_CODES:
-        lines += _code_lines("c", 3, code, vdd) + [_sweep(sweep, noise),
+        lines += code_lines("c", 3, code, vdd) + [_sweep(sweep, noise),
                                                    f"wrdata {tag}_bank{code}.txt {' '.join(_names((1,), noise))}"]
     deck = (PREAMBLE.format(block="bank", header=header, cells=cells)
             + BANK.format(vg=gate_voltage) + CONTROL.format(lines="\n".join(lines)))

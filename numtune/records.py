@@ -53,7 +53,7 @@ def linearity(header, cells, folder, codes):
     vdd = model._header_vdd(header)
     lines = []
     for code in codes:
-        lines += model._code_lines("b", 4, code, vdd)
+        lines += model.code_lines("b", 4, code, vdd)
         lines += [f"dc vstep {-STEPS * STEP:g} {STEPS * STEP:g} {STEP:g}", f"wrdata transfer{code}.txt i(vdrain)",
                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "let share = (v(g) - v(s)) / v(g)",
                   f"wrdata share{code}.txt share"]

@@ -35,7 +35,8 @@ set numdgt=10
 .end
 """
 
-# Code pins are set by altering their drivers, because a reset reloads the kit's models
+# Code pins are set by altering their drivers, because a reset reloads the kit's models. The
+# search loops take the codes from vectors, so the bits are worked out in ngspice.
 CODE_BITS = """
 let b0 = {vdd} * (floor({bias}/1) - 2*floor({bias}/2))
 let b1 = {vdd} * (floor({bias}/2) - 2*floor({bias}/4))
@@ -126,7 +127,7 @@ def noise_lines(name, frequency=2.6e9):
 
 
 def codes(bias, cap, vdd):
-    return CODE_BITS.format(vdd=vdd, bias=bias, cap=cap).strip().splitlines()
+    return model.code_lines("b", 4, bias, vdd) + model.code_lines("c", 3, cap, vdd)
 
 
 def measure_control(bias, cap, vdd, temp):
@@ -180,24 +181,20 @@ def tester(header, netlist, folder, search=True):
     log = spice.run(DECK.format(step="trim at 27 C and 1.8 V", header=trim_header, netlist=netlist, control=control),
                     folder, "trim")
     frequency, vectors = spice.read_wrdata(Path(folder) / "tester.txt", ("s_1_1",))
+    found = spice.read_values(log, ("tester_supply", "best_bias", "best_cap") if search else ("tester_supply",))
+    measurement = {"die": "simulated at 27 C and 1.8 V", "supply_ma": found["tester_supply"] * 1e3,
+                   "s11": {f"{f:.4g}": {"re": value.real, "im": value.imag}
+                           for f, value in zip(frequency, vectors["s_1_1"])}}
     if not search:
-        found = spice.read_values(log, ("tester_supply",))
-        return _measurement(found["tester_supply"], frequency, vectors["s_1_1"]), None
-    found = spice.read_values(log, ("tester_supply", "best_bias", "best_cap"))
-    return (_measurement(found["tester_supply"], frequency, vectors["s_1_1"]),
-            (int(round(found["best_bias"])), int(round(found["best_cap"]))))
-
-
-def _measurement(supply, frequency, s11):
-    return {"die": "simulated at 27 C and 1.8 V", "supply_ma": supply * 1e3,
-            "s11": {f"{f:.4g}": {"re": value.real, "im": value.imag} for f, value in zip(frequency, s11)}}
+        return measurement, None
+    return measurement, (int(round(found["best_bias"])), int(round(found["best_cap"])))
 
 
 def production_codes(header, netlist, folder, search=True):
     """(measurement, procedure's Trim, search codes or None): the trim that ships, for this die."""
-    measurement, search = tester(header, netlist, folder, search)
+    measurement, search_codes = tester(header, netlist, folder, search)
     typical = model.typical(Path(folder) / "typical", netlist)
-    return measurement, trim.trim(measurement, typical), search
+    return measurement, trim.trim(measurement, typical), search_codes
 
 
 def main():
