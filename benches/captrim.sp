@@ -6,22 +6,32 @@ numtune captrim: S11 minimum against the cap code
 
 .control
 set num_threads=1
-let fmin = vector(8)
+let fmin = vector(16)
 let peak = vector(2)
 let code = 0
-while code < 8
+while code < 16
   alterparam cap_code = $&code
   reset
-  sp lin 241 2.0e9 3.2e9
+
+  * 2.5 MHz steps, under a tenth of the smallest code step
+  sp lin 481 2.0e9 3.2e9
   let s11_mag = abs(s_1_1)
   meas sp f_at min_at s11_mag
+  meas sp s11_centre find s11_mag at=2.6e9
   let fmin[code] = f_at
-  if code = 4
+  if code = 2
     let s21_mag = abs(s_2_1)
     meas sp f_s21 max_at s21_mag
     let peak[0] = f_s21 / 1e9
   end
+  let s11_centre_db = 20 * log10(s11_centre)
   echo "f_code$&code = $&f_at"
+  echo "s11_centre_code$&code = $&s11_centre_db"
+
+  * the 2.4 GHz band's channels
+  sp lin 11 2.4e9 2.4835e9
+  let s11_band_db = 20 * log10(vecmax(abs(s_1_1)))
+  echo "s11_band_code$&code = $&s11_band_db"
   let code = code + 1
 end
 
@@ -29,7 +39,7 @@ end
 let rising = 1
 let falling = 1
 let code = 1
-while code < 8
+while code < 16
   if fmin[code] <= fmin[code - 1]
     let rising = 0
   end

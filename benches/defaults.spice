@@ -5,7 +5,7 @@
 
 * Input coil on the board, centred by the captrim and trimmed benches on the extracted cells so that
 * the typical die trims to cap code 3; the VSS down-bonds; the reset codes
-.param lg_nh=8.4 lvss_nh=0.1 bias_code=8 cap_code=4
+.param lg_nh=9.2 lvss_nh=0.1 bias_code=8 cap_code=2
 
 * Supply and reference steady from the start; the powerup bench ramps them from zero
 .param power_ramp=0 ramp_us=1

@@ -10,4 +10,4 @@
 
 * Input coil on the board, and the macro
 XLg src rfin coil_board l={lg_nh*1n} q=30
-Xlna rfin rfout vdd vss iref b0 b1 b2 b3 c0 c1 c2 numtune_lna
+Xlna rfin rfout vdd vss iref b0 b1 b2 b3 c0 c1 c2 c3 numtune_lna

@@ -23,6 +23,7 @@ Vb3 b3_drive 0 {vdd*(floor(bias_code/8)-2*floor(bias_code/16))}
 Vc0 c0_drive 0 {vdd*(floor(cap_code/1)-2*floor(cap_code/2))}
 Vc1 c1_drive 0 {vdd*(floor(cap_code/2)-2*floor(cap_code/4))}
 Vc2 c2_drive 0 {vdd*(floor(cap_code/4)-2*floor(cap_code/8))}
+Vc3 c3_drive 0 {vdd*(floor(cap_code/8)-2*floor(cap_code/16))}
 Rb0 b0_drive b0 1k
 Rb1 b1_drive b1 1k
 Rb2 b2_drive b2 1k
@@ -30,3 +31,4 @@ Rb3 b3_drive b3 1k
 Rc0 c0_drive c0 1k
 Rc1 c1_drive c1 1k
 Rc2 c2_drive c2 1k
+Rc3 c3_drive c3 1k

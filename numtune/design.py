@@ -4,4 +4,12 @@
 # idle_ma on the schematic cells; capacitance-only extraction leaves the operating point alone.
 SUPPLY_TARGET = 5.60e-3
 
-RESET_CODES = (8, 4)
+# Band 0 is the 2.6 GHz band, band 1 the 2.400 to 2.4835 GHz band (band input high)
+BAND_CENTRES = (2.6e9, 2.44e9)
+BAND_EDGES = ((2.6e9, 2.6e9), (2.400e9, 2.4835e9))
+
+# Reset codes of the trim register: the bias code and the centre cap code of each band. The
+# tester measures at the bias code and band 0's cap code.
+RESET_BIAS = 8
+RESET_CAPS = (2, 8)
+RESET_CODES = (RESET_BIAS, RESET_CAPS[0])

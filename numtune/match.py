@@ -44,7 +44,7 @@ set num_threads=1
 TWO_PORT = """numtune match two-port
 .include $ROOT/benches/defaults.spice
 {header}{common}
-Xamp rfin d vdd vdd_rf vss iref b0 b1 b2 b3 c0 c1 c2 numtune_amp
+Xamp rfin d vdd vdd_rf vss iref b0 b1 b2 b3 c0 c1 c2 c3 numtune_amp
 * RFIN's DC return, which Lg gives it on the board; without it the pad floats behind the ESD diodes
 Lreturn rfin 0 1u
 """

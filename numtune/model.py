@@ -21,7 +21,7 @@ TESTER_FREQUENCIES = (2.45e9, 2.6e9, 2.75e9)
 SWEEP = (25, 2.0e9, 3.2e9)
 TESTER_SWEEP = (3, 2.45e9, 2.75e9)
 BIAS_CODES = range(16)
-CAP_CODES = range(8)
+CAP_CODES = range(16)
 
 PREAMBLE = """numtune model, {block}
 .include $ROOT/benches/defaults.spice
@@ -85,7 +85,8 @@ Vsupply vdd 0 {{vdd}}
 Vc0 c0 0 dc 0
 Vc1 c1 0 dc 0
 Vc2 c2 0 dc 0
-Xbank bank c0 c1 c2 vdd 0 lna_capbank
+Vc3 c3 0 dc 0
+Xbank bank c0 c1 c2 c3 vdd 0 lna_capbank
 Vport1 bank 0 dc {vg} ac 1 portnum 1 z0 50
 * ngspice's sp wants two ports
 Vport2 spare 0 dc 0 ac 0 portnum 2 z0 50
@@ -231,7 +232,7 @@ def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, sta
     spice.run(deck, folder, f"{tag}_passive")
     lines = []
     for code in CAP_CODES:
-        lines += code_lines("c", 3, code, vdd) + [_sweep(sweep, noise),
+        lines += code_lines("c", 4, code, vdd) + [_sweep(sweep, noise),
                                                    f"wrdata {tag}_bank{code}.txt {' '.join(_names((1,), noise))}"]
     deck = (PREAMBLE.format(block="bank", header=header, cells=cells)
             + BANK.format(vg=gate_voltage) + CONTROL.format(lines="\n".join(lines)))

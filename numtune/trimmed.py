@@ -17,7 +17,7 @@ from pathlib import Path
 from numtune import measure, model, spice, trim, twoport
 from numtune.design import RESET_CODES, SUPPLY_TARGET
 
-EXTREMES = ((0, 0), (0, 7), (15, 0), (15, 7))
+EXTREMES = ((0, 0), (0, 15), (15, 0), (15, 15))
 AGREEMENT = 1e-4
 SWEEP = "sp dec 20 1e8 1e10"
 
@@ -45,6 +45,7 @@ let b3 = {vdd} * (floor({bias}/8) - 2*floor({bias}/16))
 let c0 = {vdd} * (floor({cap}/1) - 2*floor({cap}/2))
 let c1 = {vdd} * (floor({cap}/2) - 2*floor({cap}/4))
 let c2 = {vdd} * (floor({cap}/4) - 2*floor({cap}/8))
+let c3 = {vdd} * (floor({cap}/8) - 2*floor({cap}/16))
 alter vb0 dc = $&b0
 alter vb1 dc = $&b1
 alter vb2 dc = $&b2
@@ -52,6 +53,7 @@ alter vb3 dc = $&b3
 alter vc0 dc = $&c0
 alter vc1 dc = $&c1
 alter vc2 dc = $&c2
+alter vc3 dc = $&c3
 """
 
 # The search's vectors are made before the first analysis, so that they live in the constants
@@ -96,7 +98,7 @@ if abs(-i(vsupply) - {target}) < best_error
   let best_bias = high
 end
 let code = 0
-while code < 8
+while code < 16
 {bits_best_code}
   sp lin 1 2.6e9 2.6e9
   let s11 = abs(s_1_1)
@@ -127,7 +129,7 @@ def noise_lines(name, frequency=2.6e9):
 
 
 def codes(bias, cap, vdd):
-    return model.code_lines("b", 4, bias, vdd) + model.code_lines("c", 3, cap, vdd)
+    return model.code_lines("b", 4, bias, vdd) + model.code_lines("c", 4, cap, vdd)
 
 
 def measure_control(bias, cap, vdd, temp):

@@ -8,9 +8,9 @@
 *     the conjugate solution and Lg stands alone. Its value is a bench default (benches/defaults.spice),
 *     centred so that the typical die trims to cap code 3.
 
-.subckt numtune_lna RFIN RFOUT VDD VSS IREF B0 B1 B2 B3 C0 C1 C2
+.subckt numtune_lna RFIN RFOUT VDD VSS IREF B0 B1 B2 B3 C0 C1 C2 C3
 + ld_nh=5.2 co_w=17
-XAMP RFIN D VDD vdd_rf VSS IREF B0 B1 B2 B3 C0 C1 C2 numtune_amp
+XAMP RFIN D VDD vdd_rf VSS IREF B0 B1 B2 B3 C0 C1 C2 C3 numtune_amp
 XOUT D RFOUT vdd_rf VSS numtune_output ld_nh={ld_nh} co_w={co_w}
 .ends numtune_lna
 
@@ -28,11 +28,11 @@ Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
 * Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 98 ohm, Cin 242 fF
 * extracted): the gate's overlap and bulk capacitance sit across the degenerated input, so a larger
 * Ls no longer raises Rin. Rq of about 485 ohm holds the drain load near 300 ohm.
-.subckt numtune_amp RFIN D VDD VDDRF VSS IREF B0 B1 B2 B3 C0 C1 C2
+.subckt numtune_amp RFIN D VDD VDDRF VSS IREF B0 B1 B2 B3 C0 C1 C2 C3
 + ls_nh=1.5 rq_l=3
 
 XIN RFIN G VSS numtune_input
-XBANK G C0 C1 C2 VDD VSS lna_capbank
+XBANK G C0 C1 C2 C3 VDD VSS lna_capbank
 XBIAS IREF B0 B1 B2 B3 REP G VCAS VDD VSS lna_bias
 XCORE G S D VCAS REP VSS lna_core
 
