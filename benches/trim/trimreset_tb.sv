@@ -7,51 +7,67 @@ module trimreset_tb;
     logic       rst_n_unknown = 1'bx;
     logic       sdi_unknown = 1'bx;
     logic       load_unknown = 1'bx;
-    logic       sdo_unknown;
-    logic [3:0] bias_unknown;
-    logic [2:0] cap_unknown;
-
-    numtune_trim start_unknown (
-        .clk(clk_unknown),
-        .rst_n(rst_n_unknown),
-        .sdi(sdi_unknown),
-        .load(load_unknown),
-        .sdo(sdo_unknown),
-        .bias_code(bias_unknown),
-        .cap_code(cap_unknown)
-    );
 
     // Random inputs
     logic       clk_random;
     logic       rst_n_random;
     logic       sdi_random;
     logic       load_random;
-    logic       sdo_random;
-    logic [3:0] bias_random;
-    logic [2:0] cap_random;
 
-    numtune_trim start_random (
-        .clk(clk_random),
-        .rst_n(rst_n_random),
-        .sdi(sdi_random),
-        .load(load_random),
-        .sdo(sdo_random),
-        .bias_code(bias_random),
-        .cap_code(cap_random)
-    );
+    // One pair of registers for each band setting, band held at 0 or 1
+    for (genvar b = 0; b < 2; b++) begin : band_setting
+        logic       sdo_unknown;
+        logic [3:0] bias_unknown;
+        logic [3:0] cap_unknown;
+        logic       sdo_random;
+        logic [3:0] bias_random;
+        logic [3:0] cap_random;
+
+        numtune_trim start_unknown (
+            .clk(clk_unknown),
+            .rst_n(rst_n_unknown),
+            .sdi(sdi_unknown),
+            .load(load_unknown),
+            .band(1'(b)),
+            .sdo(sdo_unknown),
+            .bias_code(bias_unknown),
+            .cap_code(cap_unknown)
+        );
+
+        numtune_trim start_random (
+            .clk(clk_random),
+            .rst_n(rst_n_random),
+            .sdi(sdi_random),
+            .load(load_random),
+            .band(1'(b)),
+            .sdo(sdo_random),
+            .bias_code(bias_random),
+            .cap_code(cap_random)
+        );
+    end
 
     integer seed = 7301;
     int unknown_outputs = 0;
     int reset_value_errors = 0;
 
-    function automatic void judge(string name, logic sdo, logic [3:0] bias, logic [2:0] cap);
-        logic [7:0] outputs = {sdo, bias, cap};
+    // Reset codes as the design sets them; sdo shows the top bit of the bias code
+    logic [3:0] reset_bias;
+    logic [3:0] reset_cap[2];
+
+    initial begin
+        reset_bias = band_setting[0].start_unknown.RESET_BIAS_CODE;
+        reset_cap[0] = band_setting[0].start_unknown.RESET_CAP_CODE_HIGH_BAND;
+        reset_cap[1] = band_setting[0].start_unknown.RESET_CAP_CODE_LOW_BAND;
+    end
+
+    function automatic void judge(string name, int band, logic sdo, logic [3:0] bias, logic [3:0] cap);
+        logic [8:0] outputs = {sdo, bias, cap};
         foreach (outputs[i])
             if ($isunknown(outputs[i]))
                 unknown_outputs++;
-        if (sdo !== 1'b1 || bias !== 4'd8 || cap !== 3'd4) begin
+        if (sdo !== reset_bias[3] || bias !== reset_bias || cap !== reset_cap[band]) begin
             reset_value_errors++;
-            $display("%s: sdo %b, bias code %b, cap code %b after reset", name, sdo, bias, cap);
+            $display("%s, band %0d: sdo %b, bias code %b, cap code %b after reset", name, band, sdo, bias, cap);
         end
     endfunction
 
@@ -82,8 +98,10 @@ module trimreset_tb;
 
     initial begin
         #100;
-        judge("unknown inputs", sdo_unknown, bias_unknown, cap_unknown);
-        judge("random inputs", sdo_random, bias_random, cap_random);
+        judge("unknown inputs", 0, band_setting[0].sdo_unknown, band_setting[0].bias_unknown, band_setting[0].cap_unknown);
+        judge("unknown inputs", 1, band_setting[1].sdo_unknown, band_setting[1].bias_unknown, band_setting[1].cap_unknown);
+        judge("random inputs", 0, band_setting[0].sdo_random, band_setting[0].bias_random, band_setting[0].cap_random);
+        judge("random inputs", 1, band_setting[1].sdo_random, band_setting[1].bias_random, band_setting[1].cap_random);
         $display("unknown_outputs = %0d", unknown_outputs);
         $display("reset_value_errors = %0d", reset_value_errors);
         $finish;
