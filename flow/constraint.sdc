@@ -18,3 +18,9 @@ set_output_delay -clock clk -min 0 $outputs
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.02 $outputs
+
+# band is left out of clk timing, because the radio sets it as a mode pin while the bank settles
+# over microseconds, and the codes go to analog blocks that take them as static.
+set band [get_ports band]
+set_false_path -from $band
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $band
