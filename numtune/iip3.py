@@ -13,7 +13,9 @@ from numtune import spice, tones, trimmed
 TONES = (2.58e9, 2.62e9)
 PRODUCTS = (2.54e9, 2.66e9)
 INPUT_DBM = -30.0
-STEP = 2.5e-12
+# The window holds whole periods of both tones and both products (all on a 20 MHz grid), and 5 ps
+# gives 75 samples a period at 2.66 GHz; tests/test_tones.py reads a known cubic on this grid
+STEP = 5e-12
 SETTLE = 20e-9
 WINDOW = 50e-9
 

@@ -1,18 +1,23 @@
-"""Simultaneous conjugate match of the amplifier at 2.6 GHz, from its simulated two-port.
+"""Simultaneous conjugate match of the amplifier at 2.6 GHz, from its simulated two-port, and the
+budget of both bands at the four corners.
 
 The two-port runs from RFIN, with the pad, ESD diodes, Cdc, RB, the bank, the routes between the
 blocks and the package in place, to the drain, with Rq and the drain feed in place. A bias tee of
-the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out.
+the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out. The band budget runs the
+whole amplifier with Lg, as the captrim bench does, at every cap code.
 """
 
 import argparse
 import math
+from concurrent.futures import ThreadPoolExecutor
 import re
 import sys
 from pathlib import Path
 
-from numtune import lnetwork, spice, twoport
-from numtune.design import RESET_CODES
+import numpy as np
+
+from numtune import lnetwork, model, spice, twoport
+from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CODES
 
 FREQUENCY = 2.6e9
 COIL_Q = 6
@@ -101,16 +106,74 @@ end
 """
 
 
+# The whole amplifier between the 50 ohm source and the mixer buffer's port, at one corner
+BAND_DECK = """numtune match band budget at {corner}
+.include $ROOT/benches/defaults.spice
+{header}{lg}{cells}
+.include $ROOT/benches/environment.spice
+.include $ROOT/benches/ports.spice
+.control
+set num_threads=1
+set numdgt=8
+{runs}
+.endc
+.end
+"""
+CAP_CODES = range(16)
+WIDE = (481, 2.0e9, 3.2e9)
+CHANNELS = 11
+
+
+def band_budget(netlists, folder, corner, lg_nh=None):
+    """{cap code: (S11 minimum in Hz, S11 at 2.6 GHz in dB, worst S11 over the 2.4 GHz band in dB)}
+    of the whole amplifier at one corner, at the reset bias code."""
+    header = spice.header(corner["process"], corner["temp"], corner["vdd"], rescap=corner["rescap"])
+    runs = []
+    for code in CAP_CODES:
+        runs += model.code_lines("c", 4, code, corner["vdd"])
+        runs += [f"sp lin {WIDE[0]} {WIDE[1]:g} {WIDE[2]:g}", f"wrdata wide{code}.txt s_1_1",
+                 f"sp lin {CHANNELS} {BAND_EDGES[1][0]:g} {BAND_EDGES[1][1]:g}", f"wrdata band{code}.txt s_1_1"]
+    lg = f".param lg_nh={lg_nh:g}\n" if lg_nh is not None else ""
+    deck = BAND_DECK.format(corner=corner["name"], header=header, lg=lg, cells=spice.cell_includes(netlists),
+                            runs="\n".join(runs))
+    folder = Path(folder) / corner["name"]
+    spice.run(deck, folder, "band")
+    found = {}
+    for code in CAP_CODES:
+        frequency, wide = spice.read_wrdata(folder / f"wide{code}.txt", ("s_1_1",))
+        magnitude = abs(wide["s_1_1"])
+        centre = int(np.argmin(abs(frequency - BAND_CENTRES[0])))
+        band = abs(spice.read_wrdata(folder / f"band{code}.txt", ("s_1_1",))[1]["s_1_1"])
+        found[code] = (float(frequency[np.argmin(magnitude)]), 20 * math.log10(magnitude[centre]),
+                       20 * math.log10(max(band)))
+    return found
+
+
+def band_report(budgets, lg_nh):
+    lines = [f"band budget, whole amplifier with Lg {lg_nh:g} nH, bias code {RESET_CODES[0]}: S11 minimum (GHz), "
+             f"S11 at 2.6 GHz (dB), worst S11 over 2.400 to 2.4835 GHz (dB)"]
+    lines.append("code " + "".join(f"{name:>26}" for name in budgets))
+    for code in CAP_CODES:
+        lines.append(f"{code:4d} " + "".join(f"{one[code][0] / 1e9:10.4f} {one[code][1]:7.2f} {one[code][2]:7.2f}"
+                                              for one in budgets.values()))
+    for name, one in budgets.items():
+        centre = min(CAP_CODES, key=lambda code: one[code][1])
+        band = min(CAP_CODES, key=lambda code: one[code][2])
+        lines.append(f"{name}: code 0 minimum at {one[0][0] / 1e9:.4f} GHz; best at 2.6 GHz code {centre} "
+                     f"({one[centre][1]:.2f} dB); best over the band code {band} ({one[band][2]:.2f} dB)")
+    return "\n".join(lines)
+
+
 def simulate(netlists, folder, ls_nh):
     common = COMMON.format(cells=spice.cell_includes(netlists))
     values = dict(header=spice.header(), common=common, ls=ls_nh, rq_l=amp_parameter("rq_l"))
     names = " ".join(spice.S_NAMES)
     runs = "\n".join(f"alterparam cap_code = {code}\nreset\nsp lin 1 {FREQUENCY} {FREQUENCY}\nwrdata code{code}.txt {names}"
-                     for code in range(8))
+                     for code in CAP_CODES)
     spice.run(TWO_PORT.format(**values) + FIXTURE.format(input="rfin", runs=runs), folder, "twoport")
     gate_run = f"sp lin 1 {FREQUENCY} {FREQUENCY}\nwrdata gate.txt {names}"
     spice.run(GATE.format(**values) + FIXTURE.format(input="g", runs=gate_run), folder, "gate")
-    two_ports = [spice.read_sparameters(folder, f"code{code}.txt")[0] for code in range(8)]
+    two_ports = [spice.read_sparameters(folder, f"code{code}.txt")[0] for code in CAP_CODES]
     return two_ports, spice.read_sparameters(folder, "gate.txt")[0]
 
 
@@ -220,14 +283,24 @@ def main(argv=None):
     parser.add_argument("--out", default="build/match", help="run folder")
     parser.add_argument("--ls-nh", type=float, default=None, help="degeneration coil, as in numtune_amp")
     parser.add_argument("--cdc-pf", type=float, default=3.0, help="Cdc, for the fixed-capacitance estimate")
+    parser.add_argument("--lg-nh", type=float, default=None, help="board coil of the band budget, else the bench default")
+    parser.add_argument("--bands-only", action="store_true", help="the band budget alone")
     args = parser.parse_args(argv)
     ls_nh = args.ls_nh if args.ls_nh is not None else amp_parameter("ls_nh")
     folder = Path(args.out)
     netlists = spice.leaf_netlists()
     print(f"cells: {spice.describe(netlists)}")
-    two_ports, gate = simulate(netlists, folder, ls_nh)
-    result = design(two_ports, gate, args.cdc_pf * 1e-12, bench_parameter("lg_nh") * 1e-9)
-    print(report(result, routes(), room_sweep(folder)))
+    if not args.bands_only:
+        two_ports, gate = simulate(netlists, folder, ls_nh)
+        result = design(two_ports, gate, args.cdc_pf * 1e-12, bench_parameter("lg_nh") * 1e-9)
+        print(report(result, routes(), room_sweep(folder)))
+
+    lg_nh = args.lg_nh if args.lg_nh is not None else bench_parameter("lg_nh")
+    table = spice.corners()
+    with ThreadPoolExecutor(max_workers=len(table)) as pool:
+        runs = [pool.submit(band_budget, netlists, folder / "bands", corner, args.lg_nh) for corner in table]
+        budgets = {corner["name"]: run.result() for corner, run in zip(table, runs)}
+    print(band_report(budgets, lg_nh))
     return 0
 
 

@@ -3,7 +3,6 @@
 import io
 import itertools
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -16,7 +15,6 @@ from PIL import Image  # noqa: E402
 from numtune import measure, model, spice, trim, trimmed  # noqa: E402
 from numtune.design import RESET_CODES, SUPPLY_TARGET  # noqa: E402
 
-LIMITS = spice.ROOT / "signoff" / "numtune.limits.toml"
 SPOT = 2.6e9
 BAND = (121, 2.0e9, 3.2e9)
 # The cap sweeps reach well past the band so that every corner's S11 minimum lies inside them
@@ -39,19 +37,6 @@ set numdgt=8
 .endc
 .end
 """
-
-
-def corners():
-    """The sign-off corners, in the order of the specification."""
-    found = tomllib.loads(LIMITS.read_text()).get("corner", [])
-    if not found:
-        raise spice.SimulationError(f"{LIMITS} names no corner")
-    for corner in found:
-        res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
-        if res != cap:
-            raise spice.SimulationError(f"corner {corner['name']} has R {res} and C {cap}, which the header cannot load")
-        corner["rescap"] = res
-    return found
 
 
 # (bias code, cap code) of each corner's die, from the production procedure
@@ -273,9 +258,9 @@ def report(results, table):
 def main(folder="build/plots", out="doc"):
     netlists = spice.leaf_netlists()
     cells = spice.cell_includes(netlists)
-    table = corners()
+    table = spice.corners()
     if "tt" not in [corner["name"] for corner in table]:
-        raise spice.SimulationError(f"{LIMITS} has no tt corner")
+        raise spice.SimulationError(f"{spice.LIMITS} has no tt corner")
     cells_path = Path(folder) / "cells.spice"
     cells_path.parent.mkdir(parents=True, exist_ok=True)
     cells_path.write_text(cells + "\n")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 S_NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 CELLS = ("lna_core", "lna_bias", "lna_capbank")
+LIMITS = ROOT / "signoff" / "numtune.limits.toml"
 
 
 class SimulationError(RuntimeError):
@@ -155,3 +157,16 @@ def sparameters(vectors):
     """(n, 2, 2) S matrices from the vectors s_1_1, s_1_2, s_2_1 and s_2_2."""
     return np.stack([np.stack([vectors["s_1_1"], vectors["s_1_2"]], -1),
                      np.stack([vectors["s_2_1"], vectors["s_2_2"]], -1)], -2)
+
+
+def corners():
+    """The sign-off corners of the locked limits, in their order, each with its R and C level as rescap."""
+    found = tomllib.loads(LIMITS.read_text()).get("corner", [])
+    if not found:
+        raise SimulationError(f"{LIMITS} names no corner")
+    for corner in found:
+        res, cap = corner.get("res", "typical"), corner.get("cap", "typical")
+        if res != cap:
+            raise SimulationError(f"corner {corner['name']} has R {res} and C {cap}, which the header cannot load")
+        corner["rescap"] = res
+    return found

@@ -1,12 +1,13 @@
-"""Trimmed bench: trim at 27 C and 1.8 V, then measure at the corner with the codes held.
+"""Trimmed bench: trim at 27 C and 1.8 V, then measure both bands at the corner with the codes held.
 
 Run by sign-off as a command bench. The trim step simulates the tester's measurement of the die
 at 27 C and 1.8 V (supply current and S11 at the reset codes), and the production procedure picks
-the codes from it with the typical model, simulated at tt inside this run. The same ngspice
-process also searches the codes directly (the bias code nearest the target, then the cap code
-of lowest S11 at 2.6 GHz), and both sets are printed. The measure step, a second process on the
-same netlist and seed, first repeats the tester's operating point and stops unless the supply
-current agrees to 1e-4, then measures at the corner with the procedure's codes.
+the bias code and one cap code per band from it with the typical model, simulated at tt inside
+this run. The same ngspice process also searches the codes directly (the bias code nearest the
+target, then the cap code of lowest S11 at each band's centre), and both sets are printed. The
+measure step, a second process on the same netlist and seed, first repeats the tester's operating
+point and stops unless the supply current agrees to 1e-4, then measures both bands at the corner
+with the procedure's codes.
 """
 
 import os
@@ -15,7 +16,7 @@ from pathlib import Path
 
 
 from numtune import measure, model, spice, trim, twoport
-from numtune.design import RESET_CODES, SUPPLY_TARGET
+from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_BIAS, RESET_CAPS, RESET_CODES, SUPPLY_TARGET
 
 EXTREMES = ((0, 0), (0, 15), (15, 0), (15, 15))
 AGREEMENT = 1e-4
@@ -63,6 +64,8 @@ let best_bias = 0
 let best_error = 1
 let best_cap = 0
 let best_s11 = 10
+let best_cap_band = 0
+let best_s11_band = 10
 let cap = {reset_cap}
 let code = 0
 let low = 0
@@ -100,15 +103,21 @@ end
 let code = 0
 while code < 16
 {bits_best_code}
-  sp lin 1 2.6e9 2.6e9
-  let s11 = abs(s_1_1)
-  if s11 < best_s11
-    let best_s11 = s11
+  * three points with both centres at the ends, because sp lin 2 gives a single point
+  sp lin 3 {band_centre:g} {centre:g}
+  let s11_band = abs(s_1_1[0])
+  let s11_centre = abs(s_1_1[2])
+  if s11_centre < best_s11
+    let best_s11 = s11_centre
     let best_cap = code
+  end
+  if s11_band < best_s11_band
+    let best_s11_band = s11_band
+    let best_cap_band = code
   end
   let code = code + 1
 end
-print best_bias best_cap
+print best_bias best_cap best_cap_band
 """
 
 
@@ -132,33 +141,59 @@ def codes(bias, cap, vdd):
     return model.code_lines("b", 4, bias, vdd) + model.code_lines("c", 4, cap, vdd)
 
 
-def measure_control(bias, cap, vdd, temp):
-    """At 27 C and 1.8 V the reset codes first, as the tester had them, then the corner."""
+# Band 0 files carry no suffix, band 1 files the suffix _2g4, as do its figures
+SUFFIXES = ("", "_2g4")
+CHANNELS = 11
+
+
+def band_lines(band, bias, cap, vdd):
+    """Spot S-parameters and noise at the band's centre and the K sweep at its trimmed codes, then
+    the reset codes of the band at its centre; band 1 also sweeps its channels."""
+    suffix, centre = SUFFIXES[band], BAND_CENTRES[band]
+    lines = codes(bias, cap, vdd) + spot_lines(f"spot{suffix}.txt", centre) + noise_lines(f"noise{suffix}.txt", centre)
+    lines += sweep_lines(f"sweep_trimmed{suffix}.txt")
+    if band == 1:
+        low, high = BAND_EDGES[1]
+        lines += [f"sp lin {CHANNELS} {low:g} {high:g}", f"wrdata channels{suffix}.txt {' '.join(spice.S_NAMES)}"]
+    return lines
+
+
+def measure_control(bias, caps, vdd, temp):
+    """At 27 C and 1.8 V the reset codes first, as the tester had them, then both bands at the corner."""
     lines = ["alterparam vdd = 1.8", "reset", "option temp = 27", "op", "let check_supply = -i(vsupply)",
              "print check_supply"]
-    lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}"] + codes(bias, cap, vdd)
+    lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}"] + codes(bias, caps[0], vdd)
     lines += ["op", "let supply = -i(vsupply)", "let lead_nh = v(lead_probe)", "print supply lead_nh"]
-    lines += spot_lines("spot.txt") + noise_lines("noise.txt") + sweep_lines("sweep_trimmed.txt")
+    for band in (0, 1):
+        lines += band_lines(band, bias, caps[band], vdd)
     for n, (b, c) in enumerate(EXTREMES):
         lines += codes(b, c, vdd) + sweep_lines(f"sweep_extreme{n}.txt")
-    lines += codes(*RESET_CODES, vdd) + spot_lines("spot_reset.txt")
+    for band in (0, 1):
+        lines += codes(RESET_BIAS, RESET_CAPS[band], vdd) + spot_lines(f"spot_reset{SUFFIXES[band]}.txt", BAND_CENTRES[band])
     return "\n".join(lines)
 
 
 def figures(folder, supply, vdd):
-    spot, reset = spice.read_sparameters(folder, "spot.txt")[0], spice.read_sparameters(folder, "spot_reset.txt")[0]
-    noise = spice.read_wrdata(Path(folder) / "noise.txt", ("onoise_spectrum",), complex_values=False)[1]["onoise_spectrum"]
-    sweeps = [spice.read_sparameters(folder, name) for name in ["sweep_trimmed.txt", *(f"sweep_extreme{n}.txt" for n in range(len(EXTREMES)))]]
-    worst = [twoport.worst_stability(one) for one in sweeps]
-    return {
-        "s21_db": measure.db20(spot[1, 0]),
-        "s11_db": measure.db20(spot[0, 0]),
-        "s11_untrimmed_db": measure.db20(reset[0, 0]),
-        "nf_db": measure.noise_figure_db(spot[1, 0], noise[0]),
-        "k_min": min(one["k_min"] for one in worst),
-        "delta_max": max(one["delta_max"] for one in worst),
-        "power_mw": supply * vdd * 1e3,
-    }
+    extremes = [twoport.worst_stability(spice.read_sparameters(folder, f"sweep_extreme{n}.txt")) for n in range(len(EXTREMES))]
+    found = {}
+    for suffix in SUFFIXES:
+        spot = spice.read_sparameters(folder, f"spot{suffix}.txt")[0]
+        reset = spice.read_sparameters(folder, f"spot_reset{suffix}.txt")[0]
+        noise = spice.read_wrdata(Path(folder) / f"noise{suffix}.txt", ("onoise_spectrum",),
+                                  complex_values=False)[1]["onoise_spectrum"]
+        worst = [twoport.worst_stability(spice.read_sparameters(folder, f"sweep_trimmed{suffix}.txt"))] + extremes
+        found.update({
+            f"s21{suffix}_db": measure.db20(spot[1, 0]),
+            f"s11{suffix}_db": measure.db20(spot[0, 0]),
+            f"s11{suffix}_untrimmed_db": measure.db20(reset[0, 0]),
+            f"nf{suffix}_db": measure.noise_figure_db(spot[1, 0], noise[0]),
+            f"k{suffix}_min": min(one["k_min"] for one in worst),
+            f"delta{suffix}_max": max(one["delta_max"] for one in worst),
+        })
+    channels = spice.read_sparameters(folder, f"channels{SUFFIXES[1]}.txt")
+    found[f"s11{SUFFIXES[1]}_worst_db"] = max(measure.db20(one[0, 0]) for one in channels)
+    found["power_mw"] = supply * vdd * 1e3
+    return found
 
 
 def signoff_environment():
@@ -175,7 +210,7 @@ def tester(header, netlist, folder, search=True):
     the production procedure reads it, and the codes of the direct search (None without it)."""
     trim_header = spice.corner_header(header, temp=27, vdd=1.8)
     loop = dict(vdd=1.8, bias="code", cap="cap")
-    control = TRIM.format(reset_cap=RESET_CODES[1], target=SUPPLY_TARGET,
+    control = TRIM.format(reset_cap=RESET_CODES[1], target=SUPPLY_TARGET, centre=BAND_CENTRES[0], band_centre=BAND_CENTRES[1],
                           bits_code_cap=CODE_BITS.format(**loop),
                           bits_best_code=CODE_BITS.format(vdd=1.8, bias="best_bias", cap="code"))
     if not search:
@@ -183,13 +218,13 @@ def tester(header, netlist, folder, search=True):
     log = spice.run(DECK.format(step="trim at 27 C and 1.8 V", header=trim_header, netlist=netlist, control=control),
                     folder, "trim")
     frequency, vectors = spice.read_wrdata(Path(folder) / "tester.txt", ("s_1_1",))
-    found = spice.read_values(log, ("tester_supply", "best_bias", "best_cap") if search else ("tester_supply",))
+    found = spice.read_values(log, ("tester_supply", "best_bias", "best_cap", "best_cap_band") if search else ("tester_supply",))
     measurement = {"die": "simulated at 27 C and 1.8 V", "supply_ma": found["tester_supply"] * 1e3,
                    "s11": {f"{f:.4g}": {"re": value.real, "im": value.imag}
                            for f, value in zip(frequency, vectors["s_1_1"])}}
     if not search:
         return measurement, None
-    return measurement, (int(round(found["best_bias"])), int(round(found["best_cap"])))
+    return measurement, tuple(int(round(found[name])) for name in ("best_bias", "best_cap", "best_cap_band"))
 
 
 def production_codes(header, netlist, folder, search=True):
@@ -202,21 +237,24 @@ def production_codes(header, netlist, folder, search=True):
 def main():
     header, netlist, folder, vdd, temp = signoff_environment()
     measurement, result, search = production_codes(header, netlist, folder)
-    bias, cap = result.bias_code, result.cap_code
+    bias, caps = result.bias_code, result.cap_codes
     tester_supply = measurement["supply_ma"] * 1e-3
     print(f"trim_bias_code = {bias}")
-    print(f"trim_cap_code = {cap}")
+    print(f"trim_cap_code = {caps[0]}")
+    print(f"trim_cap_2g4_code = {caps[1]}")
     print(f"search_bias_code = {search[0]}")
     print(f"search_cap_code = {search[1]}")
-    if (bias, cap) != search:
-        print(f"trimmed: the procedure chose codes {bias} and {cap}, the direct search {search[0]} and {search[1]}")
+    print(f"search_cap_2g4_code = {search[2]}")
+    if (bias, *caps) != search:
+        print(f"trimmed: the procedure chose codes {bias}, {caps[0]} and {caps[1]}, the direct search "
+              f"{search[0]}, {search[1]} and {search[2]}")
     for note in result.notes:
         print(f"trimmed: {note}")
     print(f"trim_offset_ff = {result.offset * 1e15:.4f}")
     print(f"target_offset_pct = {(tester_supply / SUPPLY_TARGET - 1) * 100:.4f}")
 
     log = spice.run(DECK.format(step=f"measure at {temp:g} C and {vdd:g} V", header=header, netlist=netlist,
-                                control=measure_control(bias, cap, vdd, temp)), folder, "measure")
+                                control=measure_control(bias, caps, vdd, temp)), folder, "measure")
     again = spice.read_values(log, ("check_supply", "supply", "lead_nh"))
     if abs(again["check_supply"] / tester_supply - 1) > AGREEMENT:
         print(f"trimmed: the measure step draws {again['check_supply']:.9e} A at 27 C and 1.8 V where the trim "

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from numtune import tones
+from numtune import iip3, tones
 
 STEP = 2.5e-12
 TIME = np.arange(20000) * STEP
@@ -59,3 +59,17 @@ def test_non_finite_power_fails():
         tones.input_intercept_dbm(-30, float("nan"), -80)
     with pytest.raises(ValueError):
         tones.worst_intercept_dbm(-30, [-20], [-80])
+
+
+def test_bench_grid_reads_a_known_cubic():
+    # y = a x - b x^3 sampled as the two-tone bench samples its output
+    time = np.arange(int(round(iip3.WINDOW / iip3.STEP))) * iip3.STEP
+    a, b, amplitude = 4.0, 40.0, 0.01
+    x = amplitude * (np.sin(2 * np.pi * iip3.TONES[0] * time) + np.sin(2 * np.pi * iip3.TONES[1] * time + 0.7))
+    y = a * x - b * x ** 3
+    fundamental = [tones.dbm(tones.amplitude(time, y, f)) for f in iip3.TONES]
+    third = [tones.dbm(tones.amplitude(time, y, f)) for f in iip3.PRODUCTS]
+    assert third[0] == pytest.approx(tones.dbm(0.75 * b * amplitude ** 3), abs=0.01)
+    assert third[1] == pytest.approx(tones.dbm(0.75 * b * amplitude ** 3), abs=0.01)
+    expected = tones.dbm(math.sqrt(4 * a / (3 * b)))
+    assert tones.worst_intercept_dbm(tones.dbm(amplitude), fundamental, third) == pytest.approx(expected, abs=0.05)
