@@ -1,4 +1,4 @@
-# lna_capbank: seven switched MIM units in one array, and the three code inverters
+# lna_capbank: fifteen switched MIM units in one array, and the four code inverters
 drc off
 
 proc rect {layer x1 y1 x2 y2} {
@@ -26,59 +26,80 @@ proc device {generator x y orient args} {
     getcell $def $orient child 0 0 parent ${x}um ${y}um
 }
 
-# The pitch keeps each MIM 1.34 um from the next unit's met3 plate (capm.11)
-set pitch 5.3
+# The pitch is five pull-up legs, so the legs of neighbouring units run on at the legs' own
+# spacing. It also keeps the MIMs 1.58 um apart.
+set pitch 4.15
+set leg 32
+
+# Rows must stay odd, so that the last leg ends on the right under the feed stub
+set rows 3
+
+# Column of the MIM, the switch and the first pull-up leg
+set axis 0.415
 
 # unit cell: MIM on top, switch under it, pull-up below
+# The generator puts the legs 0.83 um apart, and each row is the leg plus 4.16 um of heads,
+# with 0.52 um between rows.
+set legs_top [expr {0.6 + $rows * ($leg + 4.16) + ($rows - 1) * 0.52}]
+set switch [expr {$legs_top + 2.055}]
+set mim [expr {$switch + 4.305}]
 load lna_capbank_unit -silent
-device sky130_fd_pr__cap_mim_m3_1 [expr {$pitch / 2}] 69.43 90 w 3.7 l 3.7 ccov 40
-device sky130_fd_pr__nfet_01v8 1.5 64.1 0 w 2.5 l 0.15 nf 2 guard 1 viadrn 0
-device sky130_fd_pr__res_high_po_0p35 3.16 31.0 0 w 0.35 l 26 nx 5 m 2 guard 0 vias 0
+device sky130_fd_pr__cap_mim_m3_1 $axis $mim 90 w 2.57 l 2.57 ccov 40
+device sky130_fd_pr__nfet_01v8 $axis $switch 0 w 1.25 l 0.15 nf 2 guard 1 viadrn 0
+device sky130_fd_pr__res_high_po_0p35 [expr {$axis + 1.66}] [expr {($legs_top + 0.6) / 2}] 0 \
+    w 0.35 l $leg nx 5 m $rows guard 0 vias 0
 
 # TOP strap on the MIM's top contact; it abuts in the array
-rect m4 0 69.735 $pitch 70.585
+rect m4 0 [expr {$mim + 0.29}] $pitch [expr {$mim + 1.17}]
 
 # VSS rail on the switch's guard ring, sources tied to the ring
-rect m1 0 65.95 $pitch 66.32
-foreach x {0.8 1.5 2.2} { via mcon li m1 $x 66.135 }
-rect li 0.535 63.9 0.935 64.3
-rect li 2.065 63.9 2.465 64.3
+rect m1 0 [expr {$switch + 1.225}] $pitch [expr {$switch + 1.595}]
+foreach dx {-0.7 0 0.7} { via mcon li m1 [expr {$axis + $dx}] [expr {$switch + 1.41}] }
+rect li [expr {$axis - 0.965}] [expr {$switch - 0.2}] [expr {$axis - 0.565}] [expr {$switch + 0.2}]
+rect li [expr {$axis + 0.565}] [expr {$switch - 0.2}] [expr {$axis + 0.965}] [expr {$switch + 0.2}]
 
 # gate: the two fingers' contacts sit top and bottom, joined outside the guard ring
-rect m1 1.595 65.51 2.96 65.74
-rect m1 2.8 61.85 2.96 65.74
-rect m1 1.115 62.46 2.96 62.69
-via via1 m1 m2 2.88 62.0
-rect m2 2.72 61.85 4.5 62.15
-rect m2 4.2 0 4.5 62.15
+set gate_x [expr {$axis + 1.38}]
+rect m1 [expr {$axis + 0.095}] [expr {$switch + 0.785}] [expr {$gate_x + 0.08}] [expr {$switch + 1.015}]
+rect m1 [expr {$gate_x - 0.08}] [expr {$switch - 1.015}] [expr {$gate_x + 0.08}] [expr {$switch + 1.015}]
+rect m1 [expr {$axis - 0.385}] [expr {$switch - 1.015}] [expr {$gate_x + 0.08}] [expr {$switch - 0.785}]
+via via1 m1 m2 $gate_x $switch
+rect m2 $gate_x [expr {$switch - 0.15}] 2.64 [expr {$switch + 0.15}]
+rect m2 2.34 0 2.64 [expr {$switch + 0.15}]
 
-# drain: up to the MIM's bottom plate, down to the first pull-up leg.
-# The switch sits clear of the plate, whose coupling to VSS and C0 would load the drain.
-via via1 m1 m2 1.5 65.0
-rect m2 1.34 65.0 1.56 67.45
-via via2 m2 m3 1.5 67.45
-via via1 m1 m2 1.5 63.2
-rect m2 1.44 60.6 1.66 63.2
-via via1 m1 m2 1.5 60.6
-rect m1 1.34 60.44 1.66 61.26
-via mcon li m1 1.5 61.1
+# drain: up to the MIM's bottom plate, down to the first pull-up leg
+via via1 m1 m2 $axis [expr {$switch + 0.45}]
+via via2 m2 m3 $axis [expr {$mim - 1.98}]
+via mcon li m1 $axis [expr {$legs_top - 1.2}]
+rect m1 [expr {$axis - 0.16}] [expr {$legs_top - 1.36}] [expr {$axis + 0.16}] [expr {$legs_top - 0.5}]
+via via1 m1 m2 $axis [expr {$legs_top - 0.66}]
+rect m2 [expr {$axis - 0.15}] [expr {$legs_top - 0.66}] [expr {$axis + 0.15}] [expr {$mim - 1.98}]
 
-# pull-up legs in series on li: upper row left to right, lower row back
-rect li 2.155 61.09 3.335 61.39
-rect li 3.815 61.09 4.995 61.39
-rect li 1.325 31.29 2.505 31.59
-rect li 2.985 31.29 4.165 31.59
-rect li 4.645 30.41 4.995 31.59
-rect li 2.985 30.41 4.165 30.71
-rect li 1.325 30.41 2.505 30.71
-rect li 3.815 0.61 4.995 0.91
-rect li 2.155 0.61 3.335 0.91
+# pull-up legs in series on li, rows alternately left to right and back
+for {set row 0} {$row < $rows} {incr row} {
+    set top [expr {$legs_top - $row * ($leg + 4.68)}]
+    set bottom [expr {$top - $leg - 4.16}]
+    set shift [expr {$row % 2}]
+    foreach k [list [expr {1 - $shift}] [expr {3 - $shift}]] {
+        set x [expr {$axis + 0.83 * $k}]
+        rect li [expr {$x - 0.175}] [expr {$top - 0.33}] [expr {$x + 1.005}] [expr {$top - 0.03}]
+    }
+    foreach k [list $shift [expr {2 + $shift}]] {
+        set x [expr {$axis + 0.83 * $k}]
+        rect li [expr {$x - 0.175}] [expr {$bottom + 0.03}] [expr {$x + 1.005}] [expr {$bottom + 0.33}]
+    }
+    if {$row < $rows - 1} {
+        set x [expr {$axis + 0.83 * 4 * (1 - $shift)}]
+        rect li [expr {$x - 0.175}] [expr {$bottom - 0.85}] [expr {$x + 0.175}] [expr {$bottom + 0.33}]
+    }
+}
 
-# feed end of the pull-up
-via mcon li m1 1.5 1.0
-rect m1 1.34 0.84 1.66 1.76
-via via1 m1 m2 1.5 1.6
-rect m2 1.35 0 1.65 1.6
+# feed end of the pull-up, the last leg's foot
+set feed_x [expr {$axis + 4 * 0.83}]
+via mcon li m1 $feed_x 1.02
+rect m1 [expr {$feed_x - 0.16}] 0.86 [expr {$feed_x + 0.16}] 1.76
+via via1 m1 m2 $feed_x 1.6
+rect m2 [expr {$feed_x - 0.15}] 0 [expr {$feed_x + 0.15}] 1.6
 
 # code inverter: nfet on the left, pfet on the right
 load lna_capbank_inv -silent
@@ -97,63 +118,66 @@ rect m1 2.155 -0.645 2.645 -0.415
 foreach x {-0.4 0 0.4} { via mcon li m1 $x -0.995 }
 foreach x {2.0 2.4 2.8} { via mcon li m1 $x 1.04 }
 
-# top cell: bits in array order, each as bit, first unit, unit after its last
-set groups {{0 0 1} {1 1 3} {2 3 7}}
-set units [lindex $groups end end]
+# top cell: bits in array order, each as bit, first unit, unit after its last, inverter's place
+# The one-unit bit is narrower than an inverter, so its inverter sits 1.15 um further left.
+set groups {{0 0 1 0.45} {1 1 3 1.6} {2 3 7 1.6} {3 7 15 1.6}}
+set units [lindex $groups end 2]
 set width [expr {$pitch * $units}]
 
 load lna_capbank -silent
 box values 0 0 0 0
 getcell lna_capbank_unit child 0 0 parent 0 0
-box values 0um 0um ${pitch}um 70um
+box values 0um 0um ${pitch}um 1um
 array $units 1
 identify unit
 
 foreach group $groups {
-    lassign $group bit first last
+    lassign $group bit first last place
     set left [expr {$pitch * $first}]
     set end [expr {$pitch * ($last - 1)}]
+    set input [expr {$left + $place + 0.75}]
+    set output [expr {$left + $place + 1.65}]
 
     # code and feed tracks of the bit
-    rect m1 [expr {$left + 2.1}] -0.91 [expr {$end + 4.65}] -0.59
-    rect m1 [expr {$left + 1.25}] -1.71 [expr {max($end + 1.75, $left + 3.5)}] -1.39
-    box values [expr {$left + 3.3}]um -0.75um [expr {$left + 3.3}]um -0.75um
+    rect m1 [expr {$input - 0.16}] -0.91 [expr {$end + 2.65}] -0.59
+    rect m1 [expr {$output - 0.16}] -1.71 [expr {$end + $feed_x + 0.16}] -1.39
+    box values [expr {$left + 2.49}]um -0.75um [expr {$left + 2.49}]um -0.75um
     label C$bit c m1
 
     # stubs from each unit down to the tracks
     for {set col $first} {$col < $last} {incr col} {
         set x [expr {$pitch * $col}]
-        rect m2 [expr {$x + 4.2}] -0.75 [expr {$x + 4.5}] 0
-        via via1 m1 m2 [expr {$x + 4.35}] -0.75
-        rect m2 [expr {$x + 1.35}] -1.55 [expr {$x + 1.65}] 0
-        via via1 m1 m2 [expr {$x + 1.5}] -1.55
+        rect m2 [expr {$x + 2.34}] -0.75 [expr {$x + 2.64}] 0
+        via via1 m1 m2 [expr {$x + 2.49}] -0.75
+        rect m2 [expr {$x + $feed_x - 0.15}] -1.55 [expr {$x + $feed_x + 0.15}] 0
+        via via1 m1 m2 [expr {$x + $feed_x}] -1.55
     }
 
-    # inverter under the bit's first unit
+    # inverter under the bit's units
     box values 0 0 0 0
-    getcell lna_capbank_inv child 0 0 parent [expr {$left + 1.6}]um -3.4um
-    rect m2 [expr {$left + 2.2}] -2.89 [expr {$left + 2.5}] -0.75
-    via via1 m1 m2 [expr {$left + 2.35}] -0.75
-    rect m2 [expr {$left + 3.1}] -3.4 [expr {$left + 3.4}] -1.55
-    via via1 m1 m2 [expr {$left + 3.25}] -1.55
+    getcell lna_capbank_inv child 0 0 parent [expr {$left + $place}]um -3.4um
+    rect m2 [expr {$input - 0.15}] -2.89 [expr {$input + 0.15}] -0.75
+    via via1 m1 m2 $input -0.75
+    rect m2 [expr {$output - 0.15}] -3.4 [expr {$output + 0.15}] -1.55
+    via via1 m1 m2 $output -1.55
 }
 
 # supply rails; VSS also runs up the left side to the switches' rail
-rect m1 0.5 -2.5 $width -2.2
-rect m1 -0.9 -4.6 $width -4.25
-rect m1 -0.9 -4.6 -0.5 66.32
-rect m1 -0.9 65.95 0 66.32
+rect m1 1.9 -2.5 $width -2.2
+rect m1 -1.6 -4.6 $width -4.25
+rect m1 -1.6 -4.6 -1.2 [expr {$switch + 1.595}]
+rect m1 -1.6 [expr {$switch + 1.225}] 0 [expr {$switch + 1.595}]
 
 # ports, all on metal of this cell
-rect m4 0 69.735 1.0 70.585
-box values 0.5um 70.16um 0.5um 70.16um
+rect m4 0 [expr {$mim + 0.29}] 1.0 [expr {$mim + 1.17}]
+box values 0.5um [expr {$mim + 0.73}]um 0.5um [expr {$mim + 0.73}]um
 label TOP c m4
-box values 1.0um -2.35um 1.0um -2.35um
+box values 3.0um -2.35um 3.0um -2.35um
 label VDD c m1
-box values -0.7um 20um -0.7um 20um
+box values -1.4um 20um -1.4um 20um
 label VSS c m1
 set index 1
-foreach name {TOP C0 C1 C2 VDD VSS} {
+foreach name {TOP C0 C1 C2 C3 VDD VSS} {
     findlabel $name
     port make $index
     incr index

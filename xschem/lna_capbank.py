@@ -13,8 +13,8 @@ UNIT_SIDE = 2.57
 UNIT_FF = 2.0 * (UNIT_SIDE + 0.15) ** 2
 
 # Pull-up legs of each unit, in the order drawn from the switch drain to the inverter
-LEGS = 20
-LEG_LENGTH = 26
+LEGS = 15
+LEG_LENGTH = 32
 
 out = []
 def hdr():
@@ -83,14 +83,14 @@ for col, (bit, suffix) in enumerate(units):
     mim("Cunit%s" % tag, x, 0, "TOP", plate,
         "%g x %g um, about %.0f fF a unit:\\nhalf the 3-bit bank's unit, so that\\n15 units span its 7" % (UNIT_SIDE, UNIT_SIDE, UNIT_FF) if first else "unit")
     nmos("Mswitch%s" % tag, x, 160, plate, "C%d" % bit, "VSS", "VSS", 2.5, 2, 0.3625, 0.725, 3.08, 6.16,
-         "2.5 um in 2 fingers, shared drain:\\nhalf the 3-bit unit's switch, so the\\nunit keeps its Q; its off capacitance\\nin series with the unit sets the floor" if first else "unit switch")
+         "2.5 um in 2 fingers, shared drain:\\nhalf the 3-bit unit's switch, so the\\nunit keeps its Q; its off capacitance\\nand the pull-up's poly, in series with\\nthe unit, set the floor" if first else "unit switch")
 
     # pull-up, leg by leg from the drain
     nodes = [plate] + ["pull%s_%d" % (tag, k) for k in range(1, LEGS)] + ["inv%d" % bit]
     for k in range(LEGS):
         why = "leg"
         if first and k == 0:
-            why = ("%d legs of %g um, 536 kohm in all,\\ntwice the 3-bit unit's for half its C.\\nEach unit has its own pull-up, and short legs keep\\nthe kit's lumped end capacitance close\\nto that of the real poly line" % (LEGS, LEG_LENGTH))
+            why = ("%d legs of %g um in three rows of five, 481 kohm\\nin all (410 kohm at low R and -40 C): the fewest\\nthat hold 400 kohm at every corner. Five legs\\nset the unit pitch. Each unit has its own pull-up,\\nand short legs keep the kit's lumped end\\ncapacitance close to that of the real poly line" % (LEGS, LEG_LENGTH))
         rpo("Rpull%s_%d" % (tag, k + 1), x + 220, 320 + 100 * k, nodes[k], nodes[k + 1], LEG_LENGTH, why)
 
 # per-bit inverter, feeding the pull-ups of its units
@@ -98,8 +98,8 @@ for bit in range(4):
     x = bit * 700
     y = 520 + 100 * LEGS
     pmos("Mpup%d" % bit, x, y, "inv%d" % bit, "C%d" % bit, "VDD", "VDD", 0.42, 1, 0.1218, 0.1218, 1.42, 1.42,
-         "minimum: drives pull-ups of\\n67 kohm and more only" if bit == 0 else "minimum")
+         "minimum: drives pull-ups of\\n60 kohm and more only" if bit == 0 else "minimum")
     nmos("Mpdn%d" % bit, x, y + 160, "inv%d" % bit, "C%d" % bit, "VSS", "VSS", 0.42, 1, 0.1218, 0.1218, 1.42, 1.42,
-         "minimum: drives pull-ups of\\n67 kohm and more only" if bit == 0 else "minimum")
+         "minimum: drives pull-ups of\\n60 kohm and more only" if bit == 0 else "minimum")
 
 (Path(__file__).parent / "lna_capbank.sch").write_text("\n".join(out) + "\n")
