@@ -1,19 +1,21 @@
-lna_capbank admittance at 2.6 GHz over the eight codes
+lna_capbank admittance at 2.6 GHz over the sixteen codes
 .param code=0
 
 * supply and code inputs
 Vdd vdd 0 {vdd}
 Vcode0 code0 0 {vdd*(code-2*floor(code/2))}
 Vcode1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vcode2 code2 0 {vdd*floor(code/4)}
+Vcode2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vcode3 code3 0 {vdd*floor(code/8)}
 Rcode0 code0 c0 1k
 Rcode1 code1 c1 1k
 Rcode2 code2 c2 1k
+Rcode3 code3 c3 1k
 
 * gate bias and test signal
 Vtop top 0 dc 0.8 ac 1
 
-X1 top c0 c1 c2 vdd 0 lna_capbank
+X1 top c0 c1 c2 c3 vdd 0 lna_capbank
 
 .control
 set num_threads=1
@@ -22,7 +24,7 @@ let k = 0
 let steps_ok = 1
 let step_max = 0
 let step_min = 1e3
-while k < 8
+while k < 16
   alterparam code = $&k
   reset
 
@@ -48,13 +50,13 @@ while k < 8
       let const.steps_ok = 0
     end
   end
-  if const.k = 0 | const.k = 4 | const.k = 7
+  if const.k = 0 | const.k = 8 | const.k = 15
     echo q{$code_now} = $&quality
   end
   set cap_prev = "$&cap_ff"
   let const.k = const.k + 1
 end
-let step_mean = ($cap_prev - $cap_floor)/7
+let step_mean = ($cap_prev - $cap_floor)/15
 echo "floor_ff = $cap_floor"
 echo "step_mean_ff = $&step_mean"
 echo "step_max_ff = $&const.step_max"
