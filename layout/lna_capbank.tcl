@@ -41,39 +41,39 @@ set axis 0.415
 # The generator puts the legs 0.83 um apart, and each row is the leg plus 4.16 um of heads,
 # with 0.52 um between rows.
 set legs_top [expr {0.6 + $rows * ($leg + 4.16) + ($rows - 1) * 0.52}]
-set switch [expr {$legs_top + 2.055}]
-set mim [expr {$switch + 4.305}]
+set switch [expr {$legs_top + 1.695}]
+set mim [expr {$switch + 1.965}]
 load lna_capbank_unit -silent
 device sky130_fd_pr__cap_mim_m3_1 $axis $mim 90 w 2.57 l 2.57 ccov 40
-device sky130_fd_pr__nfet_01v8 $axis $switch 0 w 1.25 l 0.15 nf 2 guard 1 viadrn 0
+device sky130_fd_pr__nfet_01v8 $axis $switch 90 w 1.25 l 0.15 nf 2 guard 1 viadrn 0
 device sky130_fd_pr__res_high_po_0p35 [expr {$axis + 1.66}] [expr {($legs_top + 0.6) / 2}] 0 \
     w 0.35 l $leg nx 5 m $rows guard 0 vias 0
 
 # TOP strap on the MIM's top contact; it abuts in the array
 rect m4 0 [expr {$mim + 0.29}] $pitch [expr {$mim + 1.17}]
 
-# VSS rail on the switch's guard ring, sources tied to the ring
-rect m1 0 [expr {$switch + 1.225}] $pitch [expr {$switch + 1.595}]
-foreach dx {-0.7 0 0.7} { via mcon li m1 [expr {$axis + $dx}] [expr {$switch + 1.41}] }
-rect li [expr {$axis - 0.965}] [expr {$switch - 0.2}] [expr {$axis - 0.565}] [expr {$switch + 0.2}]
-rect li [expr {$axis + 0.565}] [expr {$switch - 0.2}] [expr {$axis + 0.965}] [expr {$switch + 0.2}]
+# VSS rail on the switch's guard ring, sources tied to the ring at the sides
+rect m1 0 [expr {$switch + 0.935}] $pitch [expr {$switch + 1.305}]
+foreach dx {-0.7 0 0.7} { via mcon li m1 [expr {$axis + $dx}] [expr {$switch + 1.05}] }
+rect li [expr {$axis + 0.645}] [expr {$switch + 0.395}] [expr {$axis + 1.325}] [expr {$switch + 0.565}]
+rect li [expr {$axis - 1.325}] [expr {$switch - 0.565}] [expr {$axis - 0.645}] [expr {$switch - 0.395}]
 
-# gate: the two fingers' contacts sit top and bottom, joined outside the guard ring
-set gate_x [expr {$axis + 1.38}]
-rect m1 [expr {$axis + 0.095}] [expr {$switch + 0.785}] [expr {$gate_x + 0.08}] [expr {$switch + 1.015}]
-rect m1 [expr {$gate_x - 0.08}] [expr {$switch - 1.015}] [expr {$gate_x + 0.08}] [expr {$switch + 1.015}]
-rect m1 [expr {$axis - 0.385}] [expr {$switch - 1.015}] [expr {$gate_x + 0.08}] [expr {$switch - 0.785}]
-via via1 m1 m2 $gate_x $switch
-rect m2 $gate_x [expr {$switch - 0.15}] 2.64 [expr {$switch + 0.15}]
-rect m2 2.34 0 2.64 [expr {$switch + 0.15}]
+# gate: the fingers' contacts sit left and right, joined over the top of the switch
+set gate_line [expr {$axis + 1.66}]
+rect m1 [expr {$axis - 1.015}] [expr {$switch + 0.56}] [expr {$axis + 1.015}] [expr {$switch + 0.79}]
+rect m1 [expr {$axis - 1.015}] [expr {$switch + 0.095}] [expr {$axis - 0.785}] [expr {$switch + 0.79}]
+rect m1 [expr {$axis + 0.785}] [expr {$switch - 0.76}] [expr {$axis + 1.015}] [expr {$switch + 0.79}]
+via via1 m1 m2 [expr {$axis + 0.9}] [expr {$switch - 0.6}]
+rect m2 [expr {$axis + 0.9}] [expr {$switch - 0.75}] [expr {$gate_line + 0.15}] [expr {$switch - 0.45}]
+rect m2 [expr {$gate_line - 0.15}] 0 [expr {$gate_line + 0.15}] [expr {$switch - 0.45}]
 
-# drain: up to the MIM's bottom plate, down to the first pull-up leg
-via via1 m1 m2 $axis [expr {$switch + 0.45}]
-via via2 m2 m3 $axis [expr {$mim - 1.98}]
+# drain: straight up into the MIM's bottom plate, down to the first pull-up leg
+# The plate's contact strip sits over the switch, so that the drain needs no run of its own.
+via via1 m1 m2 $axis $switch
+via via2 m2 m3 $axis $switch
 via mcon li m1 $axis [expr {$legs_top - 1.2}]
-rect m1 [expr {$axis - 0.16}] [expr {$legs_top - 1.36}] [expr {$axis + 0.16}] [expr {$legs_top - 0.5}]
-via via1 m1 m2 $axis [expr {$legs_top - 0.66}]
-rect m2 [expr {$axis - 0.15}] [expr {$legs_top - 0.66}] [expr {$axis + 0.15}] [expr {$mim - 1.98}]
+rect m1 [expr {$axis - 0.16}] [expr {$legs_top - 1.36}] [expr {$axis + 0.16}] [expr {$legs_top - 1.04}]
+rect m1 [expr {$axis - 0.115}] [expr {$legs_top - 1.315}] [expr {$axis + 0.115}] $switch
 
 # pull-up legs in series on li, rows alternately left to right and back
 for {set row 0} {$row < $rows} {incr row} {
@@ -119,8 +119,9 @@ foreach x {-0.4 0 0.4} { via mcon li m1 $x -0.995 }
 foreach x {2.0 2.4 2.8} { via mcon li m1 $x 1.04 }
 
 # top cell: bits in array order, each as bit, first unit, unit after its last, inverter's place
-# The one-unit bit is narrower than an inverter, so its inverter sits 1.15 um further left.
-set groups {{0 0 1 0.45} {1 1 3 1.6} {2 3 7 1.6} {3 7 15 1.6}}
+# An inverter's input sits under its bit's first gate line. The one-unit bit is narrower than
+# an inverter, so its inverter moves left.
+set groups {{0 0 1 0.45} {1 1 3 1.325} {2 3 7 1.325} {3 7 15 1.325}}
 set units [lindex $groups end 2]
 set width [expr {$pitch * $units}]
 
@@ -139,16 +140,16 @@ foreach group $groups {
     set output [expr {$left + $place + 1.65}]
 
     # code and feed tracks of the bit
-    rect m1 [expr {$input - 0.16}] -0.91 [expr {$end + 2.65}] -0.59
+    rect m1 [expr {min($input, $left + $gate_line) - 0.16}] -0.91 [expr {$end + $gate_line + 0.16}] -0.59
     rect m1 [expr {$output - 0.16}] -1.71 [expr {$end + $feed_x + 0.16}] -1.39
-    box values [expr {$left + 2.49}]um -0.75um [expr {$left + 2.49}]um -0.75um
+    box values [expr {$left + $gate_line}]um -0.75um [expr {$left + $gate_line}]um -0.75um
     label C$bit c m1
 
     # stubs from each unit down to the tracks
     for {set col $first} {$col < $last} {incr col} {
         set x [expr {$pitch * $col}]
-        rect m2 [expr {$x + 2.34}] -0.75 [expr {$x + 2.64}] 0
-        via via1 m1 m2 [expr {$x + 2.49}] -0.75
+        rect m2 [expr {$x + $gate_line - 0.15}] -0.75 [expr {$x + $gate_line + 0.15}] 0
+        via via1 m1 m2 [expr {$x + $gate_line}] -0.75
         rect m2 [expr {$x + $feed_x - 0.15}] -1.55 [expr {$x + $feed_x + 0.15}] 0
         via via1 m1 m2 [expr {$x + $feed_x}] -1.55
     }
@@ -165,8 +166,8 @@ foreach group $groups {
 # supply rails; VSS also runs up the left side to the switches' rail
 rect m1 1.9 -2.5 $width -2.2
 rect m1 -1.6 -4.6 $width -4.25
-rect m1 -1.6 -4.6 -1.2 [expr {$switch + 1.595}]
-rect m1 -1.6 [expr {$switch + 1.225}] 0 [expr {$switch + 1.595}]
+rect m1 -1.6 -4.6 -1.2 [expr {$switch + 1.305}]
+rect m1 -1.6 [expr {$switch + 0.935}] 0 [expr {$switch + 1.305}]
 
 # ports, all on metal of this cell
 rect m4 0 [expr {$mim + 0.29}] 1.0 [expr {$mim + 1.17}]
