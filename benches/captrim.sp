@@ -4,22 +4,40 @@ numtune captrim: S11 minimum against the cap code
 
 .include $ROOT/benches/ports.spice
 
+* The reset cap code as a node voltage, read before the sweep moves cap_code
+Vreset_code reset_code 0 {cap_code}
+
 .control
 set num_threads=1
 let fmin = vector(16)
 let peak = vector(2)
+let levels = vector(2)
 let code = 0
+
+* Code pins are set by altering their drivers, because a reset reloads the kit's models. The
+* supply and the reset code go into a vector made before the first analysis, which outlives it.
+op
+let levels[0] = v(vdd)
+let levels[1] = v(reset_code)
 while code < 16
-  alterparam cap_code = $&code
-  reset
+  let c0 = levels[0] * (floor(code / 1) - 2 * floor(code / 2))
+  let c1 = levels[0] * (floor(code / 2) - 2 * floor(code / 4))
+  let c2 = levels[0] * (floor(code / 4) - 2 * floor(code / 8))
+  let c3 = levels[0] * (floor(code / 8) - 2 * floor(code / 16))
+  alter vc0 dc = $&c0
+  alter vc1 dc = $&c1
+  alter vc2 dc = $&c2
+  alter vc3 dc = $&c3
 
   * 2.5 MHz steps, under a tenth of the smallest code step
-  sp lin 481 2.0e9 3.2e9
+  sp lin 361 2.1e9 3.0e9
   let s11_mag = abs(s_1_1)
   meas sp f_at min_at s11_mag
   meas sp s11_centre find s11_mag at=2.6e9
   let fmin[code] = f_at
-  if code = 2
+  * an if on an indexed vector never holds here, so the test goes through a scalar
+  let from_reset = abs(code - levels[1])
+  if from_reset < 0.5
     let s21_mag = abs(s_2_1)
     meas sp f_s21 max_at s21_mag
     let peak[0] = f_s21 / 1e9
