@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from numtune import spice
-from numtune.design import RESET_CODES
+from numtune import spice, twoport
+from numtune.design import BAND_CENTRES, RESET_CODES
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -17,9 +17,12 @@ Z0 = 50.0
 FREQUENCY = 2.6e9
 TESTER_FREQUENCIES = (2.45e9, 2.6e9, 2.75e9)
 
-# 2.0 to 3.2 GHz in 50 MHz steps, which holds the tester's three frequencies
+# A sweep is one (points, start, stop) segment or a tuple of them. 2.0 to 3.2 GHz in 50 MHz
+# steps holds the tester's three frequencies; the trim sweep adds the 2.44 GHz band's centre,
+# which falls between them.
 SWEEP = (25, 2.0e9, 3.2e9)
 TESTER_SWEEP = (3, 2.45e9, 2.75e9)
+TRIM_SWEEP = ((1, BAND_CENTRES[1], BAND_CENTRES[1]), TESTER_SWEEP)
 BIAS_CODES = range(16)
 CAP_CODES = range(16)
 
@@ -60,7 +63,8 @@ Vport2 port_drain 0 dc 0 ac 0 portnum 2 z0 50
 
 # Passive blocks, each on ports of its own: the board coil and the VSS bonds as series elements
 # (one port, far end grounded), the pad as a shunt element at one port, and the input and output
-# networks as two-ports
+# networks as two-ports. The drain feed with Rq also stands alone as a shunt one-port, for the
+# two-port up to the drain that make match sizes the output network on.
 PASSIVE = """
 Vsupply vdd 0 {{vdd}}
 XLg lg 0 coil_board l={{lg_nh*1n}} q=30
@@ -70,6 +74,8 @@ Xin in_rfin in_g 0 numtune_input
 Xdrain vdd out_rf out_d 0 numtune_drain rq_l={rq_l}
 Xout out_d out_rfout out_rf 0 numtune_output ld_nh={ld_nh} co_w={co_w}
 Cblock_out port_out_d out_d 1u
+Xfeed vdd feed_rf feed_d 0 numtune_drain rq_l={rq_l}
+Cblock_feed port_feed_d feed_d 1u
 Vport1 lg 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 bonds 0 dc 0 ac 0 portnum 2 z0 50
 Vport3 pad 0 dc 0 ac 0 portnum 3 z0 50
@@ -77,6 +83,7 @@ Vport4 in_rfin 0 dc 0 ac 0 portnum 4 z0 50
 Vport5 in_g 0 dc 0 ac 0 portnum 5 z0 50
 Vport6 port_out_d 0 dc 0 ac 0 portnum 6 z0 50
 Vport7 out_rfout 0 dc 0 ac 0 portnum 7 z0 50
+Vport8 port_feed_d 0 dc 0 ac 0 portnum 8 z0 50
 """
 
 # The bank at one port, its top plate at the gate's DC voltage
@@ -102,7 +109,7 @@ set numdgt=10
 """
 
 # Which ports of the passive deck belong to which block
-ONE_PORTS = {"board_coil": 1, "bonds": 2, "pad": 3}
+ONE_PORTS = {"board_coil": 1, "bonds": 2, "pad": 3, "drain_feed": 8}
 TWO_PORTS = {"input": (4, 5), "output": (6, 7)}
 
 
@@ -132,9 +139,18 @@ def _names(ports, noise=True):
     return [f"{kind}_{i}_{j}" for i in ports for j in ports for kind in kinds]
 
 
-def _sweep(sweep, noise):
-    count, start, stop = sweep
-    return f"sp lin {count} {start:g} {stop:g} {1 if noise else 0}"
+def segments(sweep):
+    """A sweep as a tuple of (points, start, stop) segments."""
+    return (sweep,) if isinstance(sweep[0], (int, np.integer)) else tuple(sweep)
+
+
+def _sweep_lines(sweep, noise, name, ports):
+    """sp and wrdata lines for each segment of a sweep, into the files NAME_N.txt."""
+    lines = []
+    for n, (count, start, stop) in enumerate(segments(sweep)):
+        lines += [f"sp lin {count} {start:g} {stop:g} {1 if noise else 0}",
+                  f"wrdata {name}_{n}.txt {' '.join(_names(ports, noise))}"]
+    return lines
 
 
 def _top_parameter(subckt, name):
@@ -162,17 +178,21 @@ def _values():
                 ld_nh=_top_parameter("numtune_lna", "ld_nh"), co_w=_top_parameter("numtune_lna", "co_w"))
 
 
-def _read(folder, name, ports, noise=True):
+def _read(folder, name, sweep, ports, noise=True):
+    """Y and Cy from the files of _sweep_lines, in rising frequency; a frequency that two
+    segments share is kept once."""
     names = _names(ports, noise)
-    frequency, vectors = spice.read_wrdata(Path(folder) / name, names)
+    found = [spice.read_wrdata(Path(folder) / f"{name}_{n}.txt", names) for n in range(len(segments(sweep)))]
+    frequency = np.concatenate([one[0] for one in found])
+    frequency, keep = np.unique(frequency, return_index=True)
     size = len(ports)
     y = np.zeros((len(frequency), size, size), complex)
     cy = np.zeros_like(y)
     for a, i in enumerate(ports):
         for b, j in enumerate(ports):
-            y[:, a, b] = vectors[f"y_{i}_{j}"]
+            y[:, a, b] = np.concatenate([one[1][f"y_{i}_{j}"] for one in found])[keep]
             if noise:
-                cy[:, a, b] = vectors[f"cy_{i}_{j}"]
+                cy[:, a, b] = np.concatenate([one[1][f"cy_{i}_{j}"] for one in found])[keep]
     return frequency, y, cy
 
 
@@ -188,22 +208,29 @@ def _header_vdd(header):
     return float(found[0])
 
 
-def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, stage_codes=(RESET_CODES[0],)):
-    """Runs the block decks with the given header and cells over sweep (points, start, stop);
-    without noise the correlation matrices are zero. The stage two-port is simulated at
-    stage_codes now and at any other bias code when the model first asks for it. Returns Blocks."""
+def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, stage_codes=(RESET_CODES[0],),
+             alterations=None):
+    """Runs the block decks with the given header and cells over sweep; without noise the
+    correlation matrices are zero. The stage two-port is simulated at stage_codes now and at any
+    other bias code when the model first asks for it. alterations maps a deck ("stage",
+    "passive" or "bank") to ngspice lines that change its elements before the analyses.
+    Returns Blocks."""
     folder = Path(folder)
     cells = f".include {netlist}" if netlist else ""
     values = _values()
     vdd = _header_vdd(header)
+    alterations = alterations or {}
+    unknown = set(alterations) - {"stage", "passive", "bank"}
+    if unknown:
+        raise ValueError(f"no deck named {', '.join(sorted(unknown))}")
     stage_deck = (PREAMBLE.format(block="bias and core", header=header, cells=cells)
                   + STAGE.format(routes=_routes(), **values))
 
     def stage_lines(code, name):
-        return code_lines("b", 4, code, vdd) + [_sweep(sweep, noise), f"wrdata {name}.txt {' '.join(_names((1, 2), noise))}"]
+        return code_lines("b", 4, code, vdd) + _sweep_lines(sweep, noise, name, (1, 2))
 
     # Supply current per bias code from an operating point at each, then the stage two-port
-    lines = []
+    lines = list(alterations.get("stage", ()))
     for code in BIAS_CODES:
         lines += code_lines("b", 4, code, vdd) + ["op", f"let supply{code} = -i(vsupply) + i(vdrain_sense)",
                                                    f"print supply{code}"]
@@ -215,30 +242,30 @@ def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, sta
     found = spice.read_values(log, [f"supply{code}" for code in BIAS_CODES] + ["gate_voltage"])
     supply = np.array([found[f"supply{code}"] for code in BIAS_CODES])
     gate_voltage = found["gate_voltage"]
-    read = {code: _read(folder, f"{tag}_stage{code}.txt", (1, 2), noise) for code in stage_codes}
+    read = {code: _read(folder, f"{tag}_stage{code}", sweep, (1, 2), noise) for code in stage_codes}
     stage = {code: found[1:] for code, found in read.items()}
     frequency = read[stage_codes[0]][0]
 
     def more_stage(code):
         name = f"{tag}_stage_more{code}"
-        spice.run(stage_deck + CONTROL.format(lines="\n".join(stage_lines(code, name))), folder, name)
-        return _read(folder, f"{name}.txt", (1, 2), noise)[1:]
+        lines = list(alterations.get("stage", ())) + stage_lines(code, name)
+        spice.run(stage_deck + CONTROL.format(lines="\n".join(lines)), folder, name)
+        return _read(folder, name, sweep, (1, 2), noise)[1:]
 
     # Passive blocks once, then the bank alone at each code
     all_ports = list(ONE_PORTS.values()) + [p for pair in TWO_PORTS.values() for p in pair]
-    lines = [_sweep(sweep, noise), f"wrdata {tag}_passive.txt {' '.join(_names(all_ports, noise))}"]
+    lines = list(alterations.get("passive", ())) + _sweep_lines(sweep, noise, f"{tag}_passive", all_ports)
     deck = (PREAMBLE.format(block="passive blocks", header=header, cells=cells)
             + PASSIVE.format(**values) + CONTROL.format(lines="\n".join(lines)))
     spice.run(deck, folder, f"{tag}_passive")
-    lines = []
+    lines = list(alterations.get("bank", ()))
     for code in CAP_CODES:
-        lines += code_lines("c", 4, code, vdd) + [_sweep(sweep, noise),
-                                                   f"wrdata {tag}_bank{code}.txt {' '.join(_names((1,), noise))}"]
+        lines += code_lines("c", 4, code, vdd) + _sweep_lines(sweep, noise, f"{tag}_bank{code}", (1,))
     deck = (PREAMBLE.format(block="bank", header=header, cells=cells)
             + BANK.format(vg=gate_voltage) + CONTROL.format(lines="\n".join(lines)))
     spice.run(deck, folder, f"{tag}_bank")
 
-    passive_frequency, y, cy = _read(folder, f"{tag}_passive.txt", all_ports, noise)
+    passive_frequency, y, cy = _read(folder, f"{tag}_passive", sweep, all_ports, noise)
     if not np.allclose(passive_frequency, frequency):
         raise spice.SimulationError("the stage and passive decks ran on different frequencies")
     one_ports = {name: (y[:, n, n], cy[:, n, n]) for n, name in enumerate(ONE_PORTS)}
@@ -248,7 +275,7 @@ def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, sta
         two_ports[name] = (y[:, index][:, :, index], cy[:, index][:, :, index])
     bank = {}
     for code in CAP_CODES:
-        _, y, cy = _read(folder, f"{tag}_bank{code}.txt", (1,), noise)
+        _, y, cy = _read(folder, f"{tag}_bank{code}", sweep, (1,), noise)
         bank[code] = (y[:, 0, 0], cy[:, 0, 0])
     return Blocks(frequency, supply, gate_voltage, stage, bank, one_ports, two_ports, more_stage)
 
@@ -328,15 +355,33 @@ class Model:
 
     def chain_to_gate(self, bias_code, cap_code, offset=0.0):
         """The source side up to the gate node, bank included."""
+        return cascade(one_port_series(*self.blocks.one_ports["board_coil"]), self._rfin_to_gate(cap_code, offset))
+
+    def _rfin_to_gate(self, cap_code, offset):
         blocks = self.blocks
         bank_y, bank_cy = blocks.bank[cap_code]
         return cascade(
-            one_port_series(*blocks.one_ports["board_coil"]),
             one_port_series(*blocks.one_ports["bonds"]),
             shunt(*blocks.one_ports["pad"]),
             two_port(*blocks.two_ports["input"]),
             shunt(bank_y + 1j * self.omega * offset, np.real(bank_cy)),
         )
+
+    def chain_to_drain(self, bias_code, cap_code, offset=0.0):
+        """From RFIN to the drain, with the drain feed and Rq across the drain: the two-port of make match."""
+        _check_code("bias", bias_code, BIAS_CODES)
+        _check_code("cap", cap_code, CAP_CODES)
+        return cascade(
+            self._rfin_to_gate(cap_code, offset),
+            two_port(*self.blocks.stage_at(bias_code)),
+            shunt(*self.blocks.one_ports["drain_feed"]),
+        )
+
+    def maximum_available_gain(self, bias_code, cap_code, offset=0.0):
+        """MAG of chain_to_drain as a power ratio, per frequency."""
+        a, _ = self.chain_to_drain(bias_code, cap_code, offset)
+        network = skrf.Network(frequency=skrf.Frequency.from_f(self.frequency, unit="hz"), a=a, z0=Z0)
+        return twoport.maximum_available_gain(network.s)
 
     def stage_input_impedance(self, bias_code, load=Z0):
         """Impedance into the gate with the output network and its 50 ohm load behind the stage."""
@@ -386,10 +431,10 @@ def _check_code(kind, code, codes):
         raise ValueError(f"{kind} code {code!r} is not one of {codes[0]}..{codes[-1]}")
 
 
-def typical(folder, netlist=None, sweep=TESTER_SWEEP, noise=False):
+def typical(folder, netlist=None, sweep=TRIM_SWEEP, noise=False):
     """The typical model that the trim procedure uses: tt, 27 C, 1.8 V, without mismatch, on the
     cells of netlist (or the drawn cells' extracted netlists), by default at the tester's three
-    frequencies and without noise."""
+    frequencies and the 2.44 GHz band's centre, and without noise."""
     if netlist is None:
         netlist_text = spice.cell_includes(spice.leaf_netlists())
         path = Path(folder) / "typical_cells.spice"

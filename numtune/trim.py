@@ -1,4 +1,4 @@
-"""Production trim of numtune: the bias and cap codes of one die from its tester measurement.
+"""Production trim of numtune: the bias code and one cap code per band of a die, from its tester measurement.
 
 The tester measures each die once at 27 C and 1.8 V with the trim register at its reset codes and
 hands over one JSON object (a mapping when called from Python), for example
@@ -33,12 +33,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from numtune.design import RESET_CODES, SUPPLY_TARGET
+from numtune.design import BAND_CENTRES, RESET_CODES, SUPPLY_TARGET
 
 FREQUENCIES = (2.45e9, 2.60e9, 2.75e9)
-CENTRE = 2.6e9
 BIAS_CODES = range(16)
-CAP_CODES = range(8)
+CAP_CODES = range(16)
 SUPPLY_WINDOW = (0.5, 2.0)
 FREQUENCY_TOLERANCE = 1e3
 
@@ -65,19 +64,25 @@ class Measurement:
 
 @dataclass(frozen=True)
 class Trim:
+    """The codes of one die. cap_codes, s11 (predicted at the band's centre) and cap_clamped
+    hold one entry per band, band 0 first."""
     bias_code: int
-    cap_code: int
+    cap_codes: tuple
     offset: float
     misfit: float
     supply: float
-    s11: complex
+    s11: tuple
     bias_clamped: bool
-    cap_clamped: bool
+    cap_clamped: tuple
     notes: tuple
 
     @property
+    def cap_code(self):
+        return self.cap_codes[0]
+
+    @property
     def clamped(self):
-        return self.bias_clamped or self.cap_clamped
+        return self.bias_clamped or any(self.cap_clamped)
 
 
 # Reading the measurement
@@ -252,12 +257,12 @@ def fit_offset(s11, model):
     return float(found.x) * 1e-15, rms
 
 
-def choose_cap(offset, bias_code, model):
-    """(cap code, predicted S11 at the centre, clamped): the code with the lowest abs(S11) at 2.6 GHz.
+def choose_cap(offset, bias_code, model, centre):
+    """(cap code, predicted S11 at centre, clamped): the code with the lowest abs(S11) at centre.
 
     A code counts as clamped when one more code past the end would have given a lower abs(S11).
     """
-    values = [complex(model_s11(model, CENTRE, bias_code, code, offset).ravel()[0]) for code in CAP_CODES]
+    values = [complex(model_s11(model, centre, bias_code, code, offset).ravel()[0]) for code in CAP_CODES]
     code = int(np.argmin([abs(value) for value in values]))
     clamped = False
     if code in (CAP_CODES[0], CAP_CODES[-1]):
@@ -265,39 +270,48 @@ def choose_cap(offset, bias_code, model):
         # and the offset are both shunt capacitance at the gate.
         inward = code + 1 if code == CAP_CODES[0] else code - 1
         step = model.bank_capacitance(code) - model.bank_capacitance(inward)
-        outward = complex(model_s11(model, CENTRE, bias_code, code, offset + step).ravel()[0])
+        outward = complex(model_s11(model, centre, bias_code, code, offset + step).ravel()[0])
         clamped = bool(abs(outward) < abs(values[code]))
     return code, values[code], clamped
 
 
+def band_name(band):
+    return f"band {band} ({BAND_CENTRES[band] / 1e9:.2f} GHz)"
+
+
 def trim(measurement, model):
-    """The codes of one die, from its Measurement (or tester mapping) and the typical model."""
+    """The codes of one die, from its Measurement (or tester mapping) and the typical model.
+
+    One capacitance offset, fitted at the reset codes in band 0, gives the cap code of every band.
+    """
     if not isinstance(measurement, Measurement):
         measurement = read(measurement)
 
     bias, supply, bias_clamped = choose_bias(measurement.supply, model)
     offset, misfit = fit_offset(measurement.s11, model)
-    cap, s11, cap_clamped = choose_cap(offset, bias, model)
+    caps, s11, cap_clamped = zip(*(choose_cap(offset, bias, model, centre) for centre in BAND_CENTRES))
 
     notes = []
     if bias_clamped:
         side = "less" if bias == BIAS_CODES[0] else "more"
         notes.append(f"bias code clamped at {bias}: the die needs {side} current than the code range gives")
-    if cap_clamped:
-        side = "less" if cap == CAP_CODES[0] else "more"
-        notes.append(f"cap code clamped at {cap}: the die needs {side} bank capacitance than the code range gives")
-    return Trim(bias_code=bias, cap_code=cap, offset=offset, misfit=misfit, supply=supply, s11=s11,
-                bias_clamped=bias_clamped, cap_clamped=cap_clamped, notes=tuple(notes))
+    for band, (cap, clamped) in enumerate(zip(caps, cap_clamped)):
+        if clamped:
+            side = "less" if cap == CAP_CODES[0] else "more"
+            notes.append(f"{band_name(band)} cap code clamped at {cap}: the die needs {side} bank capacitance "
+                         f"than the code range gives")
+    return Trim(bias_code=bias, cap_codes=tuple(caps), offset=offset, misfit=misfit, supply=supply, s11=tuple(s11),
+                bias_clamped=bias_clamped, cap_clamped=tuple(cap_clamped), notes=tuple(notes))
 
 
 def report(result, measurement):
     lines = [f"die {measurement.die}"] if measurement.die else []
     lines.append(f"bias code {result.bias_code} (predicted supply {result.supply * 1e3:.3f} mA, "
                  f"measured {measurement.supply * 1e3:.3f} mA at code {RESET_CODES[0]})")
-    lines.append(f"cap code {result.cap_code}")
+    for band, (code, s11) in enumerate(zip(result.cap_codes, result.s11)):
+        lines.append(f"{band_name(band)} cap code {code} (predicted S11 {20 * math.log10(abs(s11)):.2f} dB, "
+                     f"{math.degrees(np.angle(s11)):.1f} degrees)")
     lines.append(f"capacitance offset {result.offset * 1e15:+.2f} fF (rms S11 misfit {result.misfit:.4f})")
-    lines.append(f"predicted S11 at 2.6 GHz {20 * math.log10(abs(result.s11)):.2f} dB, "
-                 f"{math.degrees(np.angle(result.s11)):.1f} degrees")
     lines += [f"note: {note}" for note in result.notes]
     return "\n".join(lines)
 
@@ -306,6 +320,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("measurement", help="tester measurement, JSON")
     parser.add_argument("--out", default="build/trim/typical", help="run folder of the typical model")
+    parser.add_argument("--cells", nargs="+", metavar="NETLIST",
+                        help="leaf cell netlists for the typical model (for example build/xschem/*.spice); "
+                             "by default the drawn cells' extracted netlists and the others' schematics")
     args = parser.parse_args(argv)
 
     # Bad input is refused before the model's simulations start
@@ -315,10 +332,16 @@ def main(argv=None):
         print(f"trim: {error}", file=sys.stderr)
         return 1
 
+    netlist = None
+    if args.cells:
+        netlist = Path(args.out) / "cells.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text("".join(f".include {Path(cell).resolve()}\n" for cell in args.cells))
+        netlist = netlist.resolve()
     typical = importlib.import_module("numtune.model").typical
     try:
-        result = trim(measurement, typical(Path(args.out)))
-    except MeasurementError as error:
+        result = trim(measurement, typical(Path(args.out), netlist))
+    except (ValueError, RuntimeError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
     print(report(result, measurement))

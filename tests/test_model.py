@@ -93,15 +93,15 @@ class OnePoint:
         pad, noise = passive(tee_pad())
         self.blocks = model.Blocks(
             frequency=np.array([2.6e9]), supply=np.linspace(4e-3, 7e-3, 16), gate_voltage=0.9,
-            stage={8: (pad, noise)}, bank={code: (np.array([1e-12j]), np.array([0.0])) for code in range(8)},
+            stage={8: (pad, noise)}, bank={code: (np.array([1e-12j]), np.array([0.0])) for code in range(16)},
             one_ports={name: (np.array([1e3 + 0j]), np.array([0.0])) for name in ("board_coil", "bonds")}
-            | {"pad": (np.array([1e-12j]), np.array([0.0]))},
+            | {name: (np.array([1e-12j]), np.array([0.0])) for name in ("pad", "drain_feed")},
             two_ports={"input": (through.astype(complex), zero), "output": (through.astype(complex), zero)})
 
 
 def test_codes_out_of_range_are_refused():
     one = model.Model(OnePoint().blocks)
-    for bias, cap in ((16, 4), (8, 8), (-1, 4), (8, 2.5)):
+    for bias, cap in ((16, 4), (8, 16), (-1, 4), (8, 2.5)):
         with pytest.raises(ValueError):
             one.chain(bias, cap)
 
@@ -116,3 +116,26 @@ def test_frequency_outside_the_model_is_refused():
     one = model.Model(OnePoint().blocks)
     with pytest.raises(ValueError):
         one.s11(3.0e9, 8, 4)
+
+
+def test_maximum_available_gain_up_to_the_drain_of_a_pad():
+    one = model.Model(OnePoint().blocks)
+    assert 10 * math.log10(one.maximum_available_gain(8, 15)[0]) == pytest.approx(-10 * math.log10(2), abs=1e-3)
+
+
+def test_trim_sweep_holds_both_band_centres_and_the_tester_frequencies():
+    points = np.concatenate([np.linspace(start, stop, count) for count, start, stop in model.segments(model.TRIM_SWEEP)])
+    for frequency in (2.44e9, *model.TESTER_FREQUENCIES):
+        assert frequency in points
+    assert model.segments(model.SWEEP) == (model.SWEEP,)
+
+
+def test_sweep_segments_are_read_in_rising_frequency_once(tmp_path):
+    rows = {0: [(2.44e9, 1.0, 2.0)], 1: [(2.45e9, 3.0, 4.0), (2.6e9, 5.0, 6.0), (2.75e9, 7.0, 8.0)],
+            2: [(2.6e9, 5.0, 6.0)]}
+    for n, lines in rows.items():
+        (tmp_path / f"bank_{n}.txt").write_text("".join(f"{f:.10e} {re:g} {im:g}\n" for f, re, im in lines))
+    sweep = (model.TRIM_SWEEP[0], model.TRIM_SWEEP[1], (1, 2.6e9, 2.6e9))
+    frequency, y, _ = model._read(tmp_path, "bank", sweep, (1,), noise=False)
+    assert list(frequency) == [2.44e9, 2.45e9, 2.6e9, 2.75e9]
+    assert list(y[:, 0, 0]) == [1 + 2j, 3 + 4j, 5 + 6j, 7 + 8j]
