@@ -377,11 +377,13 @@ class Model:
             shunt(*self.blocks.one_ports["drain_feed"]),
         )
 
-    def maximum_available_gain(self, bias_code, cap_code, offset=0.0):
-        """MAG of chain_to_drain as a power ratio, per frequency."""
+    def drain_sparameters(self, bias_code, cap_code, offset=0.0):
         a, _ = self.chain_to_drain(bias_code, cap_code, offset)
-        network = skrf.Network(frequency=skrf.Frequency.from_f(self.frequency, unit="hz"), a=a, z0=Z0)
-        return twoport.maximum_available_gain(network.s)
+        return skrf.Network(frequency=skrf.Frequency.from_f(self.frequency, unit="hz"), a=a, z0=Z0).s
+
+    def maximum_available_gain(self, bias_code, cap_code, offset=0.0):
+        """MAG of chain_to_drain as a power ratio, per frequency; an error where K is 1 or less."""
+        return twoport.maximum_available_gain(self.drain_sparameters(bias_code, cap_code, offset))
 
     def stage_input_impedance(self, bias_code, load=Z0):
         """Impedance into the gate with the output network and its 50 ohm load behind the stage."""

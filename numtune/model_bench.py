@@ -24,19 +24,20 @@ wrdata {name} {names}"""
 
 def transistors(header, netlist, folder, vdd, points):
     """Supply current per bias code at the reset cap code, and the S-parameters of the whole
-    amplifier at the corner at each point, given as {name: (bias code, cap code, frequency)}."""
+    amplifier at the corner at each point, given as {name: (bias code, cap code, frequency)} with
+    names that start with an underscore."""
     lines = []
     for code in model.BIAS_CODES:
         lines += trimmed.codes(code, RESET_CODES[1], vdd) + ["op", f"let supply{code} = -i(vsupply)",
                                                             f"print supply{code}"]
     for name, (bias, cap, frequency) in points.items():
         lines.append(SPOT.format(codes="\n".join(trimmed.codes(bias, cap, vdd)), frequency=frequency,
-                                 name=f"transistors_{name}.txt", names=" ".join(spice.S_NAMES)))
+                                 name=f"transistors{name}.txt", names=" ".join(spice.S_NAMES)))
     log = spice.run(trimmed.DECK.format(step="whole amplifier for the model bench", header=header, netlist=netlist,
                                         control="\n".join(lines)), folder, "transistors")
     found = spice.read_values(log, [f"supply{code}" for code in model.BIAS_CODES])
     supply = np.array([found[f"supply{code}"] for code in model.BIAS_CODES])
-    return supply, {name: spice.read_sparameters(folder, f"transistors_{name}.txt")[0] for name in points}
+    return supply, {name: spice.read_sparameters(folder, f"transistors{name}.txt")[0] for name in points}
 
 
 def main():
@@ -45,12 +46,12 @@ def main():
     bias, caps = result.bias_code, result.cap_codes
     print(f"trim_bias_code = {bias}")
     print(f"trim_cap_code = {caps[0]}")
-    print(f"trim_cap_code_2g4 = {caps[1]}")
+    print(f"trim_cap_2g4_code = {caps[1]}")
 
     points = {}
     for band, (suffix, frequency) in enumerate(BANDS):
-        points[f"trimmed{suffix}"] = (bias, caps[band], frequency)
-        points[f"reset{suffix}"] = (RESET_BIAS, RESET_CAPS[band], frequency)
+        points[f"{suffix}_trimmed"] = (bias, caps[band], frequency)
+        points[f"{suffix}_reset"] = (RESET_BIAS, RESET_CAPS[band], frequency)
     sweep = tuple((1, frequency, frequency) for _, frequency in sorted(BANDS, key=lambda band: band[1]))
     corner = model.Model(model.simulate(header, netlist, folder / "corner", sweep=sweep,
                                         stage_codes=sorted({bias, RESET_BIAS})))
@@ -59,16 +60,16 @@ def main():
     errors = {suffix: [] for suffix, _ in BANDS}
     for suffix, _ in BANDS:
         for kind in ("trimmed", "reset"):
-            name = f"{kind}{suffix}"
+            name = f"{suffix}_{kind}"
             bias_code, cap_code, frequency = points[name]
             index = int(np.argmin(abs(corner.frequency - frequency)))
             predicted, s = corner.sparameters(bias_code, cap_code)[index], measured[name]
             s21_model, s21_transistors = measure.db20(predicted[1, 0]), measure.db20(s[1, 0])
             errors[suffix].append(abs(s21_model - s21_transistors))
-            print(f"s21_{name}_model_db = {s21_model:.4f}")
-            print(f"s21_{name}_transistors_db = {s21_transistors:.4f}")
-            print(f"s11_{name}_model_db = {measure.db20(predicted[0, 0]):.4f}")
-            print(f"s11_{name}_transistors_db = {measure.db20(s[0, 0]):.4f}")
+            print(f"s21{name}_model_db = {s21_model:.4f}")
+            print(f"s21{name}_transistors_db = {s21_transistors:.4f}")
+            print(f"s11{name}_model_db = {measure.db20(predicted[0, 0]):.4f}")
+            print(f"s11{name}_transistors_db = {measure.db20(s[0, 0]):.4f}")
     centre = int(np.argmin(abs(corner.frequency - BAND_CENTRES[0])))
     print(f"nf_trimmed_model_db = {float(corner.noise_figure_db(bias, caps[0])[centre]):.4f}")
 

@@ -13,13 +13,37 @@ from pathlib import Path
 
 import numpy as np
 
-from numtune import model, spice, trim
-from numtune.design import RESET_CODES
+from numtune import model, spice, trim, twoport
+from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CODES
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.62, 1.8, 1.98)
-FREQUENCY = 2.6e9
+FREQUENCY = BAND_CENTRES[0]
 SOURCE = 50.0
+
+# The model's sweep, the 2.44 GHz band's centre and six points across that band
+SWEEP = (model.SWEEP, (1, BAND_CENTRES[1], BAND_CENTRES[1]), (6, *BAND_EDGES[1]))
+
+# Gain budget: each element made lossless in turn. Resistors are changed for AC only, so that the
+# operating point stays where it is (the degeneration coil's loss carries the core's DC).
+SHORT = 1e-6
+OPEN = 1e15
+OUTSIDE = {
+    "Lg": {"passive": [f"alter r.xlg.rloss ac = {SHORT:g}"]},
+    "Ld": {"passive": [f"alter r.xout.xld.rloss ac = {SHORT:g}"]},
+    "Co": {"passive": [f"alter r.xout.rco_series ac = {SHORT:g}"]},
+}
+INSIDE = {
+    "the pad": {},
+    "Ls": {"stage": [f"alter r.xls.rloss ac = {SHORT:g}"]},
+    "Rq": {"passive": [f"alter r.{block}.xrq.rbody ac = {OPEN:g}" for block in ("xdrain", "xfeed")]},
+    "Cdc and the bank": {"passive": [f"alter r.xin.rdc_series ac = {SHORT:g}"]},
+}
+# Each element's change, in the document's words
+CHANGES = {"Lg": "series resistance set to zero", "Ld": "series resistance set to zero",
+           "Co": "series resistance set to zero", "the pad": "conductance of the ESD diodes dropped",
+           "Ls": "series resistance set to zero", "Rq": "opened",
+           "Cdc and the bank": "Cdc's series resistance set to zero, the bank's conductance dropped"}
 
 # Third-order intercept of the core: M1's drain current against its gate voltage about the
 # operating point (the gate is stepped through a source between RB and the gate, which carries
@@ -94,81 +118,181 @@ def db(value):
     return 20 * math.log10(abs(value))
 
 
-def at_centre(values, frequency):
-    return values[int(np.argmin(abs(frequency - FREQUENCY)))]
+def index(frequency, wanted):
+    """The index of a frequency that the sweep holds exactly."""
+    found = int(np.argmin(abs(frequency - wanted)))
+    if abs(frequency[found] - wanted) > 1.0:
+        raise ValueError(f"the sweep holds no point at {wanted / 1e9:g} GHz")
+    return found
+
+
+def at_centre(values, frequency, band=0):
+    return values[index(frequency, BAND_CENTRES[band])]
+
+
+def band_worst(values, frequency):
+    """The highest abs(S11) over the 2.44 GHz band's channels, in dB."""
+    low, high = BAND_EDGES[1]
+    inside = (frequency >= low - 1.0) & (frequency <= high + 1.0)
+    return db(np.max(abs(values[inside])))
+
+
+def schematic_netlists():
+    found = {name: spice.ROOT / "build" / "xschem" / f"{name}.spice" for name in spice.CELLS}
+    for name, path in found.items():
+        if not path.is_file():
+            raise spice.SimulationError(f"no netlist of {name} at {path}; run make netlists first")
+    return found
+
+
+def lossless_model(header, cells, folder, bias_code, name, alterations):
+    """The model at one frequency, FREQUENCY, with one element made lossless (none for name "as built")."""
+    blocks = model.simulate(header, cells, folder, tag=f"budget_{name.replace(' ', '_')}", sweep=(1, FREQUENCY, FREQUENCY),
+                            noise=False, stage_codes=(bias_code,), alterations=alterations)
+    if name == "the pad":
+        y = blocks.one_ports["pad"][0]
+        blocks.one_ports["pad"] = (1j * y.imag, np.zeros_like(y.real))
+    if name == "Cdc and the bank":
+        blocks.bank = {code: (1j * y.imag, np.zeros_like(y.real)) for code, (y, _) in blocks.bank.items()}
+    return model.Model(blocks)
+
+
+def gain_budget(header, cells, folder, codes):
+    """((MAG at cap code 0, S21 at codes), {element: (MAG gain or None, S21 gain, K)}) in dB at
+    FREQUENCY, with each element of OUTSIDE and INSIDE made lossless in turn. An element without
+    which the two-port's K falls to 1 or below leaves it with no MAG, and gets None."""
+    bias, cap = codes
+
+    def figures(one):
+        k = float(twoport.stability(one.drain_sparameters(bias, 0))["k"][0])
+        mag = 10 * math.log10(float(one.maximum_available_gain(bias, 0)[0])) if k > 1 else None
+        return mag, db(complex(one.s21(FREQUENCY, bias, cap))), k
+
+    built = figures(lossless_model(header, cells, folder, bias, "as built", None))
+    if built[0] is None:
+        raise ValueError(f"the two-port up to the drain has K {built[2]:.3f}, so it has no MAG")
+    gains = {}
+    for name, alterations in (OUTSIDE | INSIDE).items():
+        mag, s21, k = figures(lossless_model(header, cells, folder, bias, name, alterations))
+        gains[name] = (None if mag is None else mag - built[0], s21 - built[1], k)
+    return built[:2], gains
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="build/records", help="run folder")
     parser.add_argument("--record", default="doc/model_records.md", help="the record to write")
+    parser.add_argument("--schematic", action="store_true", help="simulate every cell from its schematic")
     args = parser.parse_args(argv)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    netlists = spice.leaf_netlists()
+    netlists = schematic_netlists() if args.schematic else spice.leaf_netlists()
     cells = folder / "cells.spice"
     cells.write_text(spice.cell_includes(netlists) + "\n")
     cells = cells.resolve()
 
     # Typical die trimmed at 27 C and 1.8 V by the production procedure on its own model
     header = spice.header("tt", 27.0, 1.8)
-    typical = model.Model(model.simulate(header, cells, folder, tag="tt_27_1.8", stage_codes=tuple(model.BIAS_CODES)))
+    typical = model.Model(model.simulate(header, cells, folder, tag="tt_27_1.8", sweep=SWEEP,
+                                         stage_codes=tuple(model.BIAS_CODES)))
     frequency = typical.frequency
     measurement = {"supply_ma": typical.supply_current(RESET_CODES[0]) * 1e3,
                    "s11": {f"{f:.4g}": {"re": value.real, "im": value.imag}
                            for f, value in zip(model.TESTER_FREQUENCIES,
                                                typical.s11(np.array(model.TESTER_FREQUENCIES), *RESET_CODES))}}
     result = trim.trim(measurement, typical)
-    codes = (result.bias_code, result.cap_code)
+    bias, caps = result.bias_code, result.cap_codes
+    codes = (bias, caps[0])
+    band_codes = (bias, caps[1])
 
     lines = ["# Model records", "",
              f"Made by `make records` (numtune/records.py) from the model, with the blocks simulated at tt on "
              f"{spice.describe(netlists)}. Nothing here is from a whole-amplifier run; the model bench in CI compares "
              "the model with the transistors at the four corners. The typical die is trimmed at 27 C and 1.8 V by "
-             f"the production procedure on its own model, which gives bias code {codes[0]} and cap code {codes[1]}; "
-             "those codes are held over supply and temperature. Figures are at 2.6 GHz.", ""]
+             f"the production procedure on its own model, which gives bias code {bias}, cap code {caps[0]} in the "
+             f"2.6 GHz band and cap code {caps[1]} in the 2.44 GHz band; those codes are held over supply and "
+             "temperature. Figures of the 2.6 GHz band are at 2.6 GHz, those of the 2.44 GHz band at 2.44 GHz, and "
+             "the band's worst S11 is the highest over six points from 2.400 to 2.4835 GHz.", ""]
 
     # Codes held over supply and temperature
-    lines += ["## Trimmed codes over supply and temperature", "",
-              "| temperature (C) | supply (V) | S21 (dB) | S11 (dB) | NF (dB) | supply current (mA) |",
-              "|---|---|---|---|---|---|"]
+    rows = {0: [], 1: []}
     for temperature in TEMPERATURES:
         for supply in SUPPLIES:
             if (temperature, supply) == (27.0, 1.8):
                 point = typical
             else:
                 point = model.Model(model.simulate(spice.header("tt", temperature, supply), cells, folder,
-                                                   tag=f"tt_{temperature:g}_{supply:g}", stage_codes=(codes[0],)))
-            s = point.sparameters(*codes)
-            lines.append(f"| {temperature:g} | {supply:g} | {db(at_centre(s[:, 1, 0], frequency)):.2f} | "
-                         f"{db(at_centre(s[:, 0, 0], frequency)):.2f} | "
-                         f"{at_centre(point.noise_figure_db(*codes), frequency):.2f} | "
-                         f"{point.supply_current(codes[0]) * 1e3:.3f} |")
+                                                   tag=f"tt_{temperature:g}_{supply:g}", sweep=SWEEP,
+                                                   stage_codes=(bias,)))
+            s, nf = point.sparameters(*codes), point.noise_figure_db(*codes)
+            rows[0].append(f"| {temperature:g} | {supply:g} | {db(at_centre(s[:, 1, 0], frequency)):.2f} | "
+                           f"{db(at_centre(s[:, 0, 0], frequency)):.2f} | {at_centre(nf, frequency):.2f} | "
+                           f"{point.supply_current(bias) * 1e3:.3f} |")
+            s, nf = point.sparameters(*band_codes), point.noise_figure_db(*band_codes)
+            rows[1].append(f"| {temperature:g} | {supply:g} | {db(at_centre(s[:, 1, 0], frequency, 1)):.2f} | "
+                           f"{db(at_centre(s[:, 0, 0], frequency, 1)):.2f} | {band_worst(s[:, 0, 0], frequency):.2f} | "
+                           f"{at_centre(nf, frequency, 1):.2f} |")
+    lines += [f"## 2.6 GHz band, codes {bias} and {caps[0]}, over supply and temperature", "",
+              "| temperature (C) | supply (V) | S21 (dB) | S11 (dB) | NF (dB) | supply current (mA) |",
+              "|---|---|---|---|---|---|"] + rows[0]
+    lines += ["", f"## 2.44 GHz band, codes {bias} and {caps[1]}, over supply and temperature", "",
+              "| temperature (C) | supply (V) | S21 (dB) | S11 (dB) | worst S11 in the band (dB) | NF (dB) |",
+              "|---|---|---|---|---|---|"] + rows[1]
 
     # Over the bias code at 27 C and 1.8 V, with IIP3 from the core's transfer
     found = linearity(header, cells, folder, tuple(model.BIAS_CODES))
-    lines += ["", f"## Bias code at 27 C and 1.8 V, cap code {codes[1]}", "",
-              "IIP3 here is an estimate: the core's memoryless third-order term from a DC sweep of its gate, "
-              "referred to the source through the model's gain to the gate and the share of the gate voltage "
-              "across gate and source at 2.6 GHz. It leaves out the output network's swing and every "
-              "frequency-dependent distortion, and is compared with the two-tone iip3 bench at tt in the README.", "",
-              "| bias code | supply current (mA) | S21 (dB) | NF (dB) | IIP3 (dBm, estimate) |", "|---|---|---|---|---|"]
+    lines += ["", "## Bias code at 27 C and 1.8 V", "",
+              f"The 2.6 GHz band is at cap code {caps[0]} and the 2.44 GHz band at cap code {caps[1]}. IIP3 here is an "
+              "estimate: the core's memoryless third-order term from a DC sweep of its gate, referred to the source "
+              "through the model's gain to the gate and the share of the gate voltage across gate and source at "
+              "2.6 GHz. It leaves out the output network's swing and every frequency-dependent distortion, and is "
+              "compared with the two-tone iip3 bench at tt in the README.", "",
+              "| bias code | supply current (mA) | S21 (dB) | NF (dB) | IIP3 (dBm, estimate) | S21 at 2.44 GHz (dB) |",
+              "|---|---|---|---|---|---|"]
     for code in model.BIAS_CODES:
-        s = typical.sparameters(code, codes[1])
+        s = typical.sparameters(code, caps[0])
+        band_s21 = typical.sparameters(code, caps[1])[:, 1, 0]
         gm1, gm3, share = found[code]
         lines.append(f"| {code} | {typical.supply_current(code) * 1e3:.3f} | {db(at_centre(s[:, 1, 0], frequency)):.2f} | "
-                     f"{at_centre(typical.noise_figure_db(code, codes[1]), frequency):.2f} | "
-                     f"{iip3_dbm(typical, code, codes[1], gm1, gm3, share):.1f} |")
+                     f"{at_centre(typical.noise_figure_db(code, caps[0]), frequency):.2f} | "
+                     f"{iip3_dbm(typical, code, caps[0], gm1, gm3, share):.1f} | "
+                     f"{db(at_centre(band_s21, frequency, 1)):.2f} |")
 
-    # Over the cap code at 27 C and 1.8 V
-    lines += ["", f"## Cap code at 27 C and 1.8 V, bias code {codes[0]}", "",
-              "| cap code | bank (fF) | bank Q | S21 (dB) | S11 (dB) | NF (dB) |", "|---|---|---|---|---|---|"]
+    # Over the cap code at 27 C and 1.8 V, both bands
+    lines += ["", f"## Cap code at 27 C and 1.8 V, bias code {bias}", "",
+              "| cap code | bank (fF) | bank Q | S21 (dB) | S11 (dB) | NF (dB) | S21 at 2.44 GHz (dB) | "
+              "S11 at 2.44 GHz (dB) | worst S11 in the 2.44 GHz band (dB) |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for code in model.CAP_CODES:
-        s = typical.sparameters(codes[0], code)
+        s = typical.sparameters(bias, code)
         lines.append(f"| {code} | {typical.bank_capacitance(code) * 1e15:.1f} | {typical.bank_q(code):.1f} | "
                      f"{db(at_centre(s[:, 1, 0], frequency)):.2f} | {db(at_centre(s[:, 0, 0], frequency)):.2f} | "
-                     f"{at_centre(typical.noise_figure_db(codes[0], code), frequency):.2f} |")
+                     f"{at_centre(typical.noise_figure_db(bias, code), frequency):.2f} | "
+                     f"{db(at_centre(s[:, 1, 0], frequency, 1)):.2f} | {db(at_centre(s[:, 0, 0], frequency, 1)):.2f} | "
+                     f"{band_worst(s[:, 0, 0], frequency):.2f} |")
+
+    # Where the gain goes at 2.6 GHz
+    (mag, s21), gains = gain_budget(header, cells, folder / "budget", codes)
+    mismatch = mag - s21 - sum(gains[name][1] for name in OUTSIDE)
+    lines += ["", "## Gain budget at 2.6 GHz", "",
+              f"The two-port from RFIN to the drain, with the drain feed and Rq in place, is the one that `make match` "
+              f"sizes the output network on. At cap code 0 and bias code {bias} its maximum available gain (MAG) is "
+              f"{mag:.2f} dB in the model, and the trimmed die's S21 is {s21:.2f} dB, {mag - s21:.2f} dB less. Each "
+              "element is made lossless in turn in the model's cascade (a resistance set to zero for AC only, so that "
+              "the operating point stays, Rq opened, a conductance dropped). Lg, Ld and Co lie outside the two-port, so "
+              "what each one's loss costs S21 is its share of the gap, and what they leave is mismatch at the two "
+              "ports.", "",
+              "| step | gain (dB) |", "|---|---|", f"| MAG of the two-port, cap code 0 | {mag:.2f} |"]
+    lines += [f"| {name} ({CHANGES[name]}) | {-gains[name][1]:.2f} |" for name in OUTSIDE]
+    lines += [f"| mismatch | {-mismatch:.2f} |", f"| S21, codes {bias} and {caps[0]} | {s21:.2f} |", "",
+              "The elements inside the two-port lower the MAG itself. Made lossless in turn, they raise it and S21 "
+              "by these amounts.", "",
+              "| element | change | MAG (dB) | S21 (dB) |", "|---|---|---|---|"]
+    for name in INSIDE:
+        mag_gain, s21_gain, k = gains[name]
+        mag_text = f"{mag_gain:+.2f}" if mag_gain is not None else f"none, K falls to {k:.2f}"
+        lines.append(f"| {name} | {CHANGES[name]} | {mag_text} | {s21_gain:+.2f} |")
 
     lines += ["", f"The run took {time.time() - started:.0f} s.", ""]
     Path(args.record).write_text("\n".join(lines))
