@@ -139,3 +139,9 @@ def test_sweep_segments_are_read_in_rising_frequency_once(tmp_path):
     frequency, y, _ = model._read(tmp_path, "bank", sweep, (1,), noise=False)
     assert list(frequency) == [2.44e9, 2.45e9, 2.6e9, 2.75e9]
     assert list(y[:, 0, 0]) == [1 + 2j, 3 + 4j, 5 + 6j, 7 + 8j]
+
+
+def test_an_alteration_of_an_unknown_deck_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="no deck named output"):
+        model.simulate(".param vdd=1.8\n", None, tmp_path, alterations={"output": ["alter r.xout.rco_series ac = 1e-6"]})
+    assert not any(tmp_path.iterdir())
