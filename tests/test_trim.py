@@ -131,7 +131,7 @@ def test_synthetic_minimum_sits_at_the_centre_at_the_reset_codes():
     assert minima[RESET_CAP] == pytest.approx(BAND_CENTRES[0], abs=3e6)
     steps = -np.diff(minima)
     assert np.all(steps > 20e6) and np.all(steps < 50e6)
-    # The 2.44 GHz band lies inside the bank's range, in the middle codes
+    # The 2.44 GHz band lies inside the bank's range
     assert minima[-1] < BAND_EDGES[1][0] < BAND_EDGES[1][1] < minima[RESET_CAP]
 
 
@@ -229,10 +229,10 @@ def test_cap_code_is_chosen_at_the_trimmed_bias_code():
 
 # Dies whose network is not the model's: the codes must still give the die its own lowest S11
 SPREAD = {
-    "gate resistance 10% low": Synthetic(gate_r=57.6),
-    "gate resistance 10% high": Synthetic(gate_r=70.4),
-    "board coil 3% low": Synthetic(coil=8.924e-9),
-    "board coil 3% high": Synthetic(coil=9.476e-9),
+    "gate resistance 10% low": Synthetic(gate_r=0.9 * TYPICAL.gate_r),
+    "gate resistance 10% high": Synthetic(gate_r=1.1 * TYPICAL.gate_r),
+    "board coil 3% low": Synthetic(coil=0.97 * TYPICAL.coil),
+    "board coil 3% high": Synthetic(coil=1.03 * TYPICAL.coil),
 }
 
 
