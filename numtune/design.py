@@ -11,5 +11,5 @@ BAND_EDGES = ((2.6e9, 2.6e9), (2.400e9, 2.4835e9))
 # Reset codes of the trim register: the bias code and the centre cap code of each band. The
 # tester measures at the bias code and band 0's cap code.
 RESET_BIAS = 8
-RESET_CAPS = (3, 8)
+RESET_CAPS = (3, 7)
 RESET_CODES = (RESET_BIAS, RESET_CAPS[0])

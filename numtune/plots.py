@@ -13,14 +13,16 @@ import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
 from numtune import measure, model, spice, trim, trimmed  # noqa: E402
-from numtune.design import RESET_CODES, SUPPLY_TARGET  # noqa: E402
+from numtune.design import BAND_CENTRES, RESET_CODES, SUPPLY_TARGET  # noqa: E402
 
 SPOT = 2.6e9
 BAND = (121, 2.0e9, 3.2e9)
 # The cap sweeps reach well past the band so that every corner's S11 minimum lies inside them
 WIDE = (241, 1.6e9, 4.0e9)
+# Files and curves of the 2.6 GHz band carry no suffix, those of the 2.4 GHz band _2g4
+SUFFIXES = ("", "_2g4")
 BIAS_CODES = range(16)
-CAP_CODES = range(8)
+CAP_CODES = range(16)
 DPI = 90
 COLOURS = ("black", "tab:red", "tab:blue", "tab:purple", "tab:green", "tab:orange")
 
@@ -39,13 +41,14 @@ set numdgt=8
 """
 
 
-# (bias code, cap code) of each corner's die, from the production procedure
+# (bias code, cap code of the 2.6 GHz band, cap code of the 2.4 GHz band) of each corner's die,
+# from the production procedure
 TRIMMED = {}
 
 
 def corner_codes(corner):
-    """(bias code, cap code) of a corner's band curves: the codes that the production procedure
-    gives the corner's die from its tester measurement at 27 C and 1.8 V."""
+    """(bias code, 2.6 GHz cap code, 2.4 GHz cap code) of a corner's curves: the codes that the
+    production procedure gives the corner's die from its tester measurement at 27 C and 1.8 V."""
     if corner not in TRIMMED:
         raise KeyError(f"corner {corner} has not been trimmed")
     return TRIMMED[corner]
@@ -57,7 +60,7 @@ def trim_corners(table, cells_path, folder):
         header = spice.header(corner["process"], corner["temp"], corner["vdd"], rescap=corner["rescap"])
         measurement, _ = trimmed.tester(header, cells_path, Path(folder) / corner["name"] / "trim", search=False)
         result = trim.trim(measurement, typical)
-        TRIMMED[corner["name"]] = (result.bias_code, result.cap_code)
+        TRIMMED[corner["name"]] = (result.bias_code, *result.cap_codes)
 
 
 def codes_lines(bias, cap):
@@ -77,14 +80,16 @@ def control(corner):
         lines += codes_lines(RESET_CODES[0], cap)
         lines += [f"sp lin {points} {start:g} {stop:g}", f"wrdata cap{cap}.txt {' '.join(spice.S_NAMES)}"]
 
-    # band S and noise at the corner's codes
+    # S and noise at the corner's codes of each band
     # With more than one point the noise analysis leaves its integrated plot current, so step
     # back to the spectrum plot before writing it.
     points, start, stop = BAND
-    lines += codes_lines(*corner_codes(corner["name"]))
-    lines += [f"sp lin {points} {start:g} {stop:g}", f"wrdata band.txt {' '.join(spice.S_NAMES)}",
-              f"noise v(rfout, vss) vport1 lin {points} {start:g} {stop:g}", "setplot previous",
-              "wrdata noise.txt onoise_spectrum"]
+    bias, *caps = corner_codes(corner["name"])
+    for suffix, cap in zip(SUFFIXES, caps):
+        lines += codes_lines(bias, cap)
+        lines += [f"sp lin {points} {start:g} {stop:g}", f"wrdata band{suffix}.txt {' '.join(spice.S_NAMES)}",
+                  f"noise v(rfout, vss) vport1 lin {points} {start:g} {stop:g}", "setplot previous",
+                  f"wrdata noise{suffix}.txt onoise_spectrum"]
     return "\n".join(lines)
 
 
@@ -122,13 +127,18 @@ def simulate(corner, cells, folder):
     supply = np.array([values[f"supply_{bias}"] for bias in BIAS_CODES])
     wide = {cap: spice.read_wrdata(folder / f"cap{cap}.txt", spice.S_NAMES) for cap in CAP_CODES}
 
-    frequency, band = spice.read_wrdata(folder / "band.txt", spice.S_NAMES)
-    noise_frequency, noise = spice.read_wrdata(folder / "noise.txt", ("onoise_spectrum",), complex_values=False)
-    if noise_frequency.shape != frequency.shape or not np.allclose(noise_frequency, frequency):
-        raise spice.SimulationError(f"{folder / 'noise.txt'} is not on the frequencies of {folder / 'band.txt'}")
-    nf = np.array([measure.noise_figure_db(s21, density) for s21, density in zip(band["s_2_1"], noise["onoise_spectrum"])])
-    return {"supply": supply, "wide": wide, "frequency": frequency, "band": band, "nf": nf,
-            "minimum": np.array([s11_minimum(wide[cap][0], wide[cap][1]["s_1_1"]) for cap in CAP_CODES])}
+    found = {"supply": supply, "wide": wide,
+             "minimum": np.array([s11_minimum(wide[cap][0], wide[cap][1]["s_1_1"]) for cap in CAP_CODES])}
+    for suffix in SUFFIXES:
+        frequency, band = spice.read_wrdata(folder / f"band{suffix}.txt", spice.S_NAMES)
+        noise_frequency, noise = spice.read_wrdata(folder / f"noise{suffix}.txt", ("onoise_spectrum",), complex_values=False)
+        if noise_frequency.shape != frequency.shape or not np.allclose(noise_frequency, frequency):
+            raise spice.SimulationError(f"{folder / f'noise{suffix}.txt'} is not on the frequencies of {folder / f'band{suffix}.txt'}")
+        found[f"band{suffix}"] = band
+        found[f"nf{suffix}"] = np.array([measure.noise_figure_db(s21, density)
+                                         for s21, density in zip(band["s_2_1"], noise["onoise_spectrum"])])
+        found["frequency"] = frequency
+    return found
 
 
 def db(values):
@@ -147,10 +157,8 @@ def corner_label(corner):
 
 def codes_words(names):
     codes = {name: corner_codes(name) for name in names}
-    if len(set(codes.values())) == 1:
-        bias, cap = next(iter(codes.values()))
-        return f"trimmed at 27 C and 1.8 V to bias code {bias} and cap code {cap} at every corner"
-    return "trimmed at 27 C and 1.8 V\ncodes (bias, cap): " + ", ".join(f"{name} {bias}, {cap}" for name, (bias, cap) in codes.items())
+    return ("trimmed at 27 C and 1.8 V, solid 2.6 GHz band, dashed 2.4 GHz band\ncodes (bias, cap, cap): "
+            + ", ".join(f"{name} {', '.join(map(str, one))}" for name, one in codes.items()))
 
 
 def save(figure, path):
@@ -188,13 +196,16 @@ def plot_corners(results, table, source, out):
         found = results[corner["name"]]
         frequency = found["frequency"] / 1e9
         style = {"color": colour, "linewidth": 1.8 if corner["name"] == "tt" else 1.2}
-        axes[0].plot(frequency, db(found["band"]["s_2_1"]), label=corner_label(corner), **style)
-        axes[1].plot(frequency, db(found["band"]["s_1_1"]), **style)
-        axes[2].plot(frequency, found["nf"], **style)
+        for suffix, dashes in zip(SUFFIXES, ("-", "--")):
+            label = corner_label(corner) if not suffix else None
+            axes[0].plot(frequency, db(found[f"band{suffix}"]["s_2_1"]), label=label, linestyle=dashes, **style)
+            axes[1].plot(frequency, db(found[f"band{suffix}"]["s_1_1"]), linestyle=dashes, **style)
+            axes[2].plot(frequency, found[f"nf{suffix}"], linestyle=dashes, **style)
     for axis, name in zip(axes, ("S21 (dB)", "S11 (dB)", "NF (dB)")):
         axis.set_ylabel(name)
         axis.grid(True, alpha=0.4)
-        axis.axvline(SPOT / 1e9, color="grey", linewidth=0.8)
+        for centre in BAND_CENTRES:
+            axis.axvline(centre / 1e9, color="grey", linewidth=0.8)
     axes[1].axhline(-10, color="grey", linewidth=0.8, linestyle="--")
     axes[0].legend(fontsize=7)
     axes[2].set_xlabel("frequency (GHz)")
@@ -240,18 +251,19 @@ def plot_supply(results, table, source, out):
 
 
 def report(results, table):
-    print(f"{'corner':8} {'S21 dB':>7} {'S11 dB':>7} {'NF dB':>6}   at {SPOT / 1e9:g} GHz, codes (bias, cap)")
-    for corner in table:
-        found = results[corner["name"]]
-        frequency = found["frequency"]
-        spot = {name: np.interp(SPOT, frequency, db(found["band"][name])) for name in ("s_2_1", "s_1_1")}
-        nf = np.interp(SPOT, frequency, found["nf"])
-        print(f"{corner['name']:8} {spot['s_2_1']:7.2f} {spot['s_1_1']:7.2f} {nf:6.2f}   {corner_codes(corner['name'])}")
+    for suffix, centre in zip(SUFFIXES, BAND_CENTRES):
+        print(f"{'corner':8} {'S21 dB':>7} {'S11 dB':>7} {'NF dB':>6}   at {centre / 1e9:g} GHz, codes (bias, cap, cap)")
+        for corner in table:
+            found = results[corner["name"]]
+            frequency = found["frequency"]
+            spot = {name: np.interp(centre, frequency, db(found[f"band{suffix}"][name])) for name in ("s_2_1", "s_1_1")}
+            nf = np.interp(centre, frequency, found[f"nf{suffix}"])
+            print(f"{corner['name']:8} {spot['s_2_1']:7.2f} {spot['s_1_1']:7.2f} {nf:6.2f}   {corner_codes(corner['name'])}")
     for corner in table:
         found = results[corner["name"]]
         minimum = " ".join(f"{value / 1e9:.3f}" for value in found["minimum"])
         supply = " ".join(f"{value * 1e3:.3f}" for value in found["supply"])
-        print(f"{corner['name']:8} S11 minimum (GHz) at cap codes 0..7: {minimum}")
+        print(f"{corner['name']:8} S11 minimum (GHz) at cap codes 0..15: {minimum}")
         print(f"{corner['name']:8} supply (mA) at bias codes 0..15: {supply}")
 
 

@@ -19,7 +19,7 @@ module numtune_trim (
     // Reset codes
     localparam logic [3:0] RESET_BIAS_CODE = 4'd8;
     localparam logic [3:0] RESET_CAP_CODE_HIGH_BAND = 4'd3;
-    localparam logic [3:0] RESET_CAP_CODE_LOW_BAND = 4'd8;
+    localparam logic [3:0] RESET_CAP_CODE_LOW_BAND = 4'd7;
 
     localparam logic [11:0] RESET_WORD = {RESET_BIAS_CODE, RESET_CAP_CODE_HIGH_BAND, RESET_CAP_CODE_LOW_BAND};
 

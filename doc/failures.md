@@ -223,3 +223,45 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Fix: the two-tone bench takes its codes from the production procedure, as the trimmed bench
   does. It then gave -0.52 dBm at tt.
 - Run: `signoff sim signoff/numtune.toml iip3 --corner tt`.
+
+## Bank floor of the 4-bit bank above its budget
+
+- Symptom: the drawn 4-bit bank has a floor of 54.8 fF at tt with every unit off, where the plan
+  wanted about 38 fF. With Lg at 9.2 nH the S11 minimum of code 0 fell to 2.705 GHz at tt, under
+  the 2.75 GHz of row captrim_high, and the 2.6 GHz die trimmed to code 1 with only code 0 below it.
+- Cause: each unit's plate carries the switch's off capacitance, the pull-up's poly and its own
+  wiring, and these do not halve with the unit's capacitance. A split of the extracted netlist
+  gave about 17 fF in the switches, 8 fF in the pull-up poly and 20 fF in the plate wiring.
+- Fix: fixed capacitance at RFIN was cut instead, so that Lg can still rise: a 50 um pad (28 fF
+  against 40 fF) and ESD diodes of 14 um2 (20 um2 before), then Lg of 9.4 nH. Code 0 now sits at
+  2.7675 GHz at tt, and the worst S11 over the 2.4 GHz band at ff_cold reaches -10.85 dB at its
+  best code in the budget. The floor is printed by row capbank_floor of signoff/lna_capbank.toml.
+- Runs: `signoff run signoff/lna_capbank.toml`, `python3 -m numtune.match --bands-only` with
+  `--lg-nh` from 9.0 to 9.4 nH and each cut, and `signoff sim signoff/numtune.toml captrim --corner tt`.
+
+## Bottom of the cap range at its limit
+
+- Symptom: with Lg of 9.4 nH and the cuts above, code 15 puts the S11 minimum at 2.3175 GHz at
+  tt, 2.5 MHz inside the 2.32 GHz of row captrim_2g4_range.
+- Attempts: a unit MIM of 2.66 um and then 2.62 um (for about 7% and 4% more span) both broke
+  Magic's capm.11 spacing at the 4.15 um unit pitch, which the pull-up's five legs set.
+- State: the 2.57 um unit stays, and the row is met with that small margin. A wider pitch, or
+  legs folded another way, would give the unit room to grow.
+- Runs: `signoff run signoff/lna_capbank.toml --only drc,lvs,pex` for each size,
+  `signoff sim signoff/numtune.toml captrim --corner tt`.
+
+## One point from a two-point S-parameter sweep
+
+- Symptom: the trim step of the trimmed bench stopped with `indexing a scalar (s11)` in the
+  direct search over both bands' centres.
+- Cause: in this ngspice `sp lin 2 F1 F2` gives a single point, where `lin 3` gives three.
+- Fix: the search sweeps three points from 2.44 to 2.6 GHz and reads the two ends.
+- Run: `signoff sim signoff/numtune.toml trimmed --corner tt --schematic --samples 0`.
+
+## S21 peak read as 0 GHz
+
+- Symptom: row s21_peak read 0 GHz once the captrim bench took the reset code from a node
+  voltage instead of a fixed number.
+- Cause: in ngspice's control language `if code = peak[1]` never held, although both were 3.
+- Fix: the test goes through a scalar, the distance of the code from the reset code.
+- Run: `signoff sim signoff/numtune.toml captrim --corner tt`.
