@@ -82,7 +82,8 @@ the runs that the README names.
      - tests/test_noise_figure.py.
    * - Resetting only the holding register leaves sdo unknown.
      - moderate
-     - rtl/numtune_trim.sv resets both registers to codes 8 and 4 on rst_n.
+     - rtl/numtune_trim.sv resets both registers to bias code 8 and cap codes 3 and 7 (one per
+       band) on rst_n.
      - row trim_reset (unknown_outputs 0 in Icarus with every input unknown).
    * - A 3 kohm drain load gave IIP3 near -18 dBm.
      - moderate
@@ -238,3 +239,51 @@ the runs that the README names.
        went to 8.4 nH when the production procedure tipped the typical die's tie between codes 2
        and 3 to code 2 (doc/failures.md).
      - rows captrim_low, captrim_high and cap_code_centred.
+   * - More range at the gate cannot match the 2.4 GHz band: every femtofarad that lowers the S11
+       minimum also lowers the real part that Lg sees, and the first release's code 7 reached
+       2.43 GHz only -9.5 dB deep.
+     - serious
+     - No added range. Lg went to 9.4 nH, so that the 2.6 GHz die trims on the low codes (3 at
+       tt) and the 2.4 GHz band on the middle ones (7 at tt), and the bank got a fourth bit below
+       its old step as 15 half-size units. The pad and the ESD diodes were cut (40 to 28 fF, 20 to
+       14 um2), so that code 0 still reaches 2.75 GHz with the larger Lg. ``make match`` budgets
+       both bands at the four corners; ff_cold is the tight corner.
+     - rows s11_2g4, s11_2g4_channels and their mismatch rows at every corner, s11, captrim_high
+       and captrim_2g4_range; the band budget of ``make match``.
+   * - The bank floor budget could not be met: each off unit adds its unit less its step.
+     - moderate
+     - 15 half-size units with switches and pull-ups scaled to them. The drawn bank's floor still
+       came out at 54.8 fF at tt, not near 38 fF, because each plate's switch, pull-up poly and
+       wiring do not halve with the unit (doc/failures.md). The floor is not cut further; the
+       fixed capacitance at RFIN was cut instead.
+     - row capbank_floor of signoff/lna_capbank.toml (62 fF at most), printed at three corners.
+   * - The code of lowest S11 at a band's centre is not always the code of the best worst S11
+       over the band: at tt the procedure chooses code 7, whose worst S11 over the band is
+       -12.89 dB, where code 8 gives -13.08 dB (captrim bench, extracted cells).
+     - moderate
+     - None: the procedure keeps the lowest S11 at the centre, which the model predicts best, and
+       the worst S11 over the band is judged at every corner and over the mismatch run.
+     - rows s11_2g4_channels and s11_2g4_channels_mismatch.
+   * - The band input reaches cap_code without a clock, so a path from band through the code
+       selector to the outputs would count against the 20 ns clock with both input and output
+       delays.
+     - moderate
+     - band is declared a false path in flow/constraint.sdc: it is a mode pin, the bank settles
+       over about a microsecond, and the codes go to analog blocks that take them as static.
+     - rows trim_bench (band changes during a shift, on a load edge and after reset), trim_reset
+       (band at 0 and at 1), trim_setup and trim_hold.
+   * - A band change steps the gate through the switched MIMs and disturbs the core current.
+     - moderate
+     - None needed: the gate recovers through RB. The typical die's change between codes 3 and
+       7 settles within 1% in 0.57 to 0.89 us over the four corners.
+     - row band_change_settle (6 us at most) of the bandchange bench.
+   * - CI time: the second band adds sweeps to every trimmed run and doubles the cap codes of
+       every search.
+     - moderate
+     - The two-tone bench steps at 5 ps instead of 2.5 ps over the same 50 ns window (a shorter
+       window cannot hold whole periods of 2.58, 2.62, 2.54 and 2.66 GHz), which tests/test_tones.py
+       reads on a known cubic. IIP3 at tt moved from -0.74 to -0.83 dBm on the
+       extracted cells (``signoff sim signoff/numtune.toml iip3 --corner tt`` with each step, commit
+       6638539), and the run from about 4.7 to 2.2 minutes. The captrim bench sets the code pins
+       by alter instead of reloading the kit.
+     - the CI time in the closing record of each landing.

@@ -157,7 +157,7 @@ def corner_label(corner):
 
 def codes_words(names):
     codes = {name: corner_codes(name) for name in names}
-    return ("trimmed at 27 C and 1.8 V, solid 2.6 GHz band, dashed 2.4 GHz band\ncodes (bias, cap, cap): "
+    return ("trimmed at 27 C and 1.8 V, solid 2.6 GHz, dashed 2.4 GHz\ncodes (bias, cap, cap): "
             + ", ".join(f"{name} {', '.join(map(str, one))}" for name, one in codes.items()))
 
 

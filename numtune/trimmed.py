@@ -147,8 +147,8 @@ CHANNELS = 11
 
 
 def band_lines(band, bias, cap, vdd):
-    """Spot S-parameters and noise at the band's centre and the K sweep at its trimmed codes, then
-    the reset codes of the band at its centre; band 1 also sweeps its channels."""
+    """Spot S-parameters and noise at the band's centre and the K sweep at its trimmed codes; band 1
+    also sweeps its channels."""
     suffix, centre = SUFFIXES[band], BAND_CENTRES[band]
     lines = codes(bias, cap, vdd) + spot_lines(f"spot{suffix}.txt", centre) + noise_lines(f"noise{suffix}.txt", centre)
     lines += sweep_lines(f"sweep_trimmed{suffix}.txt")

@@ -1,12 +1,12 @@
 * numtune_lna: the macro's top level
 *
-* Element values follow `make match` at tt on the extracted cells (numtune_amp at 2.6 GHz, K 3.56,
-* |delta| 0.724, MAG 16.6 dB at cap code 0):
-*   output: the lossy-passive optimum with Ld at Q 6 is 5.30 nH and 575 fF; used as Ld 5.2 nH, which
+* Element values follow `make match` at tt on the extracted cells (numtune_amp at 2.6 GHz, K 3.71,
+* |delta| 0.721, MAG 16.4 dB at cap code 0):
+*   output: the lossy-passive optimum with Ld at Q 6 is 5.26 nH and 575 fF; used as Ld 5.2 nH, which
 *     gives the most S21 at 2.6 GHz in the bench, and a 17 um MIM of 588 fF.
-*   input: Z_G is 39.1 + j165 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip fits
+*   input: Z_G is 42.5 + j168 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip fits
 *     the conjugate solution and Lg stands alone. Its value is a bench default (benches/defaults.spice),
-*     centred so that the typical die trims to cap code 3.
+*     centred so that the typical die trims to cap code 3 in the 2.6 GHz band and 7 in the 2.4 GHz band.
 
 .subckt numtune_lna RFIN RFOUT VDD VSS IREF B0 B1 B2 B3 C0 C1 C2 C3
 + ld_nh=5.2 co_w=17

@@ -1,32 +1,40 @@
 # numtune
 
-numtune is a 2.6 GHz low-noise amplifier hard macro for the receive front end of a SKY130 radio
-chip. A cascoded common-source stage with inductive degeneration drives the 50 ohm input of the
-mixer buffer on the same die. The match is computed from the amplifier's own S-parameters as a
-simultaneous conjugate match. A tester sets two codes once, at 27 C and 1.8 V: a 4-bit bias
-current trim and a 3-bit trim of the input network's shunt capacitance.
+numtune is a low-noise amplifier hard macro for the receive front end of a SKY130 radio chip, with
+two bands: 2.6 GHz and 2.400 to 2.4835 GHz (centred at 2.44 GHz). A cascoded common-source stage
+with inductive degeneration drives the 50 ohm input of the mixer buffer on the same die. A tester
+sets three codes once, at 27 C and 1.8 V: a 4-bit bias current trim and, for each band, a 4-bit
+trim of the input network's shunt capacitance. A band input on the trim register chooses which
+cap code drives the bank.
+
+The design starts from a simultaneous conjugate match computed from the amplifier's own
+S-parameters at 2.6 GHz, but only the output port gets that solution. The output network (Ld with
+Rq to the supply, Co in series) is the conjugate solution sized with the coil's loss at 2.6 GHz.
+At the input the solution wants a shunt capacitor on chip, and there is no room for it: on the
+extracted cells the wanted source impedance Z_G has a real part under 50 ohm, so every shunt
+capacitor at the gate moves the match away from it, and no sizing of the core within the kit
+raises it (`make match` shows the sweep). The input is therefore matched by the board coil Lg
+alone, and the bank trims it by detuning. Lg is raised so that the 2.6 GHz die trims on the low
+codes, where the gate carries little added capacitance, and the 2.44 GHz band falls on the middle
+codes of the same span. A board must use Lg = 9.4 nH with a Q of 30 or better.
 
 The three leaf blocks (core, bias and capacitor bank) are drawn in Magic and simulated as
 extracted from their layouts. The top level, the coils and the bench surroundings stay SPICE. A
 Python model cascades the blocks, simulated at the same corner, into S21, S11, noise figure and
-supply current, and the production trim procedure uses it to pick both codes from the tester's
-data. The trim register numtune_trim is SystemVerilog, taken through the kit's stock OpenROAD
-flow. The integrator's view is [doc/datasheet.md](doc/datasheet.md).
+supply current, and the production trim procedure uses it to pick all three codes from one tester
+measurement in the 2.6 GHz band. The trim register numtune_trim is SystemVerilog, taken through the
+kit's stock OpenROAD flow. The integrator's view is [doc/datasheet.md](doc/datasheet.md).
 
 ```
             board (Q 30)  |                          numtune_lna                                      |
- 50 ohm --- Lg 8.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm port
+ 50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm port
  source                   |      |              |    M1 + M2        |                                  (mixer buffer)
                           |   pad, ESD      lna_capbank   S         Ld 5.2 nH || Rq 485 ohm to VDDRF
-                          |                 (3 bit)       Ls 1.5 nH to VSS      VDDRF: 29 ohm from VDD, 7.3 pF to VSS
+                          |                 (4 bit)       Ls 1.5 nH to VSS      VDDRF: 29 ohm from VDD, 7.3 pF to VSS
                           |                 lna_bias: IREF in, trimmed replica current, VCAS, RB to G
+                          |
+   tester --- clk rst_n sdi load, radio --- band --> numtune_trim --> B0..B3, C0..C3
 ```
-
-The input is matched by Lg alone. On the extracted cells the wanted source impedance Z_G has a real
-part of 39 ohm, under 50 ohm, so the conjugate solution's shunt capacitor has no place on chip,
-and no sizing of the core within the kit raises it (`make match` shows the sweep). The bank trims
-the input by detuning, and Lg is centred so that the typical die trims to cap code 3. A board must
-use Lg = 8.4 nH with a Q of 30 or better.
 
 ## Blocks
 
@@ -34,19 +42,19 @@ use Lg = 8.4 nH with a Q of 30 or better.
 |---|---|---|
 | lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 and M2 (200 um, L 0.15, 50 fingers each), a one-finger replica of each in a common-centroid row with dummies, a metal 1 replica source resistor, VCAS decoupling |
 | lna_bias | xschem/lna_bias.sch, layout/lna_bias.tcl | IREF input, 150 mirror units in one common-centroid array (base 45, bits 2, 4, 8 and 16, a flat 15-unit VCAS feed), high-swing PMOS cascode mirror, VCAS stack, RB of 60 kohm |
-| lna_capbank | xschem/lna_capbank.sch (typed out by xschem/lna_capbank.py), layout/lna_capbank.tcl | seven 3.7 um MIM units, each with its own switch and 268 kohm pull-up, and three code inverters |
+| lna_capbank | xschem/lna_capbank.sch (typed out by xschem/lna_capbank.py), layout/lna_capbank.tcl | fifteen 2.57 um MIM units in one array (1, 2, 4 and 8 per bit), each with its own 2.5 um switch and 481 kohm pull-up, and four code inverters |
 | numtune_lna | spice/numtune_lna.spice | Cdc, Ls, Ld, Rq, Co, the drain feed, the damped supply decoupling and the estimated routes between the three cells |
 | numtune_input, numtune_drain, numtune_output | spice/numtune_lna.spice | the input DC block, the drain feed with Rq, and the output network, as subcircuits that the model simulates on their own |
 | coil models | spice/coils.spice | on-chip coils at Q 6 with the top metal's sheet corner and temperature coefficient, the board coil at Q 30 |
-| numtune_trim | rtl/numtune_trim.sv, flow/ | serial trim register, shift and holding registers both reset to codes 8 and 4, and its flow script |
+| numtune_trim | rtl/numtune_trim.sv, flow/ | serial trim register with a 12-bit word, a held cap code per band and the band input, both registers reset to codes 8, 3 and 7, and its flow script |
 | model | numtune/model.py | block simulations at one corner (bias and core per code, bank per code, pad, board coil, VSS bonds, input and output networks) cascaded as chain matrices with their noise correlation |
-| trim procedure | numtune/trim.py | bias and cap codes from the tester's supply current and S11 at 2.45, 2.60 and 2.75 GHz |
+| trim procedure | numtune/trim.py | the bias code and a cap code per band from the tester's supply current and S11 at 2.45, 2.60 and 2.75 GHz |
 
 | layout | size |
 |---|---|
 | ![lna_core](doc/lna_core_layout.png) | lna_core, 77.5 x 30.4 um |
 | ![lna_bias](doc/lna_bias_layout.png) | lna_bias, 170.1 x 141.1 um |
-| ![lna_capbank](doc/lna_capbank_layout.png) | lna_capbank, 38.2 x 76.9 um |
+| ![lna_capbank](doc/lna_capbank_layout.png) | lna_capbank, 64.1 x 120.7 um |
 
 `make layout` writes each cell's GDS into build/layout from its script. Each drawn cell has its own
 configuration, signoff/lna_core.toml, lna_bias.toml and lna_capbank.toml, with DRC, LVS,
@@ -61,78 +69,147 @@ extraction and a row of its own on that cell.
 | VDD, VSS | supply | 1.62 to 1.98 V; VSS through several down-bonds |
 | IREF | in | 100 uA reference current, flat with temperature |
 | B0..B3 | in | bias trim code, reset value 8 |
-| C0..C2 | in | cap trim code, reset value 4 |
+| C0..C3 | in | cap trim code of the selected band, reset value 3 (2.6 GHz) or 7 (2.44 GHz) |
+
+The trim register sits on VDD beside the macro and drives B0..B3 and C0..C3.
+
+| register pin | direction | function |
+|---|---|---|
+| clk, sdi | in | serial clock and data; every rising edge shifts sdi in |
+| load | in | a rising clk edge with load high copies the shift register into the held codes |
+| rst_n | in | asynchronous reset of both registers to bias code 8 and cap codes 3 and 7 |
+| band | in | 0 for the 2.6 GHz band, 1 for the 2.4 GHz band; selects the held cap code on C0..C3 |
+| sdo | out | the oldest bit of the shift register, for a chain |
+
+A word is 12 bits, sent in this order, each field most significant bit first:
+
+| bits sent | field |
+|---|---|
+| 1 to 4 | bias code |
+| 5 to 8 | cap code of the 2.6 GHz band |
+| 9 to 12 | cap code of the 2.4 GHz band |
 
 ## Results
 
-The figures below come from `signoff run signoff/numtune.toml` on commit aa171d5 (the IIP3 row
-from `signoff sim signoff/numtune.toml iip3 --corner tt` on the same tree with the fix to
-numtune/iip3.py that the next commit carries, because the bench still called the old trim step). The mismatch column is eight samples at tt at each of the four ends of the supply and
+The figures below come from `signoff sim signoff/numtune.toml BENCH --corner CORNER`, one bench at
+one corner, on commit 6638539; the commits after it change no circuit or bench. The mismatch column is `signoff sim signoff/numtune.toml trimmed
+--corner tt --samples 8`: eight samples at tt at each of the four ends of the supply and
 temperature ranges. lna_core, lna_bias and lna_capbank are extracted from their layouts, with the
 estimated routes between them; headroom is on the schematic (signoff/numtune_dc.toml). Trimmed
 rows are trimmed at 27 C and 1.8 V by the production procedure from the die's simulated tester
-data, then measured at the corner's supply and temperature with the codes held. Power counts the
-VDD pin, whose current includes the bias cell's own, and leaves out the 100 uA reference, which
-is made outside the macro. The signoff verdict of that run was SIGNOFF PASS.
+data in the 2.6 GHz band, then measured in both bands at the corner's supply and temperature with
+the three codes held. Power counts the VDD pin, whose current includes the bias cell's own, and
+leaves out the 100 uA reference, which is made outside the macro.
+
+The 2.6 GHz band, with the rows of the specification:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
-| trimmed codes (bias, cap) | | 8, 3 | 8, 2 | 7, 4 | 8, 2 | | extracted |
-| function: transient gain, reset codes | 8 dB min | 11.77 | 9.97 | 12.67 | 12.62 | | extracted |
-| S21 at 2.6 GHz, trimmed | 8 dB min | 11.84 | 10.51 | 12.52 | 12.98 | 10.37 | extracted |
-| S21 spread over the corners | 4 dB max | 2.47 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed | -10 dB max | -13.25 | -14.16 | -11.52 | -13.06 | -12.51 | extracted |
-| S11 at 2.6 GHz, untrimmed (codes 8 and 4) | printed | -12.31 | -11.64 | -11.49 | -11.02 | | extracted |
-| noise figure at 2.6 GHz | 6 dB max | 1.60 | 2.59 | 0.99 | 1.13 | 2.51 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.65 | 3.93 | 3.39 | 3.04 | 3.21 | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9976 | 0.9974 | 0.9978 | extracted |
+| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 4, 8 | 8, 2, 6 | | extracted |
+| function: transient gain, reset codes | 8 dB min | 12.11 | 10.64 | 12.85 | 13.10 | | extracted |
+| S21 at 2.6 GHz, trimmed | 8 dB min | 12.02 | 10.69 | 12.71 | 13.09 | 10.66 | extracted |
+| S21 spread over the corners | 4 dB max | 2.39 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -19.02 | -19.87 | -15.91 | -18.53 | -17.71 | extracted |
+| S11 at 2.6 GHz, untrimmed (codes 8 and 3) | printed | -19.02 | -18.99 | -15.21 | -18.51 | | extracted |
+| noise figure at 2.6 GHz | 6 dB max | 1.67 | 2.67 | 1.06 | 1.23 | 2.54 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.87 | 4.13 | 3.59 | 3.24 | 3.36 | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.9979 | 0.9976 | 0.9980 | 0.9977 | 0.9980 | extracted |
 | power at 1.8 V and 27 C, trimmed | 16 mW max | 10.09 | | | | | extracted |
-| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.43 | | | | | extracted |
-| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.91 | | | | | extracted |
+| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.3175 | | | | | extracted |
+| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.7675 | | | | | extracted |
 | cap trim monotonic | 1 | 1 | | | | | extracted |
-| model against transistors, S21 at trimmed and reset codes | 0.5 dB max | 0.021 | 0.006 | 0.030 | 0.005 | | model and extracted |
-| IIP3, trimmed (stretch) | -10 dBm min | -0.52 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -13.25, missed | | | | | extracted |
+| model against transistors, S21 at trimmed and reset codes | 0.5 dB max | 0.014 | 0.005 | 0.026 | 0.001 | | model and extracted |
+| IIP3, trimmed (stretch) | -10 dBm min | -0.83 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -19.02 | | | | | extracted |
 | trim register bench, failures | 0 max | 0 | | | | | Icarus |
 | trim register, unknown outputs after reset | 0 max | 0 | | | | | Icarus |
 | trim register, route violations | 0 max | 0 | | | | | OpenROAD flow |
-| trim register, setup and hold slack, slow and fast, 5% derate | 0 ns min | 6.34, 0.168 | | | | | OpenROAD flow |
+| trim register, setup and hold slack, slow and fast, 5% derate | 0 ns min | 6.27, 0.180 | | | | | OpenROAD flow |
 
-Rows of the project's own, from the same runs:
+The 2.4 GHz band, with the band input high and the band's trimmed cap code, from the same runs.
+These rows are the project's own; the limits follow the 2.6 GHz rows, and S11 is also judged as
+the worst of eleven points from 2.400 to 2.4835 GHz.
+
+| row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
+|---|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz, trimmed | 8 dB min | 11.67 | 10.24 | 12.21 | 12.91 | 10.21 | extracted |
+| S21 spread over the corners | 4 dB max | 2.67 | | | | | extracted |
+| S11 at 2.44 GHz, trimmed | -10 dB max | -14.04 | -15.77 | -11.53 | -14.23 | -13.10 | extracted |
+| S11 at 2.44 GHz, untrimmed (codes 8 and 7) | printed | -14.04 | -15.26 | -11.20 | -13.83 | | extracted |
+| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -12.89 | -14.82 | -10.43 | -13.30 | -12.02 | extracted |
+| noise figure at 2.44 GHz | 6 dB max | 1.65 | 2.81 | 0.99 | 1.24 | 2.57 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.87 | 4.13 | 3.59 | 3.24 | 3.36 | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.9979 | 0.9976 | 0.9980 | 0.9977 | 0.9980 | extracted |
+| model against transistors, S21 at the band's trimmed and reset codes | 0.5 dB max | 0.031 | 0.012 | 0.041 | 0.023 | | model and extracted |
+| lowest S11 minimum over the cap codes | 2.32 GHz max | 2.3175 | | | | | extracted |
+| core current settled within 1% after a band change | 6 us max | 0.72 | 0.88 | 0.57 | 0.89 | | extracted |
+| largest gate step in a band change (mV) | printed | 76.1 | 60.3 | 71.2 | 69.5 | | extracted |
+
+The code extremes (cap codes 0 and 15, bias codes 0 and 15) are shared by both bands, so K and
+abs(delta) differ between the two tables only where a band's trimmed codes set the worst case,
+which happened nowhere here. Over the corners the 2.4 GHz band is tightest at ff_cold, where its
+worst S11 over the channels is -10.43 dB.
+
+Rows of the project's own in the 2.6 GHz band, from the same runs:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
 | model's supply current against the transistors', 16 bias codes | 1% max | 0.0032 | 0.0024 | 0.0052 | 0.0029 | model and extracted |
-| lowest K with a 0.4 nH VSS lead | above 1 | 3.14 | 4.39 | 1.80 | 3.49 | extracted |
-| function at ff, 125 C, 1.62 V | 8 dB min | | | 10.15 | | extracted |
-| S21 peak at the reset cap code | 2.5 to 2.7 GHz | 2.555 | | | | extracted |
-| trimmed cap code of the typical die | 3 to 5 | 3 | | | | extracted |
+| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.64 | 1.81 | 3.46 | extracted |
+| function at ff, 125 C, 1.62 V | 8 dB min | | | 10.45 | | extracted |
+| S21 peak at the reset cap code | 2.5 to 2.7 GHz | 2.5875 | | | | extracted |
+| trimmed cap codes of the typical die | 2 to 4, and 6 to 8 | 3, 7 | | | | extracted |
 | supply current at code 8 against the trim target | within 2% | 0.07% | | | | extracted |
-| power-up settling of the gate | 6 us max | 2.38 | 2.85 | 2.02 | 2.70 | extracted |
+| power-up settling of the gate | 6 us max | 2.37 | 2.85 | 2.01 | 2.70 | extracted |
 | idle current after power-up | 4.5 to 6.5 mA | 5.60 | 5.67 | 5.78 | 5.66 | extracted |
 | smallest device margin, codes 0, 8 and 15 | 100 mV min | 121.1 | 122.8 | 111.7 | 131.5 | schematic |
 | trim switch overdrive | 100 mV min | 1029 | 905 | 1173 | 781 | schematic |
 | smallest device margin at ff, 125 C, 1.62 V | 100 mV min | | | -12.5, pending | | schematic |
 
-The headroom rows come from `signoff sim` runs of signoff/numtune_dc.toml on commit 6eee1ce.
-Since then the top level was split into subcircuits with the same elements and Lg moved, which
-carries no DC current; those rows were not rerun outside CI. In 7 of the 40 trimmed runs the
-procedure's codes differ from the direct search's by one code (ff_cold chose cap 4 where the
-search chose 3, the 0.4 nH lead runs at ss chose cap 1 for 2, and mismatch sample 7 chose bias 7
-for 8); the trimmed bench prints both, and every row above judges the procedure's codes.
+The headroom rows come from `signoff sim` runs of signoff/numtune_dc.toml on commit 6eee1ce, on
+the schematic; since then neither the bias cell nor the core has changed, and the rows were not
+rerun outside CI. In these runs the procedure's codes and the direct search's differ in the
+2.4 GHz band at ff_cold (8 against 9) and in the 0.4 nH lead runs at ss_hot and ss_cold (cap 1
+against 2 in the 2.6 GHz band), and agree in all 32 runs of the mismatch run; the trimmed bench
+prints both, and every row judges the procedure's codes.
 
-Each drawn cell's own configuration passed with zero DRC errors and an LVS match when it was drawn
-(`signoff run signoff/lna_core.toml`, `lna_bias.toml` and `lna_capbank.toml`): the core draws 5.28
-mA at tt with Rin 102 ohm at the gate; the bias cell gives 102.1 uA at code 8 and a span of 1.663
-from code 0 to 15; the bank steps 25.3 fF a code from a floor of 38.1 fF at tt. The crossings of the
-ranges are in doc/crossings.md, run with Lg at 8.5 nH before it moved to 8.4 nH. doc/model_records.md
-holds the model's records over code, supply and temperature (`make records`), among them an IIP3
-estimate of +0.4 dBm at tt and code 8 against the two-tone bench's -0.52 dBm.
+Each drawn cell's own configuration passed with zero DRC errors and an LVS match (`signoff run
+signoff/lna_core.toml`, `lna_bias.toml` and `lna_capbank.toml`): the core draws 5.28 mA at tt with
+Rin 102 ohm at the gate; the bias cell gives 102.1 uA at code 8 and a span of 1.663 from code 0 to
+15; the 4-bit bank steps 11.9 fF a code (9.7 to 14.1 fF over its corners) from a floor of 54.8 fF
+at tt (51.4 to 58.1 fF). The bank's floor is larger than planned (doc/failures.md), which is why
+the pad and the ESD diodes were cut. The crossings of the ranges in doc/crossings.md were run with
+Lg at 8.5 nH and the 3-bit bank, and have not been run again. doc/model_records.md holds the
+model's records in both bands over code, supply and temperature (`make records`).
+
+### Gain budget
+
+The model (`make records`, doc/model_records.md, on the working tree of commit 6638539) takes
+the two-port from RFIN to the drain, with the drain feed and Rq in place, whose output `make match`
+sizes. At tt, bias code 8 and cap code 0 its maximum available gain is 16.37 dB (`make match`
+gives 16.39 dB on the transistors), and the typical die's S21 at 2.6 GHz is 12.00 dB in the
+model. Lg, Ld and Co lie outside that two-port, so each one's share is what making it lossless in
+the model's cascade adds to S21, and what they leave is mismatch at the two ports.
+
+| step, at 2.6 GHz and tt | gain (dB) |
+|---|---|
+| maximum available gain of the two-port to the drain, cap code 0 | 16.37 |
+| Lg, board coil at Q 30 | -0.50 |
+| Ld with Rq, drain coil at Q 6 | -2.39 |
+| Co, series resistance | -0.04 |
+| mismatch at the two ports | -1.44 |
+| S21, codes 8 and 3 | 12.00 |
+
+Ls, Rq and the pad sit inside the two-port and lower its maximum available gain itself. Made
+lossless one at a time in the model, Ls would add 0.09 dB to it and 0.25 dB to S21, and the pad's
+ESD conductance adds nothing measurable. Opening Rq would add 2.66 dB to S21 but drops K to 0.74,
+which is why Rq is there.
 
 ![S21, S11 and NF at the four corners](doc/corners.png)
 
 The plots come from `make plots` (numtune/plots.py), on the extracted cells, with each corner's
-die trimmed at 27 C and 1.8 V by the production procedure. The datasheet has the others.
+die trimmed at 27 C and 1.8 V by the production procedure; the dashed curves are the 2.4 GHz
+band. The datasheet has the others.
 
 ## Commands
 
@@ -158,17 +235,23 @@ the GDS of the drawn cells, and `make extracted` their extracted netlists. `make
 the amplifier's two-port at 2.6 GHz on the extracted cells, checks K and abs(delta), prints the
 simultaneous conjugate match, the fixed shunt capacitance against its room, the output network
 that gives the most power with lossy parts and the loss of each element, and the sweep of the room
-against the kit's levers. `make crossings` runs each block's bench once at the crossings of the
+against the kit's levers. It then budgets both bands at the four corners on the whole amplifier
+with Lg: for each cap code the S11 minimum, S11 at 2.6 GHz and the worst S11 over 2.400 to
+2.4835 GHz (`python3 -m numtune.match --bands-only --lg-nh 9.4` runs that part alone). `make crossings` runs each block's bench once at the crossings of the
 ranges (doc/crossings.md). `make plots` writes the PNG files in doc/ (it needs `$PYTHON_EXE`, a
 Python with the klayout module, for the layouts), and `make records` writes doc/model_records.md,
 the model over code, supply and temperature. `python3 -m numtune.trim MEASUREMENT.json` trims one
-die from its tester data (doc/datasheet.md has the form). `.ci/run` installs what the checks use
+die from its tester data and prints its bias code and the cap code of each band (doc/datasheet.md
+has the form). `.ci/run` installs what the checks use
 and runs `make check`.
 
-The unit tests hold three listed misses, cases of tests/test_trim.py marked xfail that stay in:
-a die whose minimum sits at 2.50 GHz, a die whose gate resistance is 10% above the typical model,
-and a 60 ohm network. In each the code of lowest S11 at 2.6 GHz, which the procedure picks, is one
-code away from the code whose S11 minimum lies nearest 2.6 GHz.
+The unit tests hold five listed misses, cases of tests/test_trim.py marked xfail that stay in.
+Three are dies whose network is not the typical model's (gate resistance 10% low or high, board
+coil 3% high), where the procedure picks the code next to the die's own best because the fitted
+capacitance offset cannot absorb the difference; in two of them the two codes lie within 0.1 dB,
+in the third they give -27.9 against -29.0 dB. The other two are a die off the model and a network
+not matched at its centre code, where the code of lowest S11 at 2.6 GHz, which the procedure
+picks, is one code away from the code whose S11 minimum lies nearest 2.6 GHz.
 
 ## Benches
 
@@ -176,9 +259,10 @@ code away from the code whose S11 minimum lies nearest 2.6 GHz.
 |---|---|---|
 | func | deck | -30 dBm tone at 2.6 GHz through the whole amplifier at the reset codes, idle current |
 | powerup | deck | VDD ramped over 1 us and IREF after it, the gate settling through RB, idle current from the transient |
-| trimmed | numtune/trimmed.py | the die's tester data at 27 C and 1.8 V, the production procedure's codes (and the direct search's, printed beside them), then S21, S11 (trimmed and reset codes), noise figure, K and abs(delta) over 0.1 to 10 GHz at the trimmed and extreme codes, power |
-| model | numtune/model_bench.py | the model from block simulations at the corner against the whole amplifier: S21 at the trimmed and reset codes, supply current at all 16 bias codes |
-| captrim | deck | frequency of the S11 minimum at each cap code, and the S21 peak at the reset code |
+| trimmed | numtune/trimmed.py | the die's tester data at 27 C and 1.8 V, the production procedure's three codes (and the direct search's, printed beside them), then in each band S21, S11 (trimmed and reset codes), noise figure and K and abs(delta) over 0.1 to 10 GHz at the trimmed and extreme codes, the worst S11 over 2.400 to 2.4835 GHz, and power |
+| model | numtune/model_bench.py | the model from block simulations at the corner against the whole amplifier: S21 at the trimmed and reset codes of each band, supply current at all 16 bias codes |
+| captrim | deck | frequency of the S11 minimum, S11 at 2.6 GHz and the worst S11 over the 2.4 GHz band at each of the 16 cap codes, and the S21 peak at the reset code |
+| bandchange | deck | the cap code pins switched from 3 to 7 and back with 1 ns edges through 1 kohm: core current settling within 1% and the largest gate step |
 | iip3 | numtune/iip3.py | two tones of -30 dBm, 40 MHz apart, at the trimmed codes |
 | headroom | deck, signoff/numtune_dc.toml | smallest Vds - Vdsat of every device that carries current and the trim switches' overdrive, at codes 0, 8 and 15, on the schematic |
 | core_op, bias_op, capbank_ac | deck | each leaf cell on its own |
@@ -186,8 +270,8 @@ code away from the code whose S11 minimum lies nearest 2.6 GHz.
 | trimreset | benches/trim/trimreset.sh | outputs unknown after reset in Icarus, with every input unknown |
 | trimflow | flow/trimflow.sh | numtune_trim through the stock OpenROAD flow on sky130hd (CORNERS slow and fast, 20 ns clock), route violations and setup and hold slack at each corner with a 5% derate |
 
-Every bench includes benches/defaults.spice (the board coil, the VSS lead of 0.1 nH and the reset
-codes) and benches/environment.spice: the board coil, the pad and ESD diodes, the package leads
+Every bench includes benches/defaults.spice (the board coil of 9.4 nH, the VSS lead of 0.1 nH and
+the reset codes) and benches/environment.spice: the board coil, the pad and ESD diodes, the package leads
 (VSS 0.1 nH and 0.05 ohm, VDD 1 nH and 0.1 ohm), the supply, IREF and the code drivers (the
 supply through 1 kohm). Every bench prints the VSS lead it ran with. The noise figure takes the
 device noise from .noise with noiseless 50 ohm ports and adds the 290 K source itself.
@@ -201,11 +285,13 @@ signoff/numtune_dc.toml.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, and `make check` prints it. Every part of the
-specification is built. The headroom of the bias mirror's PMOS input cascode at ff, 125 C and
-1.62 V (a crossing, not one of the four corners) is missed after three recorded attempts
-(doc/failures.md) and stays printed with its figure, as do two headroom cases of the crossings of
-passives against transistors (doc/crossings.md).
+`signoff/pending` lists every row that is not met, and `make check` prints it. The headroom of the
+bias mirror's PMOS input cascode at ff, 125 C and 1.62 V (a crossing, not one of the four
+corners) is missed after three recorded attempts (doc/failures.md) and stays printed with its
+figure, as do two headroom cases of the crossings of passives against transistors
+(doc/crossings.md, made before Lg, the pad and the bank last changed). The macro is not drawn as
+one cell yet: its passives and the routes between the leaf cells are SPICE with estimated plates
+and wires, and it has no GDS or LEF of its own.
 
 Four planted faults are [[fault]] entries: C1 and C2 of the bank exchanged on its instance line
 (caught by captrim_monotonic), Rq returned to VSS in the drain network (caught by model_supply),

@@ -1,31 +1,36 @@
 # numtune datasheet
 
-numtune is a 2.6 GHz low-noise amplifier hard macro on SKY130 for the receive front end of a radio
-chip. It is a cascoded common-source stage (nfet_01v8) with inductive source degeneration, matched
-at both ports by simultaneous conjugate matching on its own S-parameters, and it drives the 50 ohm
-input of a mixer buffer on the same die. A tester sets two codes once per die, at 27 C and 1.8 V:
-a 4-bit bias current trim (about -25% to +25% around code 8) and a 3-bit trim of the input
-network's shunt capacitance. The codes are then held over the whole supply and temperature range.
-A small serial register, numtune_trim, holds them.
+numtune is a low-noise amplifier hard macro on SKY130 for the receive front end of a radio chip,
+with two bands: 2.6 GHz, and 2.400 to 2.4835 GHz (the 2.4 GHz band, centred at 2.44 GHz). It is a
+cascoded common-source stage (nfet_01v8) with inductive source degeneration, and it drives the
+50 ohm input of a mixer buffer on the same die. A tester sets three codes once per die, at 27 C and
+1.8 V: a 4-bit bias current trim (about -25% to +25% around code 8) and a 4-bit trim of the input
+network's shunt capacitance for each band. The codes are then held over the whole supply and
+temperature range. A small serial register, numtune_trim, holds them, and its band input chooses
+which cap code drives the bank.
 
 ```
             board (Q 30)  |                          numtune_lna                                      |
- 50 ohm --- Lg 8.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm
+ 50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm
  source                   |      |              |    M1 + M2        |                                  mixer buffer
                           |   pad, ESD      lna_capbank   S         Ld 5.2 nH || Rq 485 ohm to VDDRF
-                          |                 (C0..C2)      Ls 1.5 nH to VSS      VDDRF: 29 ohm from VDD, 7.3 pF to VSS
+                          |                 (C0..C3)      Ls 1.5 nH to VSS      VDDRF: 29 ohm from VDD, 7.3 pF to VSS
                           |                 lna_bias: IREF in, B0..B3, replica current, VCAS, RB to G
                           |
-   tester --- clk rst_n sdi load --> numtune_trim --> B0..B3, C0..C2        sdo --> next register
+   tester --- clk rst_n sdi load, radio --- band --> numtune_trim --> B0..B3, C0..C3    sdo --> next register
 ```
 
-The input is matched by the board coil Lg alone, because the wanted source impedance has a real
-part under 50 ohm once the pad, the ESD diodes and the gate's fixed capacitance are counted (see
-the README). The bank detunes the input network to centre the S11 minimum on 2.6 GHz. The drain
-coil Ld and the series capacitor Co form the output L-network, sized for the most power into
-50 ohm with the coil's loss. Rq de-Qs the drain coil so that the gain moves less with the coil's
-temperature coefficient, and the drain network draws its supply through its own 29 ohm and
-7.3 pF so that its RF current loops on chip.
+The output network is the simultaneous conjugate solution of the amplifier's S-parameters at
+2.6 GHz, sized with the loss of the Q 6 drain coil: the drain coil Ld and the series capacitor Co
+give the most power into 50 ohm. Rq de-Qs the drain coil so that the gain moves less with the
+coil's temperature coefficient, and the drain network draws its supply through its own 29 ohm and
+7.3 pF so that its RF current loops on chip. The input's conjugate solution has no room for its
+shunt element: once the pad, the ESD diodes and the gate's fixed capacitance are counted, the
+wanted source impedance has a real part under 50 ohm, and any shunt capacitor on chip moves the
+match away from it (see the README). The input is therefore matched by the board coil Lg alone,
+and the bank detunes the input network to centre the S11 minimum on each band. Lg is chosen so
+that the 2.6 GHz die trims on the low codes and the 2.4 GHz band on the middle ones. The output
+network's loaded Q is near 2, so S21 in the 2.4 GHz band is within about 0.4 dB of S21 at 2.6 GHz.
 
 ## Pins
 
@@ -37,13 +42,14 @@ temperature coefficient, and the drain network draws its supply through its own 
 | VSS | numtune_lna | ground | through several down-bonds; the benches use 0.1 nH and 0.05 ohm |
 | IREF | numtune_lna | in | 100 uA reference current, flat with temperature, sunk by the macro |
 | B0..B3 | numtune_lna | in | bias code, CMOS levels from VDD (numtune_trim's bias_code) |
-| C0..C2 | numtune_lna | in | cap code, CMOS levels from VDD (numtune_trim's cap_code) |
+| C0..C3 | numtune_lna | in | cap code, CMOS levels from VDD (numtune_trim's cap_code) |
 | clk | numtune_trim | in | serial clock of the tester, 50 MHz at most |
-| rst_n | numtune_trim | in | asynchronous reset, active low: codes 8 and 4 |
+| rst_n | numtune_trim | in | asynchronous reset, active low: bias code 8, cap codes 3 (2.6 GHz) and 7 (2.44 GHz) |
 | sdi | numtune_trim | in | serial data in |
 | load | numtune_trim | in | copies the shift register into the codes on a rising clk edge |
+| band | numtune_trim | in | 0 for the 2.6 GHz band, 1 for the 2.4 GHz band; static, outside clk timing |
 | sdo | numtune_trim | out | serial data out, the shift register's oldest bit |
-| bias_code[3:0], cap_code[2:0] | numtune_trim | out | the held codes, to B0..B3 and C0..C2 |
+| bias_code[3:0], cap_code[3:0] | numtune_trim | out | the held bias code and the selected band's cap code, to B0..B3 and C0..C3 |
 
 ## Operating conditions
 
@@ -52,16 +58,17 @@ temperature coefficient, and the drain network draws its supply through its own 
 | supply VDD | 1.62 to 1.98 V |
 | junction temperature | -40 to 125 C |
 | IREF | 100 uA, flat with temperature |
-| source | 50 ohm through Lg = 8.4 nH with a Q of 30 or better on the board |
+| source | 50 ohm through Lg = 9.4 nH with a Q of 30 or better on the board |
 | load | 50 ohm, the mixer buffer's input on the same die |
 | VSS lead | 0.1 nH in the benches; K stays above 1 with 0.4 nH |
-| trim | once per die at 27 C and 1.8 V, then held |
+| trim | once per die at 27 C and 1.8 V, then held; band may change at any time |
 
 ## Production trim
 
-The tester powers the die at 27 C and 1.8 V with the register in reset (bias code 8, cap code 4)
-and measures the supply current and S11 at 2.45, 2.60 and 2.75 GHz. `python3 -m numtune.trim
-MEASUREMENT.json` turns that into the two codes:
+The tester powers the die at 27 C and 1.8 V with the register in reset and band low (bias code 8,
+cap code 3) and measures the supply current and S11 at 2.45, 2.60 and 2.75 GHz. Nothing is
+measured in the 2.4 GHz band. `python3 -m numtune.trim MEASUREMENT.json` turns that into the three
+codes:
 
 ```
 {"die": "wafer 3, x 12, y 7",
@@ -80,66 +87,104 @@ MEASUREMENT.json` turns that into the two codes:
 The bias code is the one whose current, scaled from the measured current by the model's current
 per code, is nearest the trim target, the supply current of the typical die at code 8, 27 C and
 1.8 V. For the cap code, the typical model (block simulations at tt, 27 C and 1.8 V) is fitted to
-the three complex S11 values with one free parameter, the die's capacitance offset at the gate,
-and the code of lowest predicted S11 at 2.6 GHz is taken. A die tuned low (too much capacitance)
-therefore gets a lower code. An optimum beyond the code range is clamped to the end code and the
-output says so. A missing, non-finite or out-of-range value, an unknown key or an S11 that the
+the three complex S11 values with one free parameter, the die's capacitance offset at the gate.
+The offset is a property of the die, so it serves both bands: for each band the code of lowest
+predicted S11 at the band's centre (2.6 and 2.44 GHz) is taken. A die tuned low (too much
+capacitance) therefore gets a lower code in both bands. An optimum beyond the code range is
+clamped to the end code of that band and the output says so. A missing, non-finite or out-of-range value, an unknown key or an S11 that the
 typical model cannot follow (more than 0.25 rms over the three points, as from an open or shorted
 probe) is refused with an error that names the field, and no codes are given. The procedure's
 tests are in tests/test_trim.py.
 
 ## Trim register
 
-numtune_trim (rtl/numtune_trim.sv) is a 7-bit shift register and a 7-bit holding register. Every
+numtune_trim (rtl/numtune_trim.sv) is a 12-bit shift register and a 12-bit holding register. Every
 rising clk edge shifts sdi in, and sdo is the oldest bit, so registers can be chained. A word goes
-in bias code first, most significant bit first, so after seven edges the shift register holds
-{bias_code, cap_code}. An edge with load high copies the shift register as it was before that
-edge into the holding register, which drives the codes, so the codes never change while a word is
-shifted. rst_n resets both registers to bias code 8 and cap code 4.
+in as the bias code, the 2.6 GHz band's cap code and the 2.4 GHz band's cap code, each most
+significant bit first. An edge with load high copies the shift register as it was before that
+edge into the holding register, so the codes never change while a word is shifted. band selects
+which held cap code drives cap_code, without a clock. rst_n resets both registers to bias code 8
+and cap codes 3 and 7, the codes that the typical die trims to; the three values stand once in
+the RTL, and the benches read them from there.
 
 | step | clk edges | sdi | load |
 |---|---|---|---|
-| shift the word | 7 | b3 b2 b1 b0 c2 c1 c0 | low |
+| shift the word | 12 | b3 b2 b1 b0, p3 p2 p1 p0 (2.6 GHz), q3 q2 q1 q0 (2.44 GHz) | low |
 | load | 1 | any | high |
+
+A band change switches several bank units at once. Each unit that turns on pulls its plate from
+VDD to VSS and steps the gate through the MIM, which recovers through RB. The bandchange bench
+switches the typical die's codes (3 and 7) with real edges through 1 kohm and measures the core
+current back within 1% of its final value in 0.57 to 0.89 us over the four corners (6 us
+allowed, as at power-up), with a largest gate step of 60 to 76 mV.
 
 The register is synthesised and routed by flow/trimflow.sh through the kit's stock OpenROAD flow
 on sky130hd, with a 20 ns clock, inputs that change 8 to 12 ns after the rising edge and sdo
-wanted 10 ns before the next one. After routing it has no violation, and its worst slack with a
-5% derate is 6.34 ns for setup (slow corner, ss 100 C 1.60 V) and 0.168 ns for hold (fast corner,
-ff -40 C 1.95 V).
+wanted 10 ns before the next one; band is a mode pin and lies outside clk timing. After routing
+it has no violation, and its worst slack with a 5% derate is 6.27 ns for setup (slow corner, ss
+100 C 1.60 V) and 0.180 ns for hold (fast corner, ff -40 C 1.95 V), from `signoff sim
+signoff/numtune.toml trimflow --corner tt` on commit 6638539.
 
 ## Performance
 
-Figures at 2.6 GHz from `signoff run signoff/numtune.toml` on commit aa171d5, the three leaf
-blocks extracted from their layouts, and the IIP3 figure from `signoff sim signoff/numtune.toml
-iip3 --corner tt` on the same tree with the bench fix of the next commit. Each corner's die is
-trimmed at 27 C and 1.8 V by the production procedure and measured at the corner's supply and
-temperature with its codes held. The mismatch column is the worst of eight samples at tt at each
-of the four ends of the supply and temperature ranges.
+Figures from `signoff sim signoff/numtune.toml BENCH --corner CORNER` on commit 6638539, the three
+leaf blocks extracted from their layouts. Each corner's die is trimmed at 27 C and 1.8 V by the
+production procedure and measured at the corner's supply and temperature in both bands with its
+three codes held. The mismatch column is the worst of eight samples at tt at each of the four ends
+of the supply and temperature ranges (`--samples 8`).
 
 | quantity | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
 | corner: process, supply, temperature | | tt, 1.8 V, 27 C | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | ss, 1.62 V, -40 C | tt, both ends | |
-| trimmed codes (bias, cap) | | 8, 3 | 8, 2 | 7, 4 | 8, 2 | | extracted |
-| S21 | 8 dB min | 11.84 | 10.51 | 12.52 | 12.98 | 10.37 | extracted |
-| S21 spread over the corners | 4 dB max | 2.47 | | | | | extracted |
-| S11, trimmed | -10 dB max | -13.25 | -14.16 | -11.52 | -13.06 | -12.51 | extracted |
-| S11 at the reset codes | printed | -12.31 | -11.64 | -11.49 | -11.02 | | extracted |
-| noise figure, 50 ohm source at 290 K | 6 dB max | 1.60 | 2.59 | 0.99 | 1.13 | 2.51 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.65 | 3.93 | 3.39 | 3.04 | 3.21 | extracted |
-| lowest K with a 0.4 nH VSS lead | above 1 | 3.14 | 4.39 | 1.80 | 3.49 | | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9976 | 0.9974 | 0.9978 | extracted |
+| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 4, 8 | 8, 2, 6 | | extracted |
+| S21 at 2.6 GHz | 8 dB min | 12.02 | 10.69 | 12.71 | 13.09 | 10.66 | extracted |
+| S21 at 2.44 GHz | 8 dB min | 11.67 | 10.24 | 12.21 | 12.91 | 10.21 | extracted |
+| S21 spread over the corners, 2.6 and 2.44 GHz | 4 dB max | 2.39, 2.67 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -19.02 | -19.87 | -15.91 | -18.53 | -17.71 | extracted |
+| S11 at 2.6 GHz at the reset codes | printed | -19.02 | -18.99 | -15.21 | -18.51 | | extracted |
+| S11 at 2.44 GHz, trimmed | -10 dB max | -14.04 | -15.77 | -11.53 | -14.23 | -13.10 | extracted |
+| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -12.89 | -14.82 | -10.43 | -13.30 | -12.02 | extracted |
+| noise figure at 2.6 GHz, 50 ohm source at 290 K | 6 dB max | 1.67 | 2.67 | 1.06 | 1.23 | 2.54 | extracted |
+| noise figure at 2.44 GHz | 6 dB max | 1.65 | 2.81 | 0.99 | 1.24 | 2.57 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.87 | 4.13 | 3.59 | 3.24 | 3.36 | extracted |
+| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.64 | 1.81 | 3.46 | | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.9979 | 0.9976 | 0.9980 | 0.9977 | 0.9980 | extracted |
 | supply power at 1.8 V, trimmed | 16 mW max | 10.09 | | | | | extracted |
-| S11 minimum over the cap codes | 2.45 to 2.75 GHz covered | 2.43 to 2.91 | | | | | extracted |
-| IIP3, two tones | -10 dBm min (stretch) | -0.52 | | | | | extracted |
-| transient gain at the reset codes | 8 dB min | 11.77 | 9.97 | 12.67 | 12.62 | | extracted |
-| gate settling after power-up | 6 us max | 2.38 | 2.85 | 2.02 | 2.70 | | extracted |
-| model S21 against the transistors | 0.5 dB max | 0.021 | 0.006 | 0.030 | 0.005 | | model and extracted |
+| S11 minimum over the cap codes | 2.45 to 2.75 GHz covered | 2.3175 to 2.7675 | | | | | extracted |
+| IIP3, two tones at 2.58 and 2.62 GHz | -10 dBm min (stretch) | -0.83 | | | | | extracted |
+| transient gain at the reset codes | 8 dB min | 12.11 | 10.64 | 12.85 | 13.10 | | extracted |
+| gate settling after power-up | 6 us max | 2.37 | 2.85 | 2.01 | 2.70 | | extracted |
+| core current settled after a band change | 6 us max | 0.72 | 0.88 | 0.57 | 0.89 | | extracted |
+| model S21 against the transistors, 2.6 and 2.44 GHz | 0.5 dB max | 0.014, 0.031 | 0.005, 0.012 | 0.026, 0.041 | 0.001, 0.023 | | model and extracted |
 
-Over supply and temperature at the typical process, the model (doc/model_records.md, `make
-records`) gives the typical die's S21 from 10.45 dB (125 C, 1.62 V) to 12.88 dB (-40 C, 1.98 V)
-and its S11 from -12.29 to -13.99 dB with the codes set at 27 C. The supply current moves 5.57 to
-5.67 mA over that range at code 8.
+Over supply and temperature at the typical process, with the codes that the typical die gets at
+27 C and 1.8 V (8, 3 and 7), the model (doc/model_records.md, `make records`) gives S21 from 10.69
+(125 C, 1.62 V) to 13.03 dB (-40 C, 1.98 V) and S11 from -17.25 to -19.95 dB at 2.6 GHz, and
+S21 from 10.23 to 12.72 dB with the worst S11 over the 2.4 GHz band from -11.78 to -13.85 dB. The
+supply current moves 5.57 to 5.67 mA over that range at code 8.
+
+### Gain budget
+
+The model (`make records`, doc/model_records.md, on the working tree of commit 6638539) takes
+the two-port from RFIN to the drain, with the drain feed and Rq in place, whose output `make match`
+sizes. At tt, bias code 8 and cap code 0 its maximum available gain is 16.37 dB (`make match`
+gives 16.39 dB on the transistors), and the typical die's S21 at 2.6 GHz is 12.00 dB in the
+model. Lg, Ld and Co lie outside that two-port, so each one's share is what making it lossless in
+the model's cascade adds to S21, and what they leave is mismatch at the two ports.
+
+| step, at 2.6 GHz and tt | gain (dB) |
+|---|---|
+| maximum available gain of the two-port to the drain, cap code 0 | 16.37 |
+| Lg, board coil at Q 30 | -0.50 |
+| Ld with Rq, drain coil at Q 6 | -2.39 |
+| Co, series resistance | -0.04 |
+| mismatch at the two ports | -1.44 |
+| S21, codes 8 and 3 | 12.00 |
+
+Ls, Rq and the pad sit inside the two-port and lower its maximum available gain itself. Made
+lossless one at a time in the model, Ls would add 0.09 dB to it and 0.25 dB to S21, and the pad's
+ESD conductance adds nothing measurable. Opening Rq would add 2.66 dB to S21 but drops K to 0.74,
+which is why Rq is there.
 
 ## Curves
 
@@ -152,12 +197,13 @@ and its S11 from -12.29 to -13.99 dB with the codes set at 27 C. The supply curr
 ![S11 and S21 at each cap code at tt](s_parameters.png)
 
 All four come from `make plots` on the extracted cells. The corner curves use the codes that the
-production procedure gives each corner's die at 27 C and 1.8 V. The S11-minimum and supply plots
-hold the other code at its reset value.
+production procedure gives each corner's die at 27 C and 1.8 V, solid in the 2.6 GHz band and
+dashed in the 2.4 GHz band. The S11-minimum and supply plots hold the other code at its reset
+value.
 
 ## Layout
 
-| lna_core, 77.5 x 30.4 um | lna_bias, 170.1 x 141.1 um | lna_capbank, 38.2 x 76.9 um |
+| lna_core, 77.5 x 30.4 um | lna_bias, 170.1 x 141.1 um | lna_capbank, 64.1 x 120.7 um |
 |---|---|---|
 | ![lna_core](lna_core_layout.png) | ![lna_bias](lna_bias_layout.png) | ![lna_capbank](lna_capbank_layout.png) |
 
@@ -170,7 +216,9 @@ estimated routes between the three drawn blocks.
 These stand in signoff/pending with their figures. The bias mirror's lvt PMOS input cascode has
 -12.5 mV of headroom at ff, 125 C and 1.62 V on the schematic, a crossing of the ranges and not
 one of the four corners, where its margin is 112 mV or more. Three recorded attempts found no
-sizing that holds both, and the amplifier still gives 10.15 dB of gain there. Two crossings of
-passives against transistors (doc/crossings.md, run with Lg at 8.5 nH) miss the same 100 mV headroom aim: 80.7 mV at ss
-with low R and C, 125 C and 1.62 V, and -46.2 mV at ff with high R and C, 125 C and 1.98 V. The
-stretch row of S11 at -15 dB is missed at tt (-13.25 dB), and gates nothing.
+sizing that holds both, and the amplifier still gives 10.45 dB of gain there. Two crossings of
+passives against transistors (doc/crossings.md, run with Lg at 8.5 nH and the 3-bit bank) miss
+the same 100 mV headroom aim: 80.7 mV at ss with low R and C, 125 C and 1.62 V, and -46.2 mV at ff
+with high R and C, 125 C and 1.98 V. The macro is not yet drawn as one cell, so it has no GDS or
+LEF of its own; its passives and the routes between the three leaf cells are SPICE with estimated
+plates and wires.
