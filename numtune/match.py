@@ -119,7 +119,7 @@ set numdgt=8
 .endc
 .end
 """
-CAP_CODES = range(16)
+CAP_CODES = model.CAP_CODES
 WIDE = (481, 2.0e9, 3.2e9)
 CHANNELS = 11
 

@@ -14,8 +14,8 @@ import numpy as np
 from numtune import measure, model, spice, trimmed
 from numtune.design import BAND_CENTRES, RESET_BIAS, RESET_CAPS, RESET_CODES
 
-# Figure names of each band
-BANDS = (("", BAND_CENTRES[0]), ("_2g4", BAND_CENTRES[1]))
+# Figure suffix and centre of each band, named as the trimmed bench names them
+BANDS = tuple(zip(trimmed.SUFFIXES, BAND_CENTRES))
 
 SPOT = """{codes}
 sp lin 1 {frequency:g} {frequency:g}

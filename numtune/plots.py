@@ -19,10 +19,10 @@ SPOT = 2.6e9
 BAND = (121, 2.0e9, 3.2e9)
 # The cap sweeps reach well past the band so that every corner's S11 minimum lies inside them
 WIDE = (241, 1.6e9, 4.0e9)
-# Files and curves of the 2.6 GHz band carry no suffix, those of the 2.4 GHz band _2g4
-SUFFIXES = ("", "_2g4")
+# File suffixes of the bands, as the trimmed bench names its files
+SUFFIXES = trimmed.SUFFIXES
 BIAS_CODES = range(16)
-CAP_CODES = range(16)
+CAP_CODES = model.CAP_CODES
 DPI = 90
 COLOURS = ("black", "tab:red", "tab:blue", "tab:purple", "tab:green", "tab:orange")
 
