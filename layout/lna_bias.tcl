@@ -286,7 +286,6 @@ via via2 59.8 36.64
 # passives
 load lna_bias -silent
 set mim [generate sky130_fd_pr__cap_mim_m3_1 w 26 l 26]
-set rb [generate sky130_fd_pr__res_high_po_0p69 w 0.69 l 32.25 nx 4 guard 0]
 set rv [generate sky130_fd_pr__res_high_po_1p41 w 1.41 l 29 nx 2 guard 0]
 set rn [generate sky130_fd_pr__res_high_po_1p41 w 1.41 l 12.7 guard 0]
 set rxa [generate sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.41 guard 0]
@@ -296,7 +295,6 @@ load lna_bias -silent
 
 place lna_bias_nmos 10.3 26.6
 place lna_bias_pmos 108.5 101.5
-place $rb 40 119
 place $rv 143 75
 place $mnv 148 75
 place $rxa 152 88
@@ -315,16 +313,6 @@ foreach x {16 45.5 75} {
     via via3 $x 90
 }
 rect m3 0 89.7 75.2 90.3
-
-# RB serpentine, REP in at the first piece and VG out of the last
-rect m1 37.95 135.5 39.71 136.7
-rect m1 39.12 101.3 40.88 102.5
-rect m1 40.29 135.5 42.05 136.7
-via via2 38.245 90
-rect m2 38.115 90 38.375 101.875
-via via1 38.245 101.875
-rect m1 41.6 95.35 41.9 101.3
-rect m1 0 95.35 41.9 95.65
 
 # RV from vcs to VSS, MNV as a diode from VCAS
 rect m1 141.4 89.6 144.6 91.4
@@ -379,7 +367,6 @@ foreach {name layer x y} {
     B2 m2 2.3 0.3
     B3 m2 1.8 0.3
     REP m3 0.3 90
-    VG m1 0.3 95.5
     VCAS m1 169.7 75.7
     VDD m1 105 140.25
     VSS m1 85 0.25

@@ -57,7 +57,8 @@ Lreturn rfin 0 1u
 GATE = """numtune match gate
 .include $ROOT/benches/defaults.spice
 {header}{common}
-Xbias iref b0 b1 b2 b3 rep g vcas vdd vss lna_bias
+Xbias iref b0 b1 b2 b3 rep vcas vdd vss lna_bias
+XRB g rep vss sky130_fd_pr__res_high_po W=0.69 L=129
 Xcore g s d vcas rep vss lna_core
 XLs s vss vss coil_onchip l={ls}n q=6
 XRq vdd_rf d vss sky130_fd_pr__res_high_po w=2.85 l={rq_l}

@@ -46,7 +46,8 @@ Vb0 b0 0 dc 0
 Vb1 b1 0 dc 0
 Vb2 b2 0 dc 0
 Vb3 b3 0 dc 0
-Xbias iref b0 b1 b2 b3 rep g vcas vdd 0 lna_bias
+Xbias iref b0 b1 b2 b3 rep vcas vdd 0 lna_bias
+XRB g rep 0 sky130_fd_pr__res_high_po W=0.69 L=129
 Xcore g s d vcas rep 0 lna_core
 XLs s 0 0 coil_onchip l={ls_nh}n q=6
 {routes}

@@ -33,7 +33,12 @@ Co_plate RFOUT VSS {co_w*co_w*12.4e-18+4*co_w*0.05e-15}
 
 XIN RFIN G VSS numtune_input
 XBANK G C0 C1 C2 C3 VDD VSS lna_capbank
-XBIAS IREF B0 B1 B2 B3 REP G VCAS VDD VSS lna_bias
+XBIAS IREF B0 B1 B2 B3 REP VCAS VDD VSS lna_bias
+
+* Gate bias from the replica, 60 kohm: 30 times the 2 kohm that the gate sees at match, so its
+* noise stays near 0.15 dB. It sits at the gate, so that the long route from the bias block
+* carries REP, which is decoupled, and not the gate.
+XRB G REP VSS sky130_fd_pr__res_high_po W=0.69 L=129
 XCORE G S D VCAS REP VSS lna_core
 
 * Routes between the drawn blocks

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_bias: trimmed replica current into REP, VCAS for the core cascode, gate bias through RB} -700 -1020 0 0 0.4 0.4 {}
+T {lna_bias: trimmed replica current into REP and VCAS for the core cascode} -700 -1020 0 0 0.4 0.4 {}
 T {ports} -700 -940 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -680 -880 0 0 {name=p1 lab=IREF}
 C {devices/ipin.sym} -680 -850 0 0 {name=p2 lab=B0}
@@ -13,7 +13,6 @@ C {devices/ipin.sym} -680 -820 0 0 {name=p3 lab=B1}
 C {devices/ipin.sym} -680 -790 0 0 {name=p4 lab=B2}
 C {devices/ipin.sym} -680 -760 0 0 {name=p5 lab=B3}
 C {devices/iopin.sym} -680 -730 0 0 {name=p6 lab=REP}
-C {devices/opin.sym} -680 -700 0 0 {name=p7 lab=VG}
 C {devices/opin.sym} -680 -670 0 0 {name=p8 lab=VCAS}
 C {devices/iopin.sym} -680 -640 0 0 {name=p9 lab=VDD}
 C {devices/iopin.sym} -680 -610 0 0 {name=p10 lab=VSS}
@@ -558,22 +557,10 @@ C {devices/lab_pin.sym} 1200 -830 0 1 {name=l_crep_c0 sig_type=std_logic lab=REP
 C {devices/lab_pin.sym} 1200 -770 0 1 {name=l_crep_c1 sig_type=std_logic lab=VSS}
 T {4.1 pF in three 26 um units (the generator stops at 30 um): with 1/gm of the replica
 (about 0.6 k) a pole near 65 MHz
-filters mirror noise before RB.
+filters mirror noise before the gate's RB.
 c0 (capm, top) on REP,
 c1 (met3, bottom) to VSS} 1160 -750 0 0 0.15 0.15 {}
 
-C {sky130_fd_pr/res_high_po.sym} 1500 -800 0 0 {name=RB
-W=0.69
-L=129
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1500 -830 0 1 {name=l_rb_p sig_type=std_logic lab=REP}
-C {devices/lab_pin.sym} 1500 -770 0 1 {name=l_rb_m sig_type=std_logic lab=VG}
-C {devices/lab_pin.sym} 1480 -800 0 0 {name=l_rb_b sig_type=std_logic lab=VSS}
-T {60 kohm, 30 times the 2 kohm
-that the gate sees at match,
-so its noise stays near 0.15 dB} 1460 -750 0 0 0.15 0.15 {}
 
 T {always-on switches and the flat VCAS feed} 0 340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MSI

@@ -17,7 +17,8 @@ RB1 b1s b1 1k
 RB2 b2s b2 1k
 RB3 b3s b3 1k
 
-X1 iref b0 b1 b2 b3 repc vg vcas vdd 0 lna_bias
+X1 iref b0 b1 b2 b3 repc vcas vdd 0 lna_bias
+XRB vg repc 0 sky130_fd_pr__res_high_po W=0.69 L=129
 
 * replica load as in the core, M1 gate and VCAS decoupling
 VREP repc rep 0
