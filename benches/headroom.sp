@@ -43,7 +43,7 @@ foreach code 0 8 15
   end
 
   foreach device $core
-    set path = "@m.xlna.xamp.$device$nfet"
+    set path = "@m.xlna.xmacro.$device$nfet"
     let margin = $path$vds - $path$vdsat
     if margin < worst_core
       let worst_core = margin
@@ -54,7 +54,7 @@ foreach code 0 8 15
     end
   end
   foreach device $always $bits
-    set path = "@m.xlna.xamp.$device$nfet"
+    set path = "@m.xlna.xmacro.$device$nfet"
     let margin = $path$vds - $path$vdsat
     if margin < worst
       let worst = margin
@@ -62,7 +62,7 @@ foreach code 0 8 15
     end
   end
   foreach device $pmos
-    set path = "@m.xlna.xamp.$device$pfet"
+    set path = "@m.xlna.xmacro.$device$pfet"
     let margin = abs($path$vds) - abs($path$vdsat)
     if margin < worst
       let worst = margin
@@ -70,7 +70,7 @@ foreach code 0 8 15
     end
   end
   foreach device $lvt
-    set path = "@m.xlna.xamp.$device$pfet_lvt"
+    set path = "@m.xlna.xmacro.$device$pfet_lvt"
     let margin = abs($path$vds) - abs($path$vdsat)
     if margin < worst
       let worst = margin
@@ -78,7 +78,7 @@ foreach code 0 8 15
     end
   end
   foreach device $switches
-    set path = "@m.xlna.xamp.$device$nfet"
+    set path = "@m.xlna.xmacro.$device$nfet"
     let margin = $path$vgs - $path$vth
     if margin < worst_switch
       let worst_switch = margin
