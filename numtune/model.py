@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from numtune import spice, twoport
+from numtune import spice, twoport, wiring
 from numtune.design import BAND_CENTRES, RESET_CODES
 
 BOLTZMANN = 1.380649e-23
@@ -31,12 +31,13 @@ PREAMBLE = """numtune model, {block}
 {header}{cells}
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/numtune_lna.spice
+.include $ROOT/spice/numtune_blocks.spice
 .include $ROOT/benches/package.spice
 """
 
-# Bias and core with the degeneration coil and the routes at the gate, source, drain and the
-# bias lines, as numtune_amp wires them. The drain is fed through a choke from a copy of the
-# drain and output networks, so that it sits at its own DC voltage while the two-port sees no
+# Bias and core with the degeneration coil and the macro's wiring at the gate, source, drain and
+# the bias lines, as numtune_macro wires them. The drain is fed through a choke from a copy of
+# the drain and output networks, so that it sits at its own DC voltage while the two-port sees no
 # load; the bias block's draw and the drain current are read through 0 V sources.
 STAGE = """
 Vsupply vdd 0 {{vdd}}
@@ -47,12 +48,18 @@ Vb1 b1 0 dc 0
 Vb2 b2 0 dc 0
 Vb3 b3 0 dc 0
 Xbias iref b0 b1 b2 b3 rep vcas vdd 0 lna_bias
-XRB g rep 0 sky130_fd_pr__res_high_po W=0.69 L=129
+Xrb g rep 0 gate_bias
 Xcore g s d vcas rep 0 lna_core
 XLs s 0 0 coil_onchip l={ls_nh}n q=6
-{routes}
-Xdrain vdd_drain vdd_rf d_feed 0 numtune_drain rq_l={rq_l}
-Xout d_feed rfout_feed vdd_rf 0 numtune_output ld_nh={ld_nh} co_w={co_w}
+Cwiring_g g 0 {G}
+Cwiring_src s 0 {SRC}
+Cwiring_drn d 0 {DRN}
+Cwiring_vcas vcas 0 {VCAS}
+Cwiring_rep rep 0 {REP}
+Xdrain vdd_drain vdd_rf d_feed 0 numtune_drain
+XLd vdd_rf d_feed 0 coil_onchip l={ld_nh}n q=6
+Xout d_feed rfout_feed numtune_output
+Cwiring_feed_rfout rfout_feed 0 {RFOUT}
 Rload rfout_feed 0 50
 Vdrain_sense d_feed d_choke 0
 Lchoke d_choke d 1u
@@ -71,11 +78,16 @@ Vsupply vdd 0 {{vdd}}
 XLg lg 0 coil_board l={{lg_nh*1n}} q=30
 Xbonds bonds 0 ground_bonds l={{lvss_nh*1n}}
 Xpad pad vdd 0 rf_pad
-Xin in_rfin in_g 0 numtune_input
-Xdrain vdd out_rf out_d 0 numtune_drain rq_l={rq_l}
-Xout out_d out_rfout out_rf 0 numtune_output ld_nh={ld_nh} co_w={co_w}
+Xin in_rfin in_g numtune_input
+Cwiring_rfin in_rfin 0 {RFIN}
+Xdrain vdd out_rf out_d 0 numtune_drain
+XLd out_rf out_d 0 coil_onchip l={ld_nh}n q=6
+Xout out_d out_rfout numtune_output
+Cwiring_rfout out_rfout 0 {RFOUT}
+Cwiring_vddrf out_rf 0 {VDDRF}
 Cblock_out port_out_d out_d 1u
-Xfeed vdd feed_rf feed_d 0 numtune_drain rq_l={rq_l}
+Xfeed vdd feed_rf feed_d 0 numtune_drain
+Cwiring_feed_vddrf feed_rf 0 {VDDRF}
 Cblock_feed port_feed_d feed_d 1u
 Vport1 lg 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 bonds 0 dc 0 ac 0 portnum 2 z0 50
@@ -166,17 +178,12 @@ def _top_parameter(subckt, name):
     return float(value.group(1))
 
 
-def _routes():
-    text = (spice.ROOT / "spice" / "numtune_lna.spice").read_text()
-    found = re.findall(r"(?m)^(Croute_\w+)\s+(\S+)\s+\S+\s+(\S+)\s*$", text)
-    if not found:
-        raise spice.SimulationError("numtune_amp carries no estimated routes (Croute_...)")
-    return "\n".join(f"{name} {node.lower()} 0 {value}" for name, node, value in found)
-
-
-def _values():
-    return dict(ls_nh=_top_parameter("numtune_amp", "ls_nh"), rq_l=_top_parameter("numtune_amp", "rq_l"),
-                ld_nh=_top_parameter("numtune_lna", "ld_nh"), co_w=_top_parameter("numtune_lna", "co_w"))
+def _values(netlist):
+    """The coils of the top level, and the macro's wiring on each of its nets from the extraction
+    in netlist."""
+    found = dict(ls_nh=_top_parameter("numtune_lna", "ls_nh"), ld_nh=_top_parameter("numtune_lna", "ld_nh"))
+    found.update({net: f"{farad:.6g}" for net, farad in wiring.routes(netlist).items()})
+    return found
 
 
 def _read(folder, name, sweep, ports, noise=True):
@@ -217,15 +224,17 @@ def simulate(header, netlist, folder, tag="corner", sweep=SWEEP, noise=True, sta
     "passive" or "bank") to ngspice lines that change its elements before the analyses.
     Returns Blocks."""
     folder = Path(folder)
-    cells = f".include {netlist}" if netlist else ""
-    values = _values()
-    vdd = _header_vdd(header)
     alterations = alterations or {}
     unknown = set(alterations) - {"stage", "passive", "bank"}
     if unknown:
         raise ValueError(f"no deck named {', '.join(sorted(unknown))}")
+    if not netlist:
+        raise spice.SimulationError("the model needs a netlist that holds the macro's extraction")
+    cells = f".include {netlist}"
+    values = _values(netlist)
+    vdd = _header_vdd(header)
     stage_deck = (PREAMBLE.format(block="bias and core", header=header, cells=cells)
-                  + STAGE.format(routes=_routes(), **values))
+                  + STAGE.format(**values))
 
     def stage_lines(code, name):
         return code_lines("b", 4, code, vdd) + _sweep_lines(sweep, noise, name, (1, 2))

@@ -15,6 +15,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 S_NAMES = ("s_1_1", "s_1_2", "s_2_1", "s_2_2")
 CELLS = ("lna_core", "lna_bias", "lna_capbank")
+MACRO = "numtune_macro"
 LIMITS = ROOT / "signoff" / "numtune.limits.toml"
 
 
@@ -23,12 +24,15 @@ class SimulationError(RuntimeError):
 
 
 def leaf_netlists():
-    """{cell: netlist path}: the extracted netlist of a drawn cell (one with its own sign-off
-    configuration), else the schematic's. A missing netlist is an error."""
+    """{cell: netlist path} of the leaf cells and the macro: the extracted netlist of a drawn cell
+    (one with its own sign-off configuration), else the schematic's. A missing netlist is an error."""
     found = {}
-    for name in CELLS:
+    for name in CELLS + (MACRO,):
         drawn = (ROOT / "signoff" / f"{name}.toml").is_file()
-        path = ROOT / "build" / ("extracted" if drawn else "xschem") / f"{name}.spice"
+        if drawn:
+            path = ROOT / "build" / "extracted" / f"{name}.spice"
+        else:
+            path = ROOT / ("spice" if name == MACRO else "build/xschem") / f"{name}.spice"
         if not path.is_file():
             raise SimulationError(f"no netlist of {name} at {path}; run make {'extracted' if drawn else 'netlists'} first")
         found[name] = path
