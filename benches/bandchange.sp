@@ -41,21 +41,21 @@ alter @vc1[pwl] = [ 0 $&a1 0.5u $&a1 0.501u $&b1 7u $&b1 7.001u $&a1 ]
 alter @vc2[pwl] = [ 0 $&a2 0.5u $&a2 0.501u $&b2 7u $&b2 7.001u $&a2 ]
 alter @vc3[pwl] = [ 0 $&a3 0.5u $&a3 0.501u $&b3 7u $&b3 7.001u $&a3 ]
 
-save i(l.xlna.xamp.xls.lcoil) v(xlna.xamp.g) v(lead_probe)
+save i(l.xlna.xls.lcoil) v(xlna.xmacro.g) v(lead_probe)
 tran 2n 13.5u
 
 * core current through the degeneration coil, settled when it stays within 1% of each end value
-let core = i(l.xlna.xamp.xls.lcoil)
+let core = i(l.xlna.xls.lcoil)
 meas tran core_before avg core from=0.3u to=0.5u
 meas tran core_to avg core from=6.5u to=7u
 meas tran core_back avg core from=13u to=13.5u
-meas tran gate_before avg v(xlna.xamp.g) from=0.3u to=0.5u
+meas tran gate_before avg v(xlna.xmacro.g) from=0.3u to=0.5u
 let error_to = abs(core - core_to) / abs(core_to)
 let error_back = abs(core - core_back) / abs(core_back)
 meas tran last_to when error_to=0.01 fall=last from=0.5u to=7u
 meas tran last_back when error_back=0.01 fall=last from=7u to=13.5u
 let settle_us = max(last_to - 0.5u, last_back - 7u) * 1e6
-let gate_step = abs(v(xlna.xamp.g) - gate_before)
+let gate_step = abs(v(xlna.xmacro.g) - gate_before)
 meas tran gate_step_max max gate_step from=0.5u to=13.5u
 let gate_step_mv = gate_step_max * 1e3
 let core_ma = core_before * 1e3

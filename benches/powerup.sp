@@ -9,12 +9,12 @@ Rport rfout vss 50
 
 .control
 set num_threads=1
-save i(vsupply) v(xlna.xamp.g) v(lead_probe)
+save i(vsupply) v(xlna.xmacro.g) v(lead_probe)
 tran 2n 12u 0 2n uic
 
 * settled when the gate stays within 1 mV of its value at the end
-meas tran gate_end avg v(xlna.xamp.g) from=11u to=12u
-let gate_error = abs(v(xlna.xamp.g) - gate_end)
+meas tran gate_end avg v(xlna.xmacro.g) from=11u to=12u
+let gate_error = abs(v(xlna.xmacro.g) - gate_end)
 meas tran settle_time when gate_error=1m fall=last
 meas tran idle_supply avg i(vsupply) from=11u to=12u
 meas tran lead_nh avg v(lead_probe) from=0 to=1u

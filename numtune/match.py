@@ -1,8 +1,9 @@
 """Simultaneous conjugate match of the amplifier at 2.6 GHz, from its simulated two-port, and the
 budget of both bands at the four corners.
 
-The two-port runs from RFIN, with the pad, ESD diodes, Cdc, RB, the bank, the routes between the
-blocks and the package in place, to the drain, with Rq and the drain feed in place. A bias tee of
+The two-port runs from RFIN, with the pad, ESD diodes, the macro as extracted (Cdc, RB, the bank,
+its wiring) and the package in place, to the drain, with Rq and the drain feed in place; Co hangs
+on the drain with RFOUT open. A bias tee of
 the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out. The band budget runs the
 whole amplifier with Lg, as the captrim bench does, at every cap code.
 """
@@ -16,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from numtune import lnetwork, model, spice, twoport
+from numtune import lnetwork, model, spice, twoport, wiring
 from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CODES
 
 FREQUENCY = 2.6e9
@@ -29,6 +30,7 @@ COMMON = """
 {cells}
 .include $ROOT/spice/coils.spice
 .include $ROOT/spice/numtune_lna.spice
+.include $ROOT/spice/numtune_blocks.spice
 .include $ROOT/benches/surroundings.spice
 """
 
@@ -49,7 +51,8 @@ set num_threads=1
 TWO_PORT = """numtune match two-port
 .include $ROOT/benches/defaults.spice
 {header}{common}
-Xamp rfin d vdd vdd_rf vss iref b0 b1 b2 b3 c0 c1 c2 c3 numtune_amp
+Xmacro rfin rfout_open s d vdd_rf vdd vss iref b0 b1 b2 b3 c0 c1 c2 c3 numtune_macro
+XLs s vss vss coil_onchip l={ls}n q=6
 * RFIN's DC return, which Lg gives it on the board; without it the pad floats behind the ESD diodes
 Lreturn rfin 0 1u
 """
@@ -58,11 +61,10 @@ GATE = """numtune match gate
 .include $ROOT/benches/defaults.spice
 {header}{common}
 Xbias iref b0 b1 b2 b3 rep vcas vdd vss lna_bias
-XRB g rep vss sky130_fd_pr__res_high_po W=0.69 L=129
+Xrb g rep vss gate_bias
 Xcore g s d vcas rep vss lna_core
 XLs s vss vss coil_onchip l={ls}n q=6
-XRq vdd_rf d vss sky130_fd_pr__res_high_po w=2.85 l={rq_l}
-Vfeed vdd vdd_rf 0
+Xdrain vdd vdd_rf d vss numtune_drain
 * RFIN is held at ground through 50 ohm, as Lg and the source hold it in the bench
 Rsource rfin 0 50
 """
@@ -167,7 +169,7 @@ def band_report(budgets, lg_nh):
 
 def simulate(netlists, folder, ls_nh):
     common = COMMON.format(cells=spice.cell_includes(netlists))
-    values = dict(header=spice.header(), common=common, ls=ls_nh, rq_l=amp_parameter("rq_l"))
+    values = dict(header=spice.header(), common=common, ls=ls_nh)
     names = " ".join(spice.S_NAMES)
     runs = "\n".join(f"alterparam cap_code = {code}\nreset\nsp lin 1 {FREQUENCY} {FREQUENCY}\nwrdata code{code}.txt {names}"
                      for code in CAP_CODES)
@@ -242,8 +244,8 @@ def report(result, routes, sweep):
         f"Gamma_G {result['gamma_g']:.4f}, Z_G {result['z_g']:.2f} ohm (Re(Z_G) {result['z_g'].real:.1f} ohm)",
         f"Gamma_L {result['gamma_l']:.4f}, Z_L {result['z_l']:.2f} ohm",
         f"core at the gate: Rin {result['rin']:.1f} ohm, Cin {result['cin'] * 1e15:.0f} fF",
-        "estimated routes between the blocks: " + ", ".join(f"{net} {value * 1e15:g} fF" for net, value in routes),
-        f"fixed shunt capacitance at RFIN and G (pad, ESD, Cdc plate, bank at code 0, routes) {result['fixed'] * 1e15:.0f} fF "
+        "the macro's wiring outside the cells, from its extraction: " + ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in routes),
+        f"fixed shunt capacitance at RFIN and G (pad, ESD, Cdc plate, bank at code 0, wiring) {result['fixed'] * 1e15:.0f} fF "
         f"against a room of (sqrt(Rin/50) - 1) Cin = {result['room'] * 1e15:.0f} fF",
         "bank, added to code 0: " + ", ".join(f"code {code} {value * 1e15:.0f} fF" for code, value in enumerate(result["bank"])),
     ]
@@ -282,19 +284,19 @@ def report(result, routes, sweep):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="build/match", help="run folder")
-    parser.add_argument("--ls-nh", type=float, default=None, help="degeneration coil, as in numtune_amp")
+    parser.add_argument("--ls-nh", type=float, default=None, help="degeneration coil, as in numtune_lna")
     parser.add_argument("--cdc-pf", type=float, default=3.0, help="Cdc, for the fixed-capacitance estimate")
     parser.add_argument("--lg-nh", type=float, default=None, help="board coil of the band budget, else the bench default")
     parser.add_argument("--bands-only", action="store_true", help="the band budget alone")
     args = parser.parse_args(argv)
-    ls_nh = args.ls_nh if args.ls_nh is not None else amp_parameter("ls_nh")
+    ls_nh = args.ls_nh if args.ls_nh is not None else model._top_parameter("numtune_lna", "ls_nh")
     folder = Path(args.out)
     netlists = spice.leaf_netlists()
     print(f"cells: {spice.describe(netlists)}")
     if not args.bands_only:
         two_ports, gate = simulate(netlists, folder, ls_nh)
         result = design(two_ports, gate, args.cdc_pf * 1e-12, bench_parameter("lg_nh") * 1e-9)
-        print(report(result, routes(), room_sweep(folder)))
+        print(report(result, routes(netlists), room_sweep(folder)))
 
     lg_nh = args.lg_nh if args.lg_nh is not None else bench_parameter("lg_nh")
     table = spice.corners()
@@ -305,16 +307,6 @@ def main(argv=None):
     return 0
 
 
-def amp_parameter(name):
-    """A parameter default that numtune_amp declares."""
-    text = (spice.ROOT / "spice" / "numtune_lna.spice").read_text()
-    amp = text[text.index(".subckt numtune_amp"):]
-    for word in amp.replace("+", " ").split():
-        if word.startswith(name + "="):
-            return float(word.split("=")[1])
-    raise SystemExit(f"match: numtune_amp declares no {name}")
-
-
 def bench_parameter(name):
     """A default of the bench surroundings."""
     found = re.search(rf"\b{re.escape(name)}=([-+0-9.eE]+)", (spice.ROOT / "benches" / "defaults.spice").read_text())
@@ -323,12 +315,9 @@ def bench_parameter(name):
     return float(found.group(1))
 
 
-def routes():
-    """(net, farad) of the estimated routes between the blocks in numtune_amp."""
-    found = re.findall(r"(?m)^Croute_(\w+)\s+\S+\s+\S+\s+([0-9.]+)f\s*$", (spice.ROOT / "spice" / "numtune_lna.spice").read_text())
-    if not found:
-        raise SystemExit("match: numtune_amp carries no estimated routes (Croute_...)")
-    return [(net.upper(), float(value) * 1e-15) for net, value in found]
+def routes(netlists):
+    """(net, farad) of the macro's wiring outside the leaf cells, from its extraction."""
+    return list(wiring.routes(list(netlists.values())).items())
 
 
 if __name__ == "__main__":

@@ -30,20 +30,18 @@ SHORT = 1e-6
 OPEN = 1e15
 OUTSIDE = {
     "Lg": {"passive": [f"alter r.xlg.rloss ac = {SHORT:g}"]},
-    "Ld": {"passive": [f"alter r.xout.xld.rloss ac = {SHORT:g}"]},
-    "Co": {"passive": [f"alter r.xout.rco_series ac = {SHORT:g}"]},
+    "Ld": {"passive": [f"alter r.xld.rloss ac = {SHORT:g}"]},
 }
 INSIDE = {
     "the pad": {},
     "Ls": {"stage": [f"alter r.xls.rloss ac = {SHORT:g}"]},
     "Rq": {"passive": [f"alter r.{block}.xrq.rbody ac = {OPEN:g}" for block in ("xdrain", "xfeed")]},
-    "Cdc and the bank": {"passive": [f"alter r.xin.rdc_series ac = {SHORT:g}"]},
+    "the bank": {},
 }
 # Each element's change, in the document's words
 CHANGES = {"Lg": "series resistance set to zero", "Ld": "series resistance set to zero",
-           "Co": "series resistance set to zero", "the pad": "conductance of the ESD diodes dropped",
-           "Ls": "series resistance set to zero", "Rq": "opened",
-           "Cdc and the bank": "Cdc's series resistance set to zero, the bank's conductance dropped"}
+           "the pad": "conductance of the ESD diodes dropped", "Ls": "series resistance set to zero",
+           "Rq": "opened", "the bank": "conductance dropped"}
 
 # Third-order intercept of the core: M1's drain current against its gate voltage about the
 # operating point (the gate is stepped through a source between RB and the gate, which carries
@@ -56,7 +54,7 @@ Vb1 b1 0 dc 0
 Vb2 b2 0 dc 0
 Vb3 b3 0 dc 0
 Xbias iref b0 b1 b2 b3 rep vcas vdd 0 lna_bias
-XRB g_bias rep 0 sky130_fd_pr__res_high_po W=0.69 L=129
+Xrb g_bias rep 0 gate_bias
 Vstep g_bias g dc 0
 Xcore g s d vcas rep 0 lna_core
 XLs s 0 0 coil_onchip l={ls_nh}n q=6
@@ -83,7 +81,7 @@ def linearity(header, cells, folder, codes):
                   f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}", "let share = (v(g) - v(s)) / v(g)",
                   f"wrdata share{code}.txt share"]
     deck = (model.PREAMBLE.format(block="linearity", header=header, cells=f".include {cells}")
-            + LINEARITY.format(ls_nh=model._top_parameter("numtune_amp", "ls_nh"))
+            + LINEARITY.format(ls_nh=model._top_parameter("numtune_lna", "ls_nh"))
             + model.CONTROL.format(lines="\n".join(lines)))
     spice.run(deck, folder, "linearity")
     found = {}
@@ -138,14 +136,6 @@ def band_worst(values, frequency):
     return db(np.max(abs(values[inside])))
 
 
-def schematic_netlists():
-    found = {name: spice.ROOT / "build" / "xschem" / f"{name}.spice" for name in spice.CELLS}
-    for name, path in found.items():
-        if not path.is_file():
-            raise spice.SimulationError(f"no netlist of {name} at {path}; run make netlists first")
-    return found
-
-
 def lossless_model(header, cells, folder, bias_code, name, alterations):
     """The model at one frequency, FREQUENCY, with one element made lossless (none for name "as built")."""
     blocks = model.simulate(header, cells, folder, tag=f"budget_{name.replace(' ', '_')}", sweep=(1, FREQUENCY, FREQUENCY),
@@ -153,7 +143,7 @@ def lossless_model(header, cells, folder, bias_code, name, alterations):
     if name == "the pad":
         y = blocks.one_ports["pad"][0]
         blocks.one_ports["pad"] = (1j * y.imag, np.zeros_like(y.real))
-    if name == "Cdc and the bank":
+    if name == "the bank":
         blocks.bank = {code: (1j * y.imag, np.zeros_like(y.real)) for code, (y, _) in blocks.bank.items()}
     return model.Model(blocks)
 
@@ -183,12 +173,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="build/records", help="run folder")
     parser.add_argument("--record", default="doc/model_records.md", help="the record to write")
-    parser.add_argument("--schematic", action="store_true", help="simulate every cell from its schematic")
     args = parser.parse_args(argv)
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
-    netlists = schematic_netlists() if args.schematic else spice.leaf_netlists()
+    netlists = spice.leaf_netlists()
     cells = folder / "cells.spice"
     cells.write_text(spice.cell_includes(netlists) + "\n")
     cells = cells.resolve()
@@ -281,9 +270,9 @@ def main(argv=None):
               f"sizes the output network on. At cap code 0 and bias code {bias} its maximum available gain (MAG) is "
               f"{mag:.2f} dB in the model, and the trimmed die's S21 is {s21:.2f} dB, {mag - s21:.2f} dB less. Each "
               "element is made lossless in turn in the model's cascade (a resistance set to zero for AC only, so that "
-              "the operating point stays, Rq opened, a conductance dropped). Lg, Ld and Co lie outside the two-port, so "
+              "the operating point stays, Rq opened, a conductance dropped). Lg and Ld lie outside the two-port, so "
               "what each one's loss costs S21 is its share of the gap, and what they leave is mismatch at the two "
-              "ports.", "",
+              "ports. Co is the kit's MIM, which carries no loss in its model.", "",
               "| step | gain (dB) |", "|---|---|", f"| MAG of the two-port, cap code 0 | {mag:.2f} |"]
     lines += [f"| {name} ({CHANGES[name]}) | {-gains[name][1]:.2f} |" for name in OUTSIDE]
     lines += [f"| mismatch | {-mismatch:.2f} |", f"| S21, codes {bias} and {caps[0]} | {s21:.2f} |", "",

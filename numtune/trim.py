@@ -321,8 +321,8 @@ def main(argv=None):
     parser.add_argument("measurement", help="tester measurement, JSON")
     parser.add_argument("--out", default="build/trim/typical", help="run folder of the typical model")
     parser.add_argument("--cells", nargs="+", metavar="NETLIST",
-                        help="leaf cell netlists for the typical model (for example build/xschem/*.spice); "
-                             "by default the drawn cells' extracted netlists and the others' schematics")
+                        help="netlists of the leaf cells and the macro's extraction for the typical model; "
+                             "by default the drawn cells' extracted netlists")
     args = parser.parse_args(argv)
 
     # Bad input is refused before the model's simulations start

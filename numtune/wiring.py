@@ -85,9 +85,11 @@ def children(schematic_text):
 
 
 def routes(netlist):
-    """{net: farad} on each net of NETS: its capacitance in the macro's extraction in netlist less
-    the capacitance that each leaf cell's own extraction in netlist carries on its port there."""
-    blocks = subcircuits(read_netlist(netlist))
+    """{net: farad} on each net of NETS: its capacitance in the macro's extraction in netlist (a
+    path, or a list of them) less the capacitance that each leaf cell's own extraction there
+    carries on its port on that net."""
+    paths = netlist if isinstance(netlist, (list, tuple)) else [netlist]
+    blocks = subcircuits("\n".join(read_netlist(path) for path in paths))
     if MACRO not in blocks:
         raise spice.SimulationError(f"{netlist} holds no {MACRO}: the model takes the macro's wiring from its extraction")
     total = net_capacitance(blocks[MACRO][1])
