@@ -51,15 +51,10 @@ Xbias iref b0 b1 b2 b3 rep vcas vdd 0 lna_bias
 Xrb g rep 0 gate_bias
 Xcore g s d vcas rep 0 lna_core
 XLs s 0 0 coil_onchip l={ls_nh}n q=6
-Cwiring_g g 0 {G}
-Cwiring_src s 0 {SRC}
-Cwiring_drn d 0 {DRN}
-Cwiring_vcas vcas 0 {VCAS}
-Cwiring_rep rep 0 {REP}
+{stage_wiring}
 Xdrain vdd_drain vdd_rf d_feed 0 numtune_drain
 XLd vdd_rf d_feed 0 coil_onchip l={ld_nh}n q=6
 Xout d_feed rfout_feed numtune_output
-Cwiring_feed_rfout rfout_feed 0 {RFOUT}
 Rload rfout_feed 0 50
 Vdrain_sense d_feed d_choke 0
 Lchoke d_choke d 1u
@@ -79,15 +74,13 @@ XLg lg 0 coil_board l={{lg_nh*1n}} q=30
 Xbonds bonds 0 ground_bonds l={{lvss_nh*1n}}
 Xpad pad vdd 0 rf_pad
 Xin in_rfin in_g numtune_input
-Cwiring_rfin in_rfin 0 {RFIN}
 Xdrain vdd out_rf out_d 0 numtune_drain
 XLd out_rf out_d 0 coil_onchip l={ld_nh}n q=6
 Xout out_d out_rfout numtune_output
-Cwiring_rfout out_rfout 0 {RFOUT}
-Cwiring_vddrf out_rf 0 {VDDRF}
+{passive_wiring}
 Cblock_out port_out_d out_d 1u
 Xfeed vdd feed_rf feed_d 0 numtune_drain
-Cwiring_feed_vddrf feed_rf 0 {VDDRF}
+Cwiring_feed_vddrf feed_rf 0 {feed_wiring}
 Cblock_feed port_feed_d feed_d 1u
 Vport1 lg 0 dc 0 ac 1 portnum 1 z0 50
 Vport2 bonds 0 dc 0 ac 0 portnum 2 z0 50
@@ -178,12 +171,37 @@ def _top_parameter(subckt, name):
     return float(value.group(1))
 
 
+# Where each of the macro's nets lies in the block decks. A coupling between two nets of one deck
+# is placed there; any other coupling counts as shunt capacitance at both of its nets.
+STAGE_NODES = {"G": "g", "SRC": "s", "DRN": "d", "VCAS": "vcas", "REP": "rep"}
+PASSIVE_NODES = {"RFIN": "in_rfin", "RFOUT": "out_rfout", "VDDRF": "out_rf"}
+PASSIVE_PAIRS = {("G", "RFIN"): ("in_g", "in_rfin"), ("DRN", "RFOUT"): ("out_d", "out_rfout"),
+                 ("DRN", "VDDRF"): ("out_d", "out_rf"), ("RFOUT", "VDDRF"): ("out_rfout", "out_rf")}
+
+
+def wiring_lines(netlist):
+    """The macro's wiring from its extraction in netlist, as capacitor lines of the stage deck and
+    of the passive deck, and the value at the drain feed's supply node."""
+    shunt, coupling = wiring.wiring(netlist)
+    stage, passive = [], []
+    for (a, b), farad in sorted(coupling.items()):
+        if a in STAGE_NODES and b in STAGE_NODES:
+            stage.append(f"Cwiring_{a.lower()}_{b.lower()} {STAGE_NODES[a]} {STAGE_NODES[b]} {farad:.6g}")
+        elif (a, b) in PASSIVE_PAIRS:
+            passive.append(f"Cwiring_{a.lower()}_{b.lower()} {' '.join(PASSIVE_PAIRS[a, b])} {farad:.6g}")
+        else:
+            shunt[a] += farad
+            shunt[b] += farad
+    stage += [f"Cwiring_{net.lower()} {node} 0 {shunt[net]:.6g}" for net, node in STAGE_NODES.items()]
+    passive += [f"Cwiring_{net.lower()} {node} 0 {shunt[net]:.6g}" for net, node in PASSIVE_NODES.items()]
+    return "\n".join(stage), "\n".join(passive), f"{shunt['VDDRF']:.6g}"
+
+
 def _values(netlist):
-    """The coils of the top level, and the macro's wiring on each of its nets from the extraction
-    in netlist."""
-    found = dict(ls_nh=_top_parameter("numtune_lna", "ls_nh"), ld_nh=_top_parameter("numtune_lna", "ld_nh"))
-    found.update({net: f"{farad:.6g}" for net, farad in wiring.routes(netlist).items()})
-    return found
+    """The coils of the top level, and the macro's wiring from the extraction in netlist."""
+    stage, passive, feed = wiring_lines(netlist)
+    return dict(ls_nh=_top_parameter("numtune_lna", "ls_nh"), ld_nh=_top_parameter("numtune_lna", "ld_nh"),
+                stage_wiring=stage, passive_wiring=passive, feed_wiring=feed)
 
 
 def _read(folder, name, sweep, ports, noise=True):

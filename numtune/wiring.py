@@ -11,6 +11,11 @@ SCHEMATIC = spice.ROOT / "spice" / "numtune_macro.spice"
 
 # The nets between the blocks, as the macro's schematic names them
 NETS = ("RFIN", "G", "SRC", "DRN", "VCAS", "REP", "RFOUT", "VDDRF")
+OTHER = "*"
+
+# A parent's wire over a cell's can turn some of the cell's own capacitance into coupling to the
+# parent's net, so a small shortfall on one pair is no error
+LEEWAY = 2e-15
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -56,8 +61,10 @@ def subcircuits(text):
     return found
 
 
-def net_capacitance(lines):
-    """{net: farad}: every capacitor's value added to both of its nets, names in upper case."""
+def pair_capacitance(lines, rename=None):
+    """{(net, net): farad} of every capacitor, the pair in sorted order and names in upper case.
+    rename maps a name to another, so that several nets can be counted as one."""
+    rename = rename or (lambda net: net)
     total = {}
     for line in lines:
         fields = line.split()
@@ -65,9 +72,8 @@ def net_capacitance(lines):
             continue
         if len(fields) < 4:
             raise spice.SimulationError(f"a capacitor line with no value: {line.strip()}")
-        farad = value(fields[3])
-        for net in {fields[1].upper(), fields[2].upper()}:
-            total[net] = total.get(net, 0.0) + farad
+        pair = tuple(sorted((rename(fields[1].upper()), rename(fields[2].upper()))))
+        total[pair] = total.get(pair, 0.0) + value(fields[3])
     return total
 
 
@@ -84,15 +90,20 @@ def children(schematic_text):
     return placed
 
 
-def routes(netlist):
-    """{net: farad} on each net of NETS: its capacitance in the macro's extraction in netlist (a
-    path, or a list of them) less the capacitance that each leaf cell's own extraction there
-    carries on its port on that net."""
+def wiring(netlist):
+    """(shunt, coupling) of the macro's own wiring, from its extraction in netlist (a path, or a
+    list of them) less what each leaf cell's own extraction there carries: shunt is {net: farad}
+    from each net of NETS to every other net (the supplies, the substrate and the cells' inner
+    nets), coupling is {(net, net): farad} between two nets of NETS."""
     paths = netlist if isinstance(netlist, (list, tuple)) else [netlist]
     blocks = subcircuits("\n".join(read_netlist(path) for path in paths))
     if MACRO not in blocks:
         raise spice.SimulationError(f"{netlist} holds no {MACRO}: the model takes the macro's wiring from its extraction")
-    total = net_capacitance(blocks[MACRO][1])
+
+    def other(net):
+        return net if net in NETS else OTHER
+
+    total = pair_capacitance(blocks[MACRO][1], other)
     if not total:
         raise spice.SimulationError(f"{MACRO} in {netlist} carries no capacitance: the model needs the macro's "
                                     "extraction, not its schematic")
@@ -102,23 +113,38 @@ def routes(netlist):
         ports, lines = blocks[cell]
         if len(ports) != len(nets):
             raise spice.SimulationError(f"{cell} has {len(ports)} ports in {netlist} and {len(nets)} in {SCHEMATIC}")
-        own = net_capacitance(lines)
-        for port, net in zip(ports, nets):
-            if net.upper() in NETS:
-                total[net.upper()] = total.get(net.upper(), 0.0) - own.get(port.upper(), 0.0)
-    missing = [net for net in NETS if net not in total]
+        outside = dict(zip((port.upper() for port in ports), (other(net.upper()) for net in nets)))
+        for pair, farad in pair_capacitance(lines, lambda net: outside.get(net, OTHER)).items():
+            total[pair] = total.get(pair, 0.0) - farad
+
+    missing = [net for net in NETS if not any(net in pair for pair in total)]
     if missing:
         raise spice.SimulationError(f"{MACRO} in {netlist} has no net {', '.join(missing)}")
-    low = [net for net in NETS if total[net] < -0.5e-15]
+    low = [f"{a}-{b}" for (a, b), farad in total.items() if a != b and farad < -LEEWAY]
     if low:
-        raise spice.SimulationError(f"less capacitance on {', '.join(low)} in {MACRO} than in its cells")
-    return {net: max(total[net], 0.0) for net in NETS}
+        raise spice.SimulationError(f"less capacitance between {', '.join(low)} in {MACRO} than in its cells")
+    shunt = {net: max(total.get(tuple(sorted((net, OTHER))), 0.0), 0.0) for net in NETS}
+    coupling = {(a, b): max(farad, 0.0) for (a, b), farad in total.items() if a != b and OTHER not in (a, b)}
+    return shunt, coupling
+
+
+def routes(netlist):
+    """{net: farad}: each net's shunt wiring with its coupling to the other nets of NETS added, as
+    if those were grounded."""
+    shunt, coupling = wiring(netlist)
+    found = dict(shunt)
+    for (a, b), farad in coupling.items():
+        found[a] += farad
+        found[b] += farad
+    return found
 
 
 def main(netlist):
-    found = routes(netlist)
+    shunt, coupling = wiring(netlist)
     for net in NETS:
-        print(f"wiring_{net.lower()}_ff = {found[net] * 1e15:.3f}")
+        print(f"wiring_{net.lower()}_ff = {shunt[net] * 1e15:.3f}")
+    for (a, b), farad in sorted(coupling.items()):
+        print(f"coupling_{a.lower()}_{b.lower()}_ff = {farad * 1e15:.3f}")
     return 0
 
 

@@ -103,3 +103,22 @@ def test_the_model_refuses_to_run_without_the_extraction(tmp_path):
     with pytest.raises(spice.SimulationError, match="holds the macro's extraction"):
         model.simulate(".param vdd=1.8\n", None, tmp_path / "run")
     assert not (tmp_path / "run").exists()
+
+
+def test_coupling_between_the_macros_nets_is_kept_apart(tmp_path):
+    text = flat(G=1).replace("Cw0 G SRC 2f", "Cw0 G SRC 2f\nCw90 RFIN G 130f\nCw91 DRN VCAS 9f")
+    shunt, coupling = wiring.wiring(write(tmp_path / "cells.spice", CORE, BIAS, BANK, text))
+    assert shunt["G"] == pytest.approx(1e-15)
+    assert shunt["RFIN"] == pytest.approx(0, abs=1e-21)
+    assert coupling[("G", "RFIN")] == pytest.approx(130e-15)
+    assert coupling[("DRN", "VCAS")] == pytest.approx(9e-15)
+    assert coupling.get(("G", "SRC"), 0) == pytest.approx(0, abs=1e-21)
+
+
+def test_the_model_places_each_coupling_in_its_deck(tmp_path):
+    text = flat().replace("Cw0 G SRC 2f", "Cw0 G SRC 2f\nCw90 RFIN G 130f\nCw91 DRN VCAS 9f\nCw92 RFIN REP 3f")
+    stage, passive, _ = model.wiring_lines(write(tmp_path / "cells.spice", CORE, BIAS, BANK, text))
+    assert "Cwiring_drn_vcas d vcas 9e-15" in stage.splitlines()
+    assert "Cwiring_g_rfin in_g in_rfin 1.3e-13" in passive.splitlines()
+    assert "Cwiring_rep rep 0 3e-15" in stage.splitlines()
+    assert "Cwiring_rfin in_rfin 0 3e-15" in passive.splitlines()
