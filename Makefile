@@ -5,6 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(CELLS:%=build/layout/%.gds)
+MACRO_GDS := build/layout/numtune_macro.gds
+MACRO_LEF := build/layout/numtune_macro.lef
 # A drawn cell has its own sign-off configuration
 DRAWN := $(patsubst signoff/%.toml,%,$(filter $(CELLS:%=signoff/%.toml),$(wildcard signoff/*.toml)))
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
@@ -24,13 +26,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -qi "^\.subckt $* " $@ || { echo "xschem wrote no .subckt $* (see build/xschem/$*.log)"; exit 1; }
 
 # Each script draws its cell with the kit's device generators and writes build/layout/CELL.gds
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(MACRO_LEF)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) > $*.log 2>&1 < /dev/null \
 	  || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+# The macro's script places the leaf cells from their GDS and writes its LEF beside its own
+$(MACRO_GDS): $(LAYOUTS)
+
+$(MACRO_LEF): $(MACRO_GDS)
+	@test -s $@ || { echo "magic wrote no $@ (see build/layout/numtune_macro.log)"; exit 1; }
 
 # Extracted netlists of the drawn cells, for make match and the plots
 extracted: $(EXTRACTED)

@@ -8,7 +8,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("lna_core", "lna_bias", "lna_capbank")
+CELLS = ("lna_core", "lna_bias", "lna_capbank", "numtune_macro")
 LONGEST = 560
 MARGIN = 0.02
 CAPTION_PIXELS = 50

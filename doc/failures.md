@@ -265,3 +265,32 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Cause: in ngspice's control language `if code = peak[1]` never held, although both were 3.
 - Fix: the test goes through a scalar, the distance of the code from the reset code.
 - Run: `signoff sim signoff/numtune.toml captrim --corner tt`.
+
+## Macro's generated devices off their places
+
+- Symptom: in the first draw of numtune_macro the two Cdc units lay half over the core's gate pad,
+  and the macro's LEF put the core's guard ring and 2471 um2 of gate area on the SRC pin.
+- Cause: the kit's generators draw a device about its centre, and the script placed the cells by
+  their origin as if it were their lower-left corner.
+- Fix: every generated device is placed by its centre. The extracted macro then matched its
+  schematic at the first LVS.
+- Runs: `make layout`, `signoff extract signoff/numtune_macro.toml numtune_macro`.
+
+## VSS under the core too close to its MIM
+
+- Symptom: Magic's deck found one capm.11 violation (MiM cap spacing to unrelated metal 3 under
+  1.34 um) at (129.8, 161.82) in numtune_macro.
+- Cause: the VSS line on metal 3 that runs under the turned-over core came 1.3 um from the
+  core's VCAS MIM.
+- Fix: the line moved 0.4 um down in the channel between the core and the bias block.
+- Run: `signoff run signoff/numtune_macro.toml --only drc,lvs,pex,lef`.
+
+## Core's metal 1 resistor outside the macro's LEF
+
+- Symptom: the LEF check found 17 pieces of metal 1 under no PIN or OBS, all on the replica's
+  source resistor in the core.
+- Cause: Magic's LEF writer does not count its metal 1 resistor layer as metal 1, so the
+  resistor's legs are in the GDS but in no obstruction.
+- Fix: the macro's LEF is written with `lef write -hide`, which obstructs the whole area but the
+  pins. Its pins also lost the inner geometry of their nets (the core's source contacts under SRC).
+- Run: `signoff run signoff/numtune_macro.toml --only drc,lvs,pex,lef`.
