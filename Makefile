@@ -9,7 +9,7 @@ MACRO_GDS := build/layout/numtune_macro.gds
 MACRO_LEF := build/layout/numtune_macro.lef
 # A drawn cell has its own sign-off configuration
 DRAWN := $(patsubst signoff/%.toml,%,$(filter $(CELLS:%=signoff/%.toml),$(wildcard signoff/*.toml)))
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice) build/extracted/numtune_macro.spice
 PYTHON ?= python3
 
 .PHONY: all netlists layout extracted match plots records test signoff check typical crossings clean
@@ -45,6 +45,10 @@ extracted: $(EXTRACTED)
 
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml $*
+
+build/extracted/numtune_macro.spice: $(MACRO_GDS) spice/numtune_macro.spice spice/numtune_blocks.spice \
+  signoff/numtune_macro.toml $(NETLISTS)
+	signoff extract signoff/numtune_macro.toml numtune_macro
 
 match: netlists extracted
 	$(PYTHON) -m numtune.match

@@ -1,5 +1,6 @@
 """The macro's own wiring: capacitance on its nets in its extraction, less what the leaf cells carry."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -149,9 +150,11 @@ def main(netlist):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m numtune.wiring NETLIST")
+    # Under sign-off the netlist is the bench's own
+    arguments = sys.argv[1:] or ([os.environ["SIGNOFF_NETLIST"]] if os.environ.get("SIGNOFF_NETLIST") else [])
+    if len(arguments) != 1:
+        sys.exit("usage: python3 -m numtune.wiring NETLIST (or with SIGNOFF_NETLIST set)")
     try:
-        sys.exit(main(sys.argv[1]))
+        sys.exit(main(arguments[0]))
     except spice.SimulationError as error:
         sys.exit(f"wiring: {error}")
