@@ -15,7 +15,7 @@ set pfet_lvt = ".msky130_fd_pr__pfet_01v8_lvt"
 set core = ( xcore.xm1 xcore.xm2 xcore.xm1r xcore.xm2r )
 set always = ( xbias.xmni xbias.xmnci xbias.xmnbase xbias.xmncbase xbias.xmnf xbias.xmncf xbias.xmnv )
 set pmos = ( xbias.xmpi xbias.xmpci xbias.xmpo xbias.xmpco )
-set lvt = ( xbias.xmpf xbias.xmpv )
+set lvt = ( xbias.xmpf xbias.xmpv xbias.xmpu )
 set vds = "[vds]"
 set vdsat = "[vdsat]"
 set vgs = "[vgs]"

@@ -70,17 +70,17 @@ set track [dict create \
     VDD 1.0 B0 1.66 B1 2.32 B2 2.98 B3 3.64 \
     nsi 6.9 nsbase 7.56 nsf 8.22 ns0 8.88 ns1 9.54 ns2 10.2 ns3 10.86 \
     nin 14.6 nbase 15.26 nf 15.92 nb0 16.58 nb1 17.24 nb2 17.9 nb3 18.56 \
-    IREF 22.1 vng 22.76 vpc 23.42 vpm 24.08 vpf 24.74]
+    IREF 22.1 vng 22.76 vpd 23.42 vpf 24.74]
 
 # group: cascode drain, sink drain, switch drain, switch gate
 set groups {
     I {vng nin nsi VDD}
-    B {vpc nbase nsbase VDD}
+    B {vpd nbase nsbase VDD}
     F {vpf nf nsf VDD}
-    0 {vpm nb0 ns0 B0}
-    1 {vpm nb1 ns1 B1}
-    2 {vpm nb2 ns2 B2}
-    3 {vpm nb3 ns3 B3}
+    0 {vpd nb0 ns0 B0}
+    1 {vpd nb1 ns1 B1}
+    2 {vpd nb2 ns2 B2}
+    3 {vpd nb3 ns3 B3}
 }
 
 foreach {group nets} $groups {
@@ -141,11 +141,10 @@ rect m1 -0.335 4.865 0.335 5.9
 rect m2 -0.13 -0.6 0.13 21.2
 foreach y {-0.6 5.2 13.7 21.2} { via via1 0 $y }
 
-# Rows of 75 units, a dummy at each end. Row 1 holds row 0's groups in reverse,
-# so each group's centroid is the array's; the odd base and flat groups each put
-# their spare unit in the middle column, base in row 0 and flat in row 1.
-set order0 IB3IBFI2BIIB3IBFI1IBIB3IBIF2IBIB3I0BIBFIBI3BI2BIFIBI3BI1IBIFBI3BI2IBIFBI3BI
-set order1 IB3IBFIBI2IB3IBFIBI1IB3IBIFIB2IB3IBIFFIB0I3BIBI2FIBI3BIBI1IFBI3BIIB2IFBI3BI
+# Rows of 75 units, a dummy at each end. Every group splits evenly between the
+# rows and row 1 holds row 0 in reverse, so each group's centroid is the array's.
+set order0 IBIB3IFBI2BIIB3IBIF1BIB3IIB2IBIFB3IBI0IBIB3IFBI2BIIB3IBIF1BIB3IIB2IBIFB3IBI
+set order1 [string reverse $order0]
 foreach {row order} [list 0 $order0 1 $order1] {
     load lna_bias_row$row -silent
     place lna_bias_unitD -2 0
@@ -167,23 +166,26 @@ place lna_bias_row1 0 -0.6 v
 tap p -10.3 -0.25 159.3 0.25
 ring p -10.3 -26.6 159.3 26.6
 
-# risers joining the two rows' tracks
-set right {nin nbase nf nb0 nb1 nb2 nb3 IREF vng vpc vpm vpf VDD}
-set left {nsi nsbase nsf ns0 ns1 ns2 ns3 B0 B1 B2 B3}
-foreach side {right left} x {152.5 -3.5} step {0.5 -0.5} {
-    foreach net [set $side] {
-        set y [expr {0.6 + [dict get $track $net]}]
-        rect m2 [expr {$x - 0.13}] -$y [expr {$x + 0.13}] $y
-        via via2 $x $y
-        via via2 $x -$y
-        set x [expr {$x + $step}]
-    }
+# risers joining the two rows' tracks; vpd, vpf and VDD leave the array upwards
+set risers {
+    nin 152.5 nbase 153.0 nf 153.5 nb0 154.0 nb1 154.5 nb2 155.0 nb3 155.5
+    IREF 156.0 vng 156.5 vpd 157.0 vpf 158.0 VDD 158.5
+    nsi -3.5 nsbase -4.0 nsf -4.5 ns0 -5.0 ns1 -5.5 ns2 -6.0 ns3 -6.5
+    B0 -7.0 B1 -7.5 B2 -8.0 B3 -8.5
+}
+foreach {net x} $risers {
+    set y [expr {0.6 + [dict get $track $net]}]
+    rect m2 [expr {$x - 0.13}] -$y [expr {$x + 0.13}] $y
+    via via2 $x $y
+    via via2 $x -$y
 }
 
-# PMOS mirror: 5/2 fingers for MPI, MPO, MPF and MPV, 5/0.5 for the cascodes
+# PMOS mirror: 5/2 fingers for MPI and MPO, 5/0.5 for the cascodes, 5/1 for the
+# flat feed's MPF, MPV and MPU
 load lna_bias_pmos -silent
 set long [generate sky130_fd_pr__pfet_01v8_lvt w 5 l 2 nf 48 guard 0 topc 1 botc 0]
 set short [generate sky130_fd_pr__pfet_01v8_lvt w 5 l 0.5 nf 8 guard 0 topc 1 botc 0]
+set feed [generate sky130_fd_pr__pfet_01v8_lvt w 5 l 1 nf 40 guard 0 topc 1 botc 0]
 load lna_bias_pmos -silent
 
 # 48 fingers with the sources on the top bus and the drains of A and B, in
@@ -207,9 +209,9 @@ proc pair_row {def y} {
 }
 
 # twelve chunks of 8 fingers, MPCI (A) and MPCO (B) in the order given;
-# buses from the bottom: pin, pout, vpg, REP
+# buses from the bottom: pin, pout, vpd, REP. The gate strap (vpc) leaves on the left.
 proc cascode_row {def y order} {
-    rect m1 -41.495 [expr {$y + 2.525}] 58.96 [expr {$y + 2.755}]
+    rect m1 -59.2 [expr {$y + 2.525}] 41.495 [expr {$y + 2.755}]
     foreach bus {-2.15 -1.05 0.05 1.15} {
         rect m2 -41.6 [expr {$y + $bus - 0.3}] 41.6 [expr {$y + $bus + 0.3}]
     }
@@ -228,18 +230,36 @@ proc cascode_row {def y order} {
     }
 }
 
+# 40 fingers, a drain between each pair, the drains of MPF (F), MPV (V) and MPU (U)
+# in an order symmetric about the middle; buses from the top: VDD, vpf, VCAS, vpg
+proc feed_row {def y order} {
+    place $def 0 $y
+    rect m1 -25.635 [expr {$y + 2.525}] 59.96 [expr {$y + 2.755}]
+    foreach bus {1.65 0.55 -0.55 -1.65} {
+        rect m2 -25.96 [expr {$y + $bus - 0.3}] 25.96 [expr {$y + $bus + 0.3}]
+    }
+    for {set i 0} {$i <= 40} {incr i} {
+        if {$i % 2 == 0} {
+            set bus 1.65
+        } else {
+            set bus [dict get {F 0.55 V -0.55 U -1.65} [string index $order [expr {$i / 2}]]]
+        }
+        via via1 [expr {($i - 20) * 1.29}] [expr {$y + $bus}]
+    }
+}
+
 cascode_row $short 0 BAABBAABBAAB
 cascode_row $short 7 ABBAABBAABBA
 pair_row $long 17
 pair_row $long 24
-pair_row $long 34
+feed_row $feed 34 VFVFVUFVFVVFVFUVFVFV
 
 # n-well, its ring and the tap strips between row pairs
 rect nwell -61.5 -5.0 61.5 39.5
 ring n -61.0 -4.5 61.0 39.0
 tap n -61.0 11.75 61.0 12.25
 tap n -61.0 28.75 61.0 29.25
-foreach y {18.15 25.15 35.15} {
+foreach y {18.15 25.15 35.65} {
     rect m2 -60.9 [expr {$y - 0.4}] 60.9 [expr {$y + 0.4}]
     via via1 -60.75 $y
     via via1 60.75 $y
@@ -263,23 +283,36 @@ rect m2 -57.4 7.85 -41.6 8.45
 rect m3 -57.37 -11.5 -57.03 8.15
 foreach y {1.15 8.15} { via via2 -57.2 $y }
 
-# right risers: vpg, VCAS, vpc, vpf
-rect m2 41.6 -0.25 55.7 0.35
-rect m2 41.6 6.75 55.7 7.35
-rect m1 54.795 19.525 55.66 19.755
-rect m1 54.795 26.525 55.66 26.755
-rect m3 55.33 -11.8 55.67 26.64
-foreach y {0.05 7.05} { via via2 55.5 $y }
-foreach y {19.64 26.64} { via via1 55.5 $y; via via2 55.5 $y }
-rect m2 55.1 31.65 56.4 32.45
-rect m3 56.03 -25.8 56.37 32.05
-via via2 56.2 32.05
-rect m3 58.63 -6.0 58.97 9.64
-foreach y {2.64 9.64} { via via1 58.8 $y; via via2 58.8 $y }
-rect m2 55.1 33.2 60.0 34.0
-rect m1 54.795 36.525 59.96 36.755
+# out of the well on the left, to RXA, RXB and CRX: vpd, vpc and vpg
+foreach y {0.05 7.05} {
+    rect m2 -63.16 [expr {$y - 0.3}] -41.6 [expr {$y + 0.3}]
+    via via2 -63.0 $y
+}
+foreach y {2.64 9.64} {
+    via via1 -59.04 $y
+    rect m2 -64.16 [expr {$y - 0.16}] -59.04 [expr {$y + 0.16}]
+    via via2 -64.0 $y
+}
+foreach y {19.64 26.64} {
+    rect m1 -59.2 [expr {$y - 0.115}] -54.795 [expr {$y + 0.115}]
+    via via1 -59.04 $y
+    rect m2 -65.16 [expr {$y - 0.16}] -59.04 [expr {$y + 0.16}]
+    via via2 -65.0 $y
+}
+rect m2 -65.16 32.05 -25.96 32.65
+via via2 -65.0 32.35
+
+# right risers: vpd down to the array, VCAS to its port, vpf down to the array
+rect m2 41.6 -0.25 58.96 0.35
+rect m2 41.6 6.75 58.96 7.35
+rect m3 58.63 -6.0 58.97 7.22
+foreach y {0.05 7.05} { via via2 58.8 $y }
+rect m2 25.96 33.15 56.36 33.75
+rect m3 56.03 -25.8 56.37 33.62
+via via2 56.2 33.45
+rect m2 25.96 34.25 59.96 34.85
 rect m3 59.63 -6.0 59.97 36.64
-via via2 59.8 33.6
+via via2 59.8 34.55
 via via1 59.8 36.64
 via via2 59.8 36.64
 
@@ -288,18 +321,19 @@ load lna_bias -silent
 set mim [generate sky130_fd_pr__cap_mim_m3_1 w 26 l 26]
 set rv [generate sky130_fd_pr__res_high_po_1p41 w 1.41 l 29 nx 2 guard 0]
 set rn [generate sky130_fd_pr__res_high_po_1p41 w 1.41 l 12.7 guard 0]
-set rxa [generate sky130_fd_pr__res_high_po_1p41 w 1.41 l 1.41 guard 0]
-set rxb [generate sky130_fd_pr__res_high_po_1p41 w 1.41 l 3.24 guard 0]
-set mnv [generate sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 1 topc 1 botc 0]
+set rxa [generate sky130_fd_pr__res_high_po_0p69 w 0.69 l 19 nx 4 guard 0]
+set rxb [generate sky130_fd_pr__res_high_po_0p69 w 0.69 l 10 nx 2 guard 0]
+set mnv [generate sky130_fd_pr__nfet_01v8 w 0.7 l 0.15 nf 1 guard 1 topc 1 botc 0]
 load lna_bias -silent
 
 place lna_bias_nmos 10.3 26.6
 place lna_bias_pmos 108.5 101.5
 place $rv 143 75
-place $mnv 148 75
-place $rxa 152 88
-place $rxb 156 75
+place $mnv 148 75.15
 place $rn 160 75
+place $mim 17 120
+place $rxa 35 122
+place $rxb 40 122
 
 # CREP, CREPB, CREPC: turned so that the bottom plate's contact strip faces
 # the array's ring; top plates come down from REP on metal4
@@ -319,16 +353,15 @@ rect m1 141.4 89.6 144.6 91.4
 rect m1 141.9 52.9 142.2 59.0
 rect m1 148.105 75.2 148.335 75.735
 rect m1 147.855 75.505 148.335 75.735
-rect m1 147.63 59.35 147.93 74.5
+rect m1 147.63 59.35 147.93 74.8
 rect m1 143.3 59.35 147.93 59.65
-via mcon 148.3 73.87
-rect m1 148.15 52.9 148.45 74.0
+via mcon 148.3 74.17
+rect m1 148.15 52.9 148.45 74.32
 
-# risers out of the array and their branches to RN, RXA, RXB and MNV
+# risers out of the array and their branches to RN and MNV
 rect m2 166.17 49.3 166.43 82.3
 rect m2 166.67 49.96 166.93 67.65
 rect m2 167.17 50.62 167.43 95.5
-rect m2 167.67 51.28 167.93 86.3
 rect m2 168.17 51.94 168.43 95.5
 rect m2 168.67 28.2 168.93 97.25
 via via2 167.3 95.5
@@ -338,18 +371,40 @@ rect m1 159.4 82.15 170.0 82.45
 via via1 166.3 82.3
 rect m1 159.4 67.5 166.96 67.8
 via via1 166.8 67.65
-rect m1 155.4 77.45 167.46 77.75
-via via1 167.3 77.6
-rect m1 155.4 72.25 167.96 72.55
-via via1 167.8 72.4
-rect m1 151.4 86.15 167.96 86.45
-via via1 167.8 86.3
-rect m1 151.4 89.55 164.16 89.85
-via via1 164.0 89.7
-via via2 164.0 89.7
 rect m1 148.0 75.55 170.0 75.85
 via via1 164.7 75.7
 via via2 164.7 75.7
+
+# collectors left of the mirror's well: vpd, vpc and vpg
+rect m3 45.33 101.38 45.67 136.69
+rect m3 44.33 103.97 44.67 115.72
+rect m3 43.33 110.8 43.67 134.02
+
+# CRX: bottom plate (vpg) out to the right on metal3, top plate (vpd) over the top on metal4
+rect m3 30.5 118.0 43.67 122.0
+rect m4 14.0 132.6 16.0 137.0
+rect m4 14.0 136.0 45.69 137.0
+via via3 45.5 136.5
+
+# RXA: four legs in series, vpg on the first and vpc on the last
+rect m1 32.95 131.45 34.71 133.55
+rect m1 34.12 110.45 35.88 112.55
+rect m1 35.29 131.45 37.05 133.55
+via via1 33.245 111.0
+rect m2 33.085 110.84 43.67 111.16
+via via2 43.5 111.0
+via via1 36.755 112.0
+rect m2 36.595 111.84 44.67 112.16
+via via2 44.5 112.0
+
+# RXB: two legs in series, vpc on the first and vpd on the second
+rect m1 39.12 126.95 40.88 129.05
+via via1 39.415 115.5
+rect m2 39.255 115.34 44.67 115.66
+via via2 44.5 115.5
+via via1 40.585 116.5
+rect m2 40.425 116.34 45.67 116.66
+via via2 45.5 116.5
 
 # trim bits down to the bottom edge
 foreach x {3.3 2.8 2.3 1.8} top {24.34 23.68 23.02 22.36} {

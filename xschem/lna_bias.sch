@@ -75,37 +75,37 @@ C {devices/lab_pin.sym} 20 200 0 1 {name=l_mni_b sig_type=std_logic lab=VSS}
 T {60 units of 2/1 (100 uA): long L
 for matching and output resistance} -40 250 0 0 0.15 0.15 {}
 
-T {trim sinks: base 45 units, bits 2, 4, 8, 16 units, one 2/1 unit with a 2/0.5 cascode and a 1/0.15 switch throughout} 300 -300 0 0 0.25 0.25 {}
+T {trim sinks: base 48 units, bits 2, 4, 8, 16 units, one 2/1 unit with a 2/0.5 cascode and a 1/0.15 switch throughout} 300 -300 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MNCBASE
 L=0.5
-W=90
-nf=45
+W=96
+nf=48
 mult=1
-ad=13.34
-pd=105.3
-as=13.34
-ps=105.3
-nrd=0.00322
-nrs=0.00322
+ad=13.92
+pd=109.9
+as=14.5
+ps=114.5
+nrd=0.003021
+nrs=0.003021
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -30 0 1 {name=l_mncbase_d sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l_mncbase_d sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l_mncbase_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l_mncbase_s sig_type=std_logic lab=nbase}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l_mncbase_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MNBASE
 L=1
-W=90
-nf=45
+W=96
+nf=48
 mult=1
-ad=13.34
-pd=105.3
-as=13.34
-ps=105.3
-nrd=0.00322
-nrs=0.00322
+ad=13.92
+pd=109.9
+as=14.5
+ps=114.5
+nrd=0.003021
+nrs=0.003021
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -114,10 +114,9 @@ C {devices/lab_pin.sym} 320 170 0 1 {name=l_mnbase_d sig_type=std_logic lab=nbas
 C {devices/lab_pin.sym} 280 200 0 0 {name=l_mnbase_g sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l_mnbase_s sig_type=std_logic lab=nsbase}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l_mnbase_b sig_type=std_logic lab=VSS}
-T {base, 45 units (75 uA):
-never switched off, so code 0
-still gives 75%; its current
-alone runs through RXB} 260 250 0 0 0.15 0.15 {}
+T {base, 48 units (80 uA): 45 for
+the code-0 current and 3 that take
+back the 5 uA MPU feeds into vpd} 260 250 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MSB0
 L=0.15
@@ -153,7 +152,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 620 -30 0 1 {name=l_mncb0_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l_mncb0_d sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l_mncb0_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l_mncb0_s sig_type=std_logic lab=nb0}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l_mncb0_b sig_type=std_logic lab=VSS}
@@ -215,7 +214,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -30 0 1 {name=l_mncb1_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l_mncb1_d sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l_mncb1_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 920 30 0 1 {name=l_mncb1_s sig_type=std_logic lab=nb1}
 C {devices/lab_pin.sym} 920 0 0 1 {name=l_mncb1_b sig_type=std_logic lab=VSS}
@@ -274,7 +273,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_mncb2_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 1220 -30 0 1 {name=l_mncb2_d sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l_mncb2_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l_mncb2_s sig_type=std_logic lab=nb2}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l_mncb2_b sig_type=std_logic lab=VSS}
@@ -333,7 +332,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1520 -30 0 1 {name=l_mncb3_d sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 1520 -30 0 1 {name=l_mncb3_d sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l_mncb3_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l_mncb3_s sig_type=std_logic lab=nb3}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l_mncb3_b sig_type=std_logic lab=VSS}
@@ -358,7 +357,7 @@ C {devices/lab_pin.sym} 1520 230 0 1 {name=l_mnb3_s sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l_mnb3_b sig_type=std_logic lab=VSS}
 T {bit 3, 16 units (26.7 uA)} 1460 250 0 0 0.15 0.15 {}
 
-T {PMOS wide-swing cascode, 1:1 into REP} -420 -940 0 0 0.25 0.25 {}
+T {PMOS low-voltage cascode, 1:1 into REP} -420 -940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -800 0 0 {name=MPI
 L=2
 W=240
@@ -399,36 +398,69 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 -630 0 1 {name=l_mpci_s sig_type=std_logic lab=pin}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l_mpci_g sig_type=std_logic lab=vpc}
-C {devices/lab_pin.sym} 20 -570 0 1 {name=l_mpci_d sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 20 -570 0 1 {name=l_mpci_d sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} 20 -600 0 1 {name=l_mpci_b sig_type=std_logic lab=VDD}
-T {480/0.5: wide and short, Vdsat near
-0.1 V at ss 125 C, where it has only
-Vsg(MPI) - Vsd(MPI) to work with} -420 -660 0 0 0.15 0.15 {}
+T {480/0.5: wide and short for a Vdsat
+near 0.1 V; drains into vpd, 0.23 V
+under the mirror gate} -420 -660 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/res_high_po.sym} 0 -440 0 0 {name=RXA
-W=1.41
-L=1.41
+W=0.69
+L=76
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -470 0 1 {name=l_rxa_p sig_type=std_logic lab=vpg}
-C {devices/lab_pin.sym} 0 -410 0 1 {name=l_rxa_m sig_type=std_logic lab=vpm}
+C {devices/lab_pin.sym} 0 -410 0 1 {name=l_rxa_m sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} -20 -440 0 0 {name=l_rxa_b sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 0 -340 0 0 {name=RXB
-W=1.41
-L=3.24
+W=0.69
+L=20
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -370 0 1 {name=l_rxb_p sig_type=std_logic lab=vpm}
-C {devices/lab_pin.sym} 0 -310 0 1 {name=l_rxb_m sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 0 -370 0 1 {name=l_rxb_p sig_type=std_logic lab=vpc}
+C {devices/lab_pin.sym} 0 -310 0 1 {name=l_rxb_m sig_type=std_logic lab=vpd}
 C {devices/lab_pin.sym} -20 -340 0 0 {name=l_rxb_b sig_type=std_logic lab=VSS}
-T {RXA carries all of the trim current, RXB only
-the base: vpg - vpc grows about 1.25x from code 0
-to 15, as the window between MPI and MPCI moves.
-At ff 125 C and 1.62 V lvt's Vth of 0.16 V leaves
-the pair 65 mV in all, and no split of RXA and
-RXB gives both 100 mV there} -420 -400 0 0 0.15 0.15 {}
+T {MPU's flat 5 uA runs down RXA and RXB
+into vpd: 0.18 V from vpg to the cascode
+gate, 0.23 V to vpd. MPI and MPCI share
+Vsg(MPI) plus that 0.23 V, which holds
+when lvt's Vth falls to 0.16 V (ff, 125 C)} -420 -400 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -420 0 0 {name=MPU
+L=1
+W=20
+nf=4
+mult=1
+ad=2.9
+pd=21.16
+as=4.35
+ps=31.74
+nrd=0.0145
+nrs=0.0145
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -450 0 1 {name=l_mpu_s sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 280 -420 0 0 {name=l_mpu_g sig_type=std_logic lab=vpf}
+C {devices/lab_pin.sym} 320 -390 0 1 {name=l_mpu_d sig_type=std_logic lab=vpg}
+C {devices/lab_pin.sym} 320 -420 0 1 {name=l_mpu_b sig_type=std_logic lab=VDD}
+T {a quarter of MPF, 5 uA,
+flat over code and corner} 260 -370 0 0 0.15 0.15 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 -420 0 0 {name=CRX
+W=26
+L=26
+MF=1
+model=cap_mim_m3_1
+spiceprefix=X}
+C {devices/lab_pin.sym} 560 -450 0 1 {name=l_crx_c0 sig_type=std_logic lab=vpd}
+C {devices/lab_pin.sym} 560 -390 0 1 {name=l_crx_c1 sig_type=std_logic lab=vpg}
+T {1.4 pF across RXA and RXB: without
+it the diode loop through 46 kohm
+overshoots a code step by 40%} 520 -370 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -800 0 0 {name=MPO
 L=2
@@ -469,21 +501,21 @@ C {devices/lab_pin.sym} 280 -600 0 0 {name=l_mpco_g sig_type=std_logic lab=vpc}
 C {devices/lab_pin.sym} 320 -570 0 1 {name=l_mpco_d sig_type=std_logic lab=REP}
 C {devices/lab_pin.sym} 320 -600 0 1 {name=l_mpco_b sig_type=std_logic lab=VDD}
 T {copies of MPI and MPCI:
-1:1 into REP, 0.75 V of room
+1:1 into REP, 0.64 V of room
 at ss -40 C and 1.62 V} 260 -550 0 0 0.15 0.15 {}
 
 T {VCAS stack} 600 -940 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -800 0 0 {name=MPV
-L=2
-W=120
-nf=24
+L=1
+W=100
+nf=20
 mult=1
-ad=17.4
-pd=126.96
-as=18.85
-ps=137.54
-nrd=0.00242
-nrs=0.00242
+ad=14.5
+pd=105.8
+as=15.95
+ps=116.4
+nrd=0.0029
+nrs=0.0029
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -492,21 +524,22 @@ C {devices/lab_pin.sym} 620 -830 0 1 {name=l_mpv_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 580 -800 0 0 {name=l_mpv_g sig_type=std_logic lab=vpf}
 C {devices/lab_pin.sym} 620 -770 0 1 {name=l_mpv_d sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 620 -800 0 1 {name=l_mpv_b sig_type=std_logic lab=VDD}
-T {copy of MPF (25 uA, flat), not cascoded:
-VCAS is the Vgs of an M2 finger plus a fixed
-offset, so M1's margin holds from code 0 to 15} 560 -750 0 0 0.15 0.15 {}
+T {1.25 times MPF (25 uA, flat), not cascoded:
+VCAS is an M2 finger's Vgs plus a fixed offset,
+so M1's margin holds from code 0 to 15. L of 1
+keeps its Vdsat low enough for the raised VCAS} 560 -750 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/nfet_01v8.sym} 600 -600 0 0 {name=MNV
 L=0.15
-W=1
+W=0.7
 nf=1
 mult=1
-ad=0.29
-pd=2.58
-as=0.29
-ps=2.58
-nrd=0.29
-nrs=0.29
+ad=0.203
+pd=1.98
+as=0.203
+ps=1.98
+nrd=0.4143
+nrs=0.4143
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -515,8 +548,10 @@ C {devices/lab_pin.sym} 620 -630 0 1 {name=l_mnv_d sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 580 -600 0 0 {name=l_mnv_g sig_type=std_logic lab=VCAS}
 C {devices/lab_pin.sym} 620 -570 0 1 {name=l_mnv_s sig_type=std_logic lab=vcs}
 C {devices/lab_pin.sym} 620 -600 0 1 {name=l_mnv_b sig_type=std_logic lab=VSS}
-T {1/0.15 at 25 uA: the current
-density of M2 (25 uA/um)} 560 -550 0 0 0.15 0.15 {}
+T {0.7/0.15 at 25 uA, denser than M2:
+its extra Vgs lifts VCAS by about 40 mV
+at every corner, where a longer RV would
+bring the sheet's 15% spread with it} 560 -550 0 0 0.15 0.15 {}
 
 C {sky130_fd_pr/res_high_po.sym} 900 -600 0 0 {name=RV
 W=1.41
@@ -587,15 +622,15 @@ like every trim switch, so that
 every branch drops the same} -40 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MSBASE
 L=0.15
-W=45
-nf=45
+W=48
+nf=48
 mult=1
-ad=6.67
-pd=59.34
-as=6.96
-ps=61.92
-nrd=0.006444
-nrs=0.006444
+ad=6.96
+pd=61.92
+as=7.25
+ps=64.5
+nrd=0.006042
+nrs=0.006042
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -604,18 +639,18 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l_msbase_d sig_type=std_logic lab=nsba
 C {devices/lab_pin.sym} 280 400 0 0 {name=l_msbase_g sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l_msbase_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l_msbase_b sig_type=std_logic lab=VSS}
-T {always on, 45 units} 260 450 0 0 0.15 0.15 {}
+T {always on, 48 units} 260 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MNCF
 L=0.5
-W=30
-nf=15
+W=24
+nf=12
 mult=1
-ad=4.64
-pd=36.64
-as=5.22
-ps=41.22
-nrd=0.009667
-nrs=0.009667
+ad=3.48
+pd=27.48
+as=4.06
+ps=32.06
+nrd=0.01208
+nrs=0.01208
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -624,20 +659,20 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l_mncf_d sig_type=std_logic lab=vpf}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l_mncf_g sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l_mncf_s sig_type=std_logic lab=nf}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l_mncf_b sig_type=std_logic lab=VSS}
-T {flat 15 units (25 uA) for VCAS:
-its offset over the replica's Vgs
-must not follow the code} 2360 50 0 0 0.15 0.15 {}
+T {flat 12 units (20 uA) into MPF,
+which feeds VCAS and MPU:
+neither may follow the code} 2360 50 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 200 0 0 {name=MNF
 L=1
-W=30
-nf=15
+W=24
+nf=12
 mult=1
-ad=4.64
-pd=36.64
-as=5.22
-ps=41.22
-nrd=0.009667
-nrs=0.009667
+ad=3.48
+pd=27.48
+as=4.06
+ps=32.06
+nrd=0.01208
+nrs=0.01208
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -646,18 +681,18 @@ C {devices/lab_pin.sym} 2420 170 0 1 {name=l_mnf_d sig_type=std_logic lab=nf}
 C {devices/lab_pin.sym} 2380 200 0 0 {name=l_mnf_g sig_type=std_logic lab=vng}
 C {devices/lab_pin.sym} 2420 230 0 1 {name=l_mnf_s sig_type=std_logic lab=nsf}
 C {devices/lab_pin.sym} 2420 200 0 1 {name=l_mnf_b sig_type=std_logic lab=VSS}
-T {15 units} 2360 250 0 0 0.15 0.15 {}
+T {12 units} 2360 250 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 400 0 0 {name=MSF
 L=0.15
-W=15
-nf=15
+W=12
+nf=12
 mult=1
-ad=2.32
-pd=20.64
-as=2.61
-ps=23.22
-nrd=0.01933
-nrs=0.01933
+ad=1.74
+pd=15.48
+as=2.03
+ps=18.06
+nrd=0.02417
+nrs=0.02417
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -666,18 +701,18 @@ C {devices/lab_pin.sym} 2420 370 0 1 {name=l_msf_d sig_type=std_logic lab=nsf}
 C {devices/lab_pin.sym} 2380 400 0 0 {name=l_msf_g sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 430 0 1 {name=l_msf_s sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=l_msf_b sig_type=std_logic lab=VSS}
-T {always on, 15 units} 2360 450 0 0 0.15 0.15 {}
+T {always on, 12 units} 2360 450 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -800 0 0 {name=MPF
-L=2
-W=120
-nf=24
+L=1
+W=80
+nf=16
 mult=1
-ad=18.85
-pd=137.5
-as=18.85
-ps=137.5
-nrd=0.002417
-nrs=0.002417
+ad=11.6
+pd=84.64
+as=13.05
+ps=95.22
+nrd=0.003625
+nrs=0.003625
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
@@ -686,4 +721,4 @@ C {devices/lab_pin.sym} 2420 -830 0 1 {name=l_mpf_s sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 -800 0 0 {name=l_mpf_g sig_type=std_logic lab=vpf}
 C {devices/lab_pin.sym} 2420 -770 0 1 {name=l_mpf_d sig_type=std_logic lab=vpf}
 C {devices/lab_pin.sym} 2420 -800 0 1 {name=l_mpf_b sig_type=std_logic lab=VDD}
-T {diode of the flat feed, as MPV} 2360 -750 0 0 0.15 0.15 {}
+T {diode of the flat feed, 20 uA} 2360 -750 0 0 0.15 0.15 {}

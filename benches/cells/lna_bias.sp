@@ -1,6 +1,6 @@
 * lna_bias operating point over the trim codes, loaded by the replica of the core
 
-.param code=8
+.param code=8 step=0
 
 * supplies and reference
 VDD vdd 0 {vdd}
@@ -11,7 +11,8 @@ IREF vir iref 100u
 VB0 b0s 0 {vdd*(floor(code)-2*floor(code/2))}
 VB1 b1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
 VB2 b2s 0 {vdd*(floor(code/4)-2*floor(code/8))}
-VB3 b3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VB3 b3s b3p {vdd*(floor(code/8)-2*floor(code/16))}
+VSTEP b3p 0 pulse(0 {step*vdd} 1u 1n 1n 2u 4u)
 RB0 b0s b0 1k
 RB1 b1s b1 1k
 RB2 b2s b2 1k
@@ -94,6 +95,26 @@ echo "vcas_v = $vcas8"
 echo "vg_v = $vg8"
 echo "isup_ma = $isup8"
 echo "isup_with_iref_ma = $itot8"
+
+* bit 3 switched on at 1 us and off at 3 us from code 0: overshoot of the REP current,
+* a share of the step
+alterparam code=0
+alterparam step=1
+reset
+save i(vrep)
+tran 1n 5u
+let irep = i(vrep)*1e6
+meas tran step_high_ua avg irep from=2.8u to=3u
+meas tran step_low_ua avg irep from=4.8u to=5u
+meas tran step_peak_ua max irep from=1u to=3u
+meas tran step_dip_ua min irep from=3u to=5u
+let span = step_high_ua - step_low_ua
+let overshoot = (step_peak_ua - step_high_ua)/span*100
+let undershoot = (step_low_ua - step_dip_ua)/span*100
+if undershoot > overshoot
+  let overshoot = undershoot
+end
+echo "step_overshoot_pct = $&overshoot"
 .endc
 
 .end
