@@ -98,6 +98,18 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Fix: none that holds the crossing with this kit's PMOS. The four corners are met and the
   crossing stays in signoff/pending with its figure.
 - Run: the headroom bench of signoff/numtune_dc.toml, schematic.
+- Attempt 4, which holds: the mirror's gate no longer sits on MPCI's drain, so the pair's room is
+  no longer Vsg(MPI) alone. MPU, a quarter of the flat feed's MPF, drives a flat 5 uA into the gate
+  node vpg, and that current runs down RXA (36 kohm) to the cascode gate vpc and on through RXB
+  (10 kohm) to vpd, where MPCI's drain meets the sinks. MPI and MPCI now share Vsg(MPI) plus a
+  0.23 V drop that follows neither the code nor the PMOS threshold, and MPI's drain still matches
+  MPO's. Three more base units (48 in all) take MPU's current back, so REP moves by 0.5% (101.6 uA
+  at code 8, tt) and the span stays at 1.665. At ff, 125 C, 1.62 V MPCI now has 147 mV and MPI
+  141 mV, and at ff with high R and C, 125 C, 1.98 V MPCI has 172 mV. The crossing's row holds and
+  has left signoff/pending.
+- Run: `signoff sim signoff/numtune_dc.toml headroom` at each of its corners and with
+  `--corner ff_cold --at temp=125 --at vdd=1.62`, schematic. The figures of single devices come
+  from a copy of that bench that printed every device's margin.
 
 ## VCAS followed the trim code
 
@@ -265,3 +277,32 @@ All runs are on schematic transistors at the typical corner unless a corner is n
 - Cause: in ngspice's control language `if code = peak[1]` never held, although both were 3.
 - Fix: the test goes through a scalar, the distance of the code from the reset code.
 - Run: `signoff sim signoff/numtune.toml captrim --corner tt`.
+
+## Core margin short at ss with low poly and 125 C
+
+- Symptom: at ss with low R and C, 125 C and 1.62 V the replica M1r had 81 mV at code 15 and M1
+  92 mV.
+- Cause: VCAS's offset over an M2 finger's Vgs is 25 uA through RV, and res_high_po's sheet falls
+  15% at the low corner. A longer RV lifts the high corner more than the low one, and there MPV
+  (ss_hot) and M2r at code 0 (ff with high R and C, 125 C, 1.98 V) run out of room.
+- Fix: MNV narrowed from 1 to 0.7 um, which raises VCAS by about 40 mV at every corner without
+  following the poly, and MPF, MPV and MPU at L = 1 um instead of 2, whose lower Vdsat gives MPV
+  room for the higher VCAS. The flat feed is 12 units (20 uA) into MPF, with MPV 1.25 times MPF,
+  so RV still carries 25 uA. M1r now has 119 mV at the crossing, MPV 125 mV at ss_hot and M2r
+  124 mV at ff with high R and C, 125 C, 1.98 V.
+- Run: the headroom bench of signoff/numtune_dc.toml at ss_rclow_hot, ss_hot and ff_rchigh_hot,
+  schematic.
+
+## Bias mirror rang after a code step
+
+- Symptom: with the gate fed through RXA and RXB, switching bit 3 on from code 0 overshot the REP
+  current by 40% and switching it off undershot by 20%, with about 0.2 us of ringing at every
+  corner.
+- Cause: the loop from vpg through MPI and MPCI to vpd and back up RXA and RXB has two poles, the
+  8 pF of MPI's and MPO's gates on vpg and the sinks' drains on vpd, with 46 kohm between them, so
+  its Q came to about 2.
+- Fix: CRX, one 26 um MIM unit (1.4 pF) from vpd to vpg, which shorts the resistors at the loop's
+  frequency. The overshoot is now 2.3 to 3.1% on the extracted cell, kept as row
+  bias_step_overshoot of signoff/lna_bias.toml.
+- Runs: a transient of the schematic cell with the core's replica as load, outside sign-off, then
+  `signoff run signoff/lna_bias.toml` (bench bias_op, extracted).
