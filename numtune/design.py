@@ -2,7 +2,7 @@
 
 # Supply current at bias code 8, tt, 27 C and 1.8 V: the trim target. It is the func bench's
 # idle_ma on the schematic cells; capacitance-only extraction leaves the operating point alone.
-SUPPLY_TARGET = 5.60e-3
+SUPPLY_TARGET = 5.57e-3
 
 # Band 0 is the 2.6 GHz band, band 1 the 2.400 to 2.4835 GHz band (band input high)
 BAND_CENTRES = (2.6e9, 2.44e9)
