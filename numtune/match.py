@@ -2,8 +2,9 @@
 budget of both bands at the four corners.
 
 The two-port runs from RFIN, with the pad, ESD diodes, the macro as extracted (Cdc, RB, the bank,
-its wiring) and the package in place, to the drain, with Rq and the drain feed in place; Co hangs
-on the drain with RFOUT open. A bias tee of
+its wiring) and the package in place, to the drain, with Rq and the drain feed in place. Co is drawn in the macro, so it hangs on the drain
+with RFOUT open, and the two-port carries Co's bottom plate (about 29 fF through 588 fF) at the
+drain, which the output network sized here counts once more. A bias tee of
 the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out. The band budget runs the
 whole amplifier with Lg, as the captrim bench does, at every cap code.
 """
@@ -244,7 +245,11 @@ def report(result, routes, sweep):
         f"Gamma_G {result['gamma_g']:.4f}, Z_G {result['z_g']:.2f} ohm (Re(Z_G) {result['z_g'].real:.1f} ohm)",
         f"Gamma_L {result['gamma_l']:.4f}, Z_L {result['z_l']:.2f} ohm",
         f"core at the gate: Rin {result['rin']:.1f} ohm, Cin {result['cin'] * 1e15:.0f} fF",
-        "the macro's wiring outside the cells, from its extraction: " + ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in routes),
+        "the macro's wiring outside the cells, from its extraction, to ground: "
+        + ", ".join(f"{net} {value * 1e15:.1f} fF" for net, value in routes[0].items()),
+        "  and between its nets (1 fF or more; G-RFIN and DRN-RFOUT are the plates of Cdc and Co as Magic "
+        "extracts them beside the MIM devices): "
+        + ", ".join(f"{a}-{b} {value * 1e15:.1f} fF" for (a, b), value in routes[1].items() if value >= 1e-15),
         f"fixed shunt capacitance at RFIN and G (pad, ESD, Cdc plate, bank at code 0, wiring) {result['fixed'] * 1e15:.0f} fF "
         f"against a room of (sqrt(Rin/50) - 1) Cin = {result['room'] * 1e15:.0f} fF",
         "bank, added to code 0: " + ", ".join(f"code {code} {value * 1e15:.0f} fF" for code, value in enumerate(result["bank"])),
@@ -316,8 +321,8 @@ def bench_parameter(name):
 
 
 def routes(netlists):
-    """(net, farad) of the macro's wiring outside the leaf cells, from its extraction."""
-    return list(wiring.routes(list(netlists.values())).items())
+    """(shunt, coupling) of the macro's wiring outside the leaf cells, from its extraction."""
+    return wiring.wiring(list(netlists.values()))
 
 
 if __name__ == "__main__":

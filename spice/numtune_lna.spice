@@ -1,14 +1,17 @@
 * numtune_lna: the macro with its two on-chip coils
 *
-* Element values follow `make match` at tt on the extracted cells (the amplifier up to its drain at
-* 2.6 GHz, K 3.71, |delta| 0.721, MAG 16.4 dB at cap code 0):
-*   output: the lossy-passive optimum with Ld at Q 6 is 5.26 nH and 575 fF; used as Ld 5.2 nH, which
-*     gives the most S21 at 2.6 GHz in the bench, and a 17 um MIM of 588 fF.
-*   input: Z_G is 42.5 + j168 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip fits
-*     the conjugate solution and Lg stands alone. Its value is a bench default (benches/defaults.spice),
-*     centred so that the typical die trims to cap code 3 in the 2.6 GHz band and 7 in the 2.4 GHz band.
+* Element values follow `make match` at tt on the extracted macro (the amplifier up to its drain at
+* 2.6 GHz, K 3.27, |delta| 0.719, MAG 16.2 dB at cap code 0):
+*   output: the lossy-passive optimum with Ld at Q 6 is 4.83 nH and 602 fF, with Co's bottom plate
+*     counted twice because the drawn Co hangs on the two-port's drain. Ld stays 5.2 nH: in the
+*     model on the extracted macro it gives 12.16 dB at 2.6 GHz where 4.8 nH gives 11.90 dB, and
+*     the S21 peak stays at 2.56 GHz. Co is a 17 um MIM of 588 fF.
+*   input: Z_G is 42.3 + j164 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip
+*     fits the conjugate solution and Lg stands alone. Its value is a bench default
+*     (benches/defaults.spice), centred so that the typical die trims to cap code 3 in the 2.6 GHz
+*     band and 7 in the 2.4 GHz band.
 *
-* Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 98 ohm, Cin 242 fF
+* Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 99 ohm, Cin 240 fF
 * extracted): the gate's overlap and bulk capacitance sit across the degenerated input, so a larger
 * Ls no longer raises Rin. Magic extracts no inductance, so both coils stay models outside the
 * drawn macro.
