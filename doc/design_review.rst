@@ -4,8 +4,10 @@ Design review
 The plan of numtune was read against the specification by reviewers who had no part in it. They
 worked concrete cases by hand and in small nodal models, and each fault below comes with the case
 that shows it. A second reading of the plan added the trim-direction case, a reading of the first
-cut added the cases from the input room on, and a reading of the plan for the drawn blocks added the
-last ones. The table keeps each fault, how serious it is, what was done about it, and which row,
+cut added the cases from the input room on, a reading of the plan for the drawn blocks added the
+cases up to the bank's span, and a reading of the plan for the band and the drawn macro added the
+band's cases and the two on the macro's wiring. The cases after the CI time were met while the
+macro was drawn and the bias mirror repaired. The table keeps each fault, how serious it is, what was done about it, and which row,
 test or run covers it now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``, and
 ``row numtune_dc:x`` of ``signoff/numtune_dc.toml``; ``make check`` runs them all. Figures are from
 the runs that the README names.
@@ -287,3 +289,94 @@ the runs that the README names.
        6638539), and the run from about 4.7 to 2.2 minutes. The captrim bench sets the code pins
        by alter instead of reloading the kit.
      - the CI time in the closing record of each landing.
+   * - The drawn macro removes what the model reads: the model and ``make match`` took the routes
+       between the blocks from estimated capacitors in the SPICE top level, and built the input,
+       drain and output networks from it, so once the macro's extraction replaced them every
+       trimmed run, the model bench and the model fault would stop.
+     - serious
+     - The model bench and the trimmed bench list numtune_macro among their cells, and the model
+       reads the capacitance on the macro's own nets from the extraction in the run's netlist,
+       less what each leaf cell's own extraction carries on the same nets
+       (numtune/wiring.py). The passive blocks that the model simulates alone are the macro's
+       own schematic (spice/numtune_blocks.spice). The model refuses a netlist without the
+       macro's extraction. At tt on the extracted macro the model's S21 agrees with the
+       transistors to 0.016 dB and its supply current to 0.003%
+       (``signoff sim signoff/numtune.toml model --corner tt``).
+     - rows model_s21, model_s21_2g4 and model_supply at every corner; tests/test_wiring.py.
+   * - Magic extracts about 0.09 fF/um2 between the two plates of every MIM beside the MIM device
+       itself: 132 fF between G and RFIN across Cdc and 28 fF between the drain and RFOUT across
+       Co. A wiring reader that counted all of a net's capacitance as capacitance to ground would
+       have put about 140 fF on the gate in the model, and the model's input match would have
+       been far from the transistors'.
+     - serious
+     - The macro's wiring is read as capacitance to ground on each net and as coupling between
+       pairs of its nets. The model places each coupling between its two nets where one block
+       deck holds both (G and RFIN in the input block, the drain and RFOUT in the output block,
+       the stage's nets in the stage deck) and counts the rest as capacitance to ground at both
+       ends. The leaf cells carry the same plate coupling in their own extractions, which the
+       bank's and the bias block's rows have always included.
+     - tests/test_wiring.py (coupling kept apart, each in its deck); rows model_s21 and
+       model_s21_2g4.
+   * - The gate net runs to the far side of the core: with RB inside the bias block beyond the
+       core, about 90 um of metal 2 would sit on the gate.
+     - moderate
+     - RB left the bias block. It is drawn at the macro's top level, its gate end beside the
+       core's gate pad (gate_bias in spice/numtune_blocks.spice), and the long route from the bias
+       block carries REP, which the bias block decouples. The gate's wiring outside the cells is
+       7.0 fF extracted, less its coupling to RFIN through Cdc, against the 8 fF estimate
+       (``signoff run signoff/numtune_macro.toml``).
+     - row gate_wiring of signoff/numtune_macro.toml (8 fF at most); rows s11, s11_2g4 and
+       s11_2g4_channels.
+   * - Both planted circuit faults patched SPICE that the drawn macro replaces (the bank's code
+       pins on its instance line, Rq returned to VSS), so with the macro's layout key they would
+       reach no simulation.
+     - serious
+     - Each became the same kind of slip in what stays SPICE. Two code pins of the macro are
+       exchanged on its instance line in numtune_lna (caught by captrim_monotonic, 0 at tt on a
+       patched copy), and the drain coil is given the degeneration coil's value on its instance
+       line (caught by model_s21, 14.2 dB at tt on a patched copy). The macro's script has a
+       layout fault of its own: a metal 4 bridge across Cdc's plates, caught by LVS. A first try
+       at the coil fault, Ls given Ld's value, moved the die's S11 so far from the typical
+       model that the procedure refused the measurement and the model bench gave no figure,
+       which is no catch (doc/failures.md).
+     - the faults check of signoff/numtune.toml and of signoff/numtune_macro.toml.
+   * - The bias mirror's lvt PMOS input cascode had -12.5 mV of headroom at ff, 125 C and
+       1.62 V, and the crossings gave -46.2 mV (ff with high R and C, 125 C, 1.98 V) and 80.7 mV
+       on the core (ss with low R and C, 125 C, 1.62 V): the room of a self-biased high-swing
+       cascode is |Vt| of the mirror device less the cascode's overdrive.
+     - serious
+     - The mirror's gate is fed from a flat 5 uA (MPU) that runs down RXA and RXB to the sinks,
+       so the cascode pair shares Vsg(MPI) plus a fixed 0.23 V drop that follows neither the
+       code nor the PMOS threshold. MNV narrowed to lift VCAS by about 40 mV for the core at the
+       ss crossing. The smallest margin is now 119 mV, at ss with low R and C, 125 C, 1.62 V
+       (schematic, ``signoff sim signoff/numtune_dc.toml headroom`` at each of its corners).
+       Every current is forced from IREF, so the block has no start-up state to show.
+     - rows headroom and switch_margin of signoff/numtune_dc.toml at its six corners, and
+       headroom_fast_hot_low.
+   * - The new gate loop of the mirror (vpg through MPI and MPCI to the sinks and back up RXA and
+       RXB) has two poles with 46 kohm between them: a code step overshot the REP current by 40%.
+     - moderate
+     - CRX, one 26 um MIM from the sinks' node to the mirror's gate, shorts the resistors at the
+       loop's frequency. The overshoot is 2.3 to 3.1% on the extracted cell.
+     - row bias_step_overshoot of signoff/lna_bias.toml (10% at most).
+   * - ``make match`` sizes the output network on the two-port up to the drain, but Co is now
+       drawn inside the macro and hangs on that drain with RFOUT open, so its bottom plate is
+       counted once more: the lossy-passive optimum came out at 4.83 nH and 602 fF.
+     - moderate
+     - Ld stays 5.2 nH, chosen on the model of the extracted macro, which gives 12.16 dB at
+       2.6 GHz at tt where 4.8 nH gives 11.90 dB, and keeps the S21 peak in its row. Co is
+       unchanged (602 against 588 fF).
+     - rows s21, s21_2g4 and s21_peak.
+   * - The drain route crosses the core's VCAS MIM, and Cdc's bottom plates sit on RFIN: the
+       extracted drain carries 11.0 fF to ground and 9.4 fF to VCAS against its 6 fF estimate,
+       and RFIN 30.7 fF against the 20 fF plate estimate.
+     - moderate
+     - None: code 0's S11 minimum still reaches 2.755 GHz at tt against the locked 2.75 GHz, and
+       Lg stays 9.4 nH with the typical die on codes 3 and 7.
+     - rows captrim_high, captrim_2g4_range, cap_code_centred and cap_2g4_code_centred.
+   * - Magic's LEF writer leaves the core's metal 1 resistor out of the obstructions, and the LEF
+       check found 17 pieces of metal under no PIN or OBS.
+     - moderate
+     - The macro's LEF is written with ``lef write -hide``, which obstructs the whole area but the
+       pins.
+     - the lef check of signoff/numtune_macro.toml.

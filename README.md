@@ -18,21 +18,28 @@ alone, and the bank trims it by detuning. Lg is raised so that the 2.6 GHz die t
 codes, where the gate carries little added capacitance, and the 2.44 GHz band falls on the middle
 codes of the same span. A board must use Lg = 9.4 nH with a Q of 30 or better.
 
-The three leaf blocks (core, bias and capacitor bank) are drawn in Magic and simulated as
-extracted from their layouts. The top level, the coils and the bench surroundings stay SPICE. A
-Python model cascades the blocks, simulated at the same corner, into S21, S11, noise figure and
+The whole macro, numtune_macro, is drawn in Magic: its three leaf blocks (core, bias and capacitor
+bank) as subcells, with Cdc, Co, RB, Rq, the drain feed, the supply decoupling and the routes
+between them, and Magic writes its LEF. Every whole-amplifier bench simulates the macro as
+extracted from its layout. Only the coils (Lg on the board, Ls and Ld on chip, which Magic cannot
+extract) and the bench surroundings stay SPICE. A Python model cascades the blocks, simulated at
+the same corner with the macro's wiring read from its extraction, into S21, S11, noise figure and
 supply current, and the production trim procedure uses it to pick all three codes from one tester
 measurement in the 2.6 GHz band. The trim register numtune_trim is SystemVerilog, taken through the
 kit's stock OpenROAD flow. The integrator's view is [doc/datasheet.md](doc/datasheet.md).
 
 ```
-            board (Q 30)  |                          numtune_lna                                      |
+           board (Q 30)  |                       numtune_macro (drawn)                                |
  50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm port
- source                   |      |              |    M1 + M2        |                                  (mixer buffer)
-                          |   pad, ESD      lna_capbank   S         Ld 5.2 nH || Rq 485 ohm to VDDRF
-                          |                 (4 bit)       Ls 1.5 nH to VSS      VDDRF: 29 ohm from VDD, 7.3 pF to VSS
-                          |                 lna_bias: IREF in, trimmed replica current, VCAS, RB to G
-                          |
+ source                  |       |              |    M1 + M2        |                                  (mixer buffer)
+                         |   pad, ESD      lna_capbank   S          +-- Rq 485 ohm -- VDDRF: 29 ohm from VDD, 7.3 pF to VSS
+                         |   (bench)       (4 bit)       |          |                   |
+                         |                 RB 60 kohm, REP to G     |                   |
+                         |                 lna_bias: IREF in, trimmed replica current into REP, VCAS
+                         |                              SRC        DRN                VDDRF      (ports of the macro)
+                         |                               |          |                   |
+                         |           numtune_lna:   Ls 1.5 nH      Ld 5.2 nH from VDDRF to DRN
+                         |                          to VSS
    tester --- clk rst_n sdi load, radio --- band --> numtune_trim --> B0..B3, C0..C3
 ```
 
@@ -41,10 +48,11 @@ kit's stock OpenROAD flow. The integrator's view is [doc/datasheet.md](doc/datas
 | block | file | content |
 |---|---|---|
 | lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 and M2 (200 um, L 0.15, 50 fingers each), a one-finger replica of each in a common-centroid row with dummies, a metal 1 replica source resistor, VCAS decoupling |
-| lna_bias | xschem/lna_bias.sch, layout/lna_bias.tcl | IREF input, 150 mirror units in one common-centroid array (base 45, bits 2, 4, 8 and 16, a flat 15-unit VCAS feed), high-swing PMOS cascode mirror, VCAS stack, RB of 60 kohm |
+| lna_bias | xschem/lna_bias.sch, layout/lna_bias.tcl | IREF input, mirror units in one common-centroid array (base 48, bits 2, 4, 8 and 16, a flat 12-unit feed), a low-voltage PMOS cascode mirror whose gate is fed a flat 5 uA through RXA and RXB, VCAS stack |
 | lna_capbank | xschem/lna_capbank.sch (typed out by xschem/lna_capbank.py), layout/lna_capbank.tcl | fifteen 2.57 um MIM units in one array (1, 2, 4 and 8 per bit), each with its own 2.5 um switch and 481 kohm pull-up, and four code inverters |
-| numtune_lna | spice/numtune_lna.spice | Cdc, Ls, Ld, Rq, Co, the drain feed, the damped supply decoupling and the estimated routes between the three cells |
-| numtune_input, numtune_drain, numtune_output | spice/numtune_lna.spice | the input DC block, the drain feed with Rq, and the output network, as subcircuits that the model simulates on their own |
+| numtune_macro | spice/numtune_macro.spice, layout/numtune_macro.tcl | the three leaf cells, RB beside the gate, Cdc, Co, Rq, the drain feed and the damped supply decoupling, and the routes between them |
+| numtune_input, numtune_drain, numtune_output, supply_decoupling, gate_bias | spice/numtune_blocks.spice | the macro's passive blocks and RB, which its schematic places and the model simulates on their own |
+| numtune_lna | spice/numtune_lna.spice | the macro with Ls from SRC to VSS and Ld from VDDRF to DRN |
 | coil models | spice/coils.spice | on-chip coils at Q 6 with the top metal's sheet corner and temperature coefficient, the board coil at Q 30 |
 | numtune_trim | rtl/numtune_trim.sv, flow/ | serial trim register with a 12-bit word, a held cap code per band and the band input, both registers reset to codes 8, 3 and 7, and its flow script |
 | model | numtune/model.py | block simulations at one corner (bias and core per code, bank per code, pad, board coil, VSS bonds, input and output networks) cascaded as chain matrices with their noise correlation |
@@ -52,24 +60,53 @@ kit's stock OpenROAD flow. The integrator's view is [doc/datasheet.md](doc/datas
 
 | layout | size |
 |---|---|
+| ![numtune_macro](doc/numtune_macro_layout.png) | numtune_macro, 381.0 x 205.5 um, with its LEF |
 | ![lna_core](doc/lna_core_layout.png) | lna_core, 77.5 x 30.4 um |
 | ![lna_bias](doc/lna_bias_layout.png) | lna_bias, 170.1 x 141.1 um |
 | ![lna_capbank](doc/lna_capbank_layout.png) | lna_capbank, 64.1 x 120.7 um |
 
-`make layout` writes each cell's GDS into build/layout from its script. Each drawn cell has its own
-configuration, signoff/lna_core.toml, lna_bias.toml and lna_capbank.toml, with DRC, LVS,
-extraction and a row of its own on that cell.
+`make layout` writes each cell's GDS into build/layout from its script, and the macro's LEF,
+build/layout/numtune_macro.lef, beside its GDS. The macro's script places the leaf cells from their
+GDS. Each drawn cell has its own configuration, signoff/lna_core.toml, lna_bias.toml and
+lna_capbank.toml, with DRC, LVS, extraction and a row of its own on that cell, and
+signoff/numtune_macro.toml does the same for the macro with its LEF, the trimmed S21 of the whole
+amplifier on the extracted macro and the gate's wiring.
+
+The macro's wiring outside the leaf cells replaced these estimates (`python3 -m numtune.wiring` on
+the extracted cells, which prints each figure, and row gate_wiring of
+signoff/numtune_macro.toml). The coupling across Cdc (132.4 fF between G and RFIN) and across Co
+(27.6 fF between the drain and RFOUT) is the plate coupling that Magic extracts beside every MIM,
+which the model places between its two nets.
+
+| net | estimate | extracted, to ground | extracted, to other nets of the macro |
+|---|---|---|---|
+| G | 8 fF | 7.0 fF | 132.4 fF to RFIN, 0.3 fF to REP, 0.2 fF to SRC |
+| SRC (S) | 4 fF | 6.1 fF | 0.2 fF to G |
+| DRN (D) | 6 fF | 11.0 fF | 27.6 fF to RFOUT, 9.4 fF to VCAS, 1.2 fF to VDDRF |
+| RFIN | 20 fF (Cdc's plate) | 30.7 fF | 132.4 fF to G |
+| RFOUT | 7 fF (Co's plate) | 28.9 fF | 27.6 fF to DRN, 8.2 fF to VDDRF |
+| VCAS | 5 fF | 24.1 fF | 9.4 fF to DRN |
+| REP | 5 fF | 8.0 fF | 0.3 fF to G |
 
 ## Ports
 
-| port | direction | function |
-|---|---|---|
-| RFIN | in | RF input, through the board coil Lg from the 50 ohm source |
-| RFOUT | out | RF output into the 50 ohm mixer buffer input |
-| VDD, VSS | supply | 1.62 to 1.98 V; VSS through several down-bonds |
-| IREF | in | 100 uA reference current, flat with temperature |
-| B0..B3 | in | bias trim code, reset value 8 |
-| C0..C3 | in | cap trim code of the selected band, reset value 3 (2.6 GHz) or 7 (2.44 GHz) |
+The macro's ports are labelled on metal at its edges (metal, place and size are in the
+datasheet's pin table and in the LEF).
+
+| port | metal | direction | function |
+|---|---|---|---|
+| RFIN | met5, left edge | in | RF input, through the board coil Lg from the 50 ohm source |
+| RFOUT | met5, right edge | out | RF output into the 50 ohm mixer buffer input |
+| SRC | met5, top edge | analog | M1's source, to Ls (1.5 nH to VSS) |
+| DRN | met5, top edge | analog | the cascode's drain, to Ld (5.2 nH from VDDRF) |
+| VDDRF | met5, top edge | analog | the drain feed's supply, to the far end of Ld |
+| VDD, VSS | met5 straps | supply | 1.62 to 1.98 V; VSS through several down-bonds |
+| IREF | met2, bottom edge | in | 100 uA reference current, flat with temperature |
+| B0..B3 | met2, bottom edge | in | bias trim code, reset value 8 |
+| C0..C3 | met3, bottom edge | in | cap trim code of the selected band, reset value 3 (2.6 GHz) or 7 (2.44 GHz) |
+
+numtune_lna, the level above, joins Ls and Ld to SRC, DRN and VDDRF, and its own ports are those
+of the macro less these three.
 
 The trim register sits on VDD beside the macro and drives B0..B3 and C0..C3.
 
@@ -91,96 +128,101 @@ A word is 12 bits, sent in this order, each field most significant bit first:
 
 ## Results
 
-The figures below come from `signoff sim signoff/numtune.toml BENCH --corner CORNER`, one bench at
-one corner, on commit 6638539; the commits after it change no circuit or bench. The mismatch column is `signoff sim signoff/numtune.toml trimmed
---corner tt --samples 8`: eight samples at tt at each of the four ends of the supply and
-temperature ranges. lna_core, lna_bias and lna_capbank are extracted from their layouts, with the
-estimated routes between them; headroom is on the schematic (signoff/numtune_dc.toml). Trimmed
-rows are trimmed at 27 C and 1.8 V by the production procedure from the die's simulated tester
-data in the 2.6 GHz band, then measured in both bands at the corner's supply and temperature with
-the three codes held. Power counts the VDD pin, whose current includes the bias cell's own, and
-leaves out the 100 uA reference, which is made outside the macro.
+The figures below come from one `signoff run signoff/numtune.toml` on commit ca4e724, whose
+circuits and benches are those of the commits after it. Every whole-amplifier bench simulates the
+macro extracted from its layout, leaf cells and wiring included; headroom is on the schematic
+(signoff/numtune_dc.toml). The mismatch column is the same run's eight samples at tt at each of
+the four ends of the supply and temperature ranges. Trimmed rows are trimmed at 27 C and 1.8 V by
+the production procedure from the die's simulated tester data in the 2.6 GHz band, then measured
+in both bands at the corner's supply and temperature with the three codes held. Power counts the
+VDD pin, whose current includes the bias cell's own, and leaves out the 100 uA reference, which is
+made outside the macro.
 
 The 2.6 GHz band, with the rows of the specification:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
-| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 4, 8 | 8, 2, 6 | | extracted |
-| function: transient gain, reset codes | 8 dB min | 12.11 | 10.64 | 12.85 | 13.10 | | extracted |
-| S21 at 2.6 GHz, trimmed | 8 dB min | 12.02 | 10.69 | 12.71 | 13.09 | 10.66 | extracted |
-| S21 spread over the corners | 4 dB max | 2.39 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed | -10 dB max | -19.02 | -19.87 | -15.91 | -18.53 | -17.71 | extracted |
-| S11 at 2.6 GHz, untrimmed (codes 8 and 3) | printed | -19.02 | -18.99 | -15.21 | -18.51 | | extracted |
-| noise figure at 2.6 GHz | 6 dB max | 1.67 | 2.67 | 1.06 | 1.23 | 2.54 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.87 | 4.13 | 3.59 | 3.24 | 3.36 | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9979 | 0.9976 | 0.9980 | 0.9977 | 0.9980 | extracted |
-| power at 1.8 V and 27 C, trimmed | 16 mW max | 10.09 | | | | | extracted |
-| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.3175 | | | | | extracted |
-| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.7675 | | | | | extracted |
+| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 3, 7 | 8, 2, 6 | | extracted |
+| function: transient gain, reset codes | 8 dB min | 12.23 | 10.70 | 13.10 | 13.12 | | extracted |
+| S21 at 2.6 GHz, trimmed | 8 dB min | 12.15 | 10.76 | 12.96 | 13.12 | 10.75 | extracted |
+| S21 spread over the corners | 4 dB max | 2.36 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -19.60 | -20.05 | -16.53 | -19.13 | -18.11 | extracted |
+| S11 at 2.6 GHz, untrimmed (codes 8 and 3) | printed | -19.60 | -18.45 | -16.40 | -18.31 | | extracted |
+| noise figure at 2.6 GHz | 6 dB max | 1.65 | 2.65 | 1.03 | 1.22 | 2.52 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.53 | 3.74 | 3.28 | 2.86 | 3.00 | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9979 | 0.9976 | 0.9979 | extracted |
+| power at 1.8 V and 27 C, trimmed | 16 mW max | 10.04 | | | | | extracted |
+| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.2875 | | | | | extracted |
+| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.755 | | | | | extracted |
 | cap trim monotonic | 1 | 1 | | | | | extracted |
-| model against transistors, S21 at trimmed and reset codes | 0.5 dB max | 0.014 | 0.005 | 0.026 | 0.001 | | model and extracted |
-| IIP3, trimmed (stretch) | -10 dBm min | -0.83 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -19.02 | | | | | extracted |
+| model against transistors, S21 at trimmed and reset codes | 0.5 dB max | 0.016 | 0.015 | 0.016 | 0.041 | | model and extracted |
+| IIP3, trimmed (stretch) | -10 dBm min | -0.52 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -19.60 | | | | | extracted |
 | trim register bench, failures | 0 max | 0 | | | | | Icarus |
 | trim register, unknown outputs after reset | 0 max | 0 | | | | | Icarus |
 | trim register, route violations | 0 max | 0 | | | | | OpenROAD flow |
 | trim register, setup and hold slack, slow and fast, 5% derate | 0 ns min | 6.27, 0.180 | | | | | OpenROAD flow |
 
-The 2.4 GHz band, with the band input high and the band's trimmed cap code, from the same runs.
+The 2.4 GHz band, with the band input high and the band's trimmed cap code, from the same run.
 These rows are the project's own; the limits follow the 2.6 GHz rows, and S11 is also judged as
 the worst of eleven points from 2.400 to 2.4835 GHz.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, trimmed | 8 dB min | 11.67 | 10.24 | 12.21 | 12.91 | 10.21 | extracted |
-| S21 spread over the corners | 4 dB max | 2.67 | | | | | extracted |
-| S11 at 2.44 GHz, trimmed | -10 dB max | -14.04 | -15.77 | -11.53 | -14.23 | -13.10 | extracted |
-| S11 at 2.44 GHz, untrimmed (codes 8 and 7) | printed | -14.04 | -15.26 | -11.20 | -13.83 | | extracted |
-| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -12.89 | -14.82 | -10.43 | -13.30 | -12.02 | extracted |
-| noise figure at 2.44 GHz | 6 dB max | 1.65 | 2.81 | 0.99 | 1.24 | 2.57 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.87 | 4.13 | 3.59 | 3.24 | 3.36 | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9979 | 0.9976 | 0.9980 | 0.9977 | 0.9980 | extracted |
-| model against transistors, S21 at the band's trimmed and reset codes | 0.5 dB max | 0.031 | 0.012 | 0.041 | 0.023 | | model and extracted |
-| lowest S11 minimum over the cap codes | 2.32 GHz max | 2.3175 | | | | | extracted |
-| core current settled within 1% after a band change | 6 us max | 0.72 | 0.88 | 0.57 | 0.89 | | extracted |
-| largest gate step in a band change (mV) | printed | 76.1 | 60.3 | 71.2 | 69.5 | | extracted |
+| S21 at 2.44 GHz, trimmed | 8 dB min | 11.91 | 10.37 | 12.62 | 13.02 | 10.37 | extracted |
+| S21 spread over the corners | 4 dB max | 2.65 | | | | | extracted |
+| S11 at 2.44 GHz, trimmed | -10 dB max | -14.38 | -15.73 | -12.01 | -14.29 | -13.53 | extracted |
+| S11 at 2.44 GHz, untrimmed (codes 8 and 7) | printed | -14.38 | -14.93 | -11.94 | -13.63 | | extracted |
+| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -13.40 | -15.10 | -10.82 | -13.60 | -12.58 | extracted |
+| noise figure at 2.44 GHz | 6 dB max | 1.63 | 2.79 | 0.97 | 1.23 | 2.56 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.53 | 3.74 | 3.28 | 2.86 | 3.00 | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9979 | 0.9976 | 0.9979 | extracted |
+| model against transistors, S21 at the band's trimmed and reset codes | 0.5 dB max | 0.001 | 0.009 | 0.007 | 0.010 | | model and extracted |
+| lowest S11 minimum over the cap codes | 2.32 GHz max | 2.2875 | | | | | extracted |
+| core current settled within 1% after a band change | 6 us max | 0.74 | 0.90 | 0.59 | 0.91 | | extracted |
+| largest gate step in a band change (mV) | printed | 76.2 | 61.6 | 71.0 | 79.6 | | extracted |
 
 The code extremes (cap codes 0 and 15, bias codes 0 and 15) are shared by both bands, so K and
 abs(delta) differ between the two tables only where a band's trimmed codes set the worst case,
 which happened nowhere here. Over the corners the 2.4 GHz band is tightest at ff_cold, where its
-worst S11 over the channels is -10.43 dB.
+worst S11 over the channels is -10.82 dB.
 
-Rows of the project's own in the 2.6 GHz band, from the same runs:
+Rows of the project's own in the 2.6 GHz band, from the same run, and of the macro's and the bias
+cell's own configurations:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
-| model's supply current against the transistors', 16 bias codes | 1% max | 0.0032 | 0.0024 | 0.0052 | 0.0029 | model and extracted |
-| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.64 | 1.81 | 3.46 | extracted |
-| function at ff, 125 C, 1.62 V | 8 dB min | | | 10.45 | | extracted |
-| S21 peak at the reset cap code | 2.5 to 2.7 GHz | 2.5875 | | | | extracted |
+| model's supply current against the transistors', 16 bias codes | 1% max | 0.0029 | 0.0022 | 0.0051 | 0.0027 | model and extracted |
+| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.29 | 1.82 | 3.45 | extracted |
+| function at ff, 125 C, 1.62 V | 8 dB min | | | 10.66 | | extracted |
+| S21 peak at the reset cap code | 2.5 to 2.7 GHz | 2.5575 | | | | extracted |
 | trimmed cap codes of the typical die | 2 to 4, and 6 to 8 | 3, 7 | | | | extracted |
-| supply current at code 8 against the trim target | within 2% | 0.07% | | | | extracted |
-| power-up settling of the gate | 6 us max | 2.37 | 2.85 | 2.01 | 2.70 | extracted |
-| idle current after power-up | 4.5 to 6.5 mA | 5.60 | 5.67 | 5.78 | 5.66 | extracted |
-| smallest device margin, codes 0, 8 and 15 | 100 mV min | 121.1 | 122.8 | 111.7 | 131.5 | schematic |
-| trim switch overdrive | 100 mV min | 1029 | 905 | 1173 | 781 | schematic |
-| smallest device margin at ff, 125 C, 1.62 V | 100 mV min | | | -12.5, pending | | schematic |
+| supply current at code 8 against the trim target | within 2% | 0.10% | | | | extracted |
+| power-up settling of the gate | 6 us max | 2.46 | 2.96 | 2.07 | 2.81 | extracted |
+| idle current after power-up | 4.5 to 6.5 mA | 5.58 | 5.64 | 5.76 | 5.64 | extracted |
+| trimmed S21 at 2.6 GHz, signoff/numtune_macro.toml | 8 dB min | 12.15 | 10.76 | 12.96 | | extracted |
+| gate wiring outside the leaf cells, signoff/numtune_macro.toml | 8 fF max | 7.0 | | | | extracted |
+| REP current overshoot after a code step, signoff/lna_bias.toml | 10% max | 2.63 | 2.31 | 3.10 | | extracted |
+| smallest device margin, codes 0, 8 and 15 | 100 mV min | 166.7 | 124.7 | 144.0 | 167.2 | schematic |
+| smallest device margin at ff, 125 C, 1.62 V | 100 mV min | | | 129.5 | | schematic |
+| smallest device margin at ss, low R and C, 125 C, 1.62 V, and at ff, high R and C, 125 C, 1.98 V | 100 mV min | | | 119.3, 124.1 | | schematic |
+| trim switch overdrive | 100 mV min | | | 929.7 at ff, 125 C, 1.62 V | | schematic |
 
-The headroom rows come from `signoff sim` runs of signoff/numtune_dc.toml on commit 6eee1ce, on
-the schematic; since then neither the bias cell nor the core has changed, and the rows were not
-rerun outside CI. In these runs the procedure's codes and the direct search's differ in the
-2.4 GHz band at ff_cold (8 against 9) and in the 0.4 nH lead runs at ss_hot and ss_cold (cap 1
-against 2 in the 2.6 GHz band), and agree in all 32 runs of the mismatch run; the trimmed bench
-prints both, and every row judges the procedure's codes.
+The macro's rows come from `signoff run signoff/numtune_macro.toml` and the bias cell's from
+`signoff run signoff/lna_bias.toml`, and the headroom rows from `signoff sim
+signoff/numtune_dc.toml headroom` at each of its corners, on the bias block as merged (commit
+6667187, whose bias cell is that of ca4e724). In the trimmed runs the procedure's codes and the
+direct search's agree in the 2.6 GHz band at every corner and differ by one code in the 2.4 GHz
+band at all four: the search takes one code less at tt, ss_hot and ss_cold and one more at
+ff_cold. The trimmed bench prints both, and every row judges the procedure's codes.
 
 Each drawn cell's own configuration passed with zero DRC errors and an LVS match (`signoff run
-signoff/lna_core.toml`, `lna_bias.toml` and `lna_capbank.toml`): the core draws 5.28 mA at tt with
-Rin 102 ohm at the gate; the bias cell gives 102.1 uA at code 8 and a span of 1.663 from code 0 to
-15; the 4-bit bank steps 11.9 fF a code (9.7 to 14.1 fF over its corners) from a floor of 54.8 fF
-at tt (51.4 to 58.1 fF). The bank's floor is larger than planned (doc/failures.md), which is why
-the pad and the ESD diodes were cut. The crossings of the ranges in doc/crossings.md were run with
-Lg at 8.5 nH and the 3-bit bank, and have not been run again. doc/model_records.md holds the
-model's records in both bands over code, supply and temperature (`make records`).
+signoff/lna_core.toml`, `lna_bias.toml`, `lna_capbank.toml` and `numtune_macro.toml`): the core
+draws 5.28 mA at tt with Rin 102 ohm at the gate; the bias cell gives 101.6 uA at code 8 and a
+span of 1.665 from code 0 to 15; the 4-bit bank steps 11.9 fF a code (9.7 to 14.1 fF over its
+corners) from a floor of 54.8 fF at tt (51.4 to 58.1 fF); the macro is 381.0 x 205.5 um
+(78,296 um2). doc/model_records.md holds the model's records in both bands over code, supply and
+temperature (`make records`).
 
 ### Gain budget
 
@@ -231,14 +273,17 @@ The tests, as CI runs them (netlists, layouts, unit tests, `signoff run` on ever
     make check
 
 Other targets: `make netlists` writes build/xschem/CELL.spice from the schematics, `make layout`
-the GDS of the drawn cells, and `make extracted` their extracted netlists. `make match` simulates
-the amplifier's two-port at 2.6 GHz on the extracted cells, checks K and abs(delta), prints the
-simultaneous conjugate match, the fixed shunt capacitance against its room, the output network
+the GDS of the drawn cells and the macro's LEF, and `make extracted` their extracted netlists,
+the macro's among them. `make match` simulates the amplifier's two-port at 2.6 GHz on the
+extracted macro, checks K and abs(delta), prints the simultaneous conjugate match, the macro's
+wiring, the fixed shunt capacitance against its room, the output network
 that gives the most power with lossy parts and the loss of each element, and the sweep of the room
 against the kit's levers. It then budgets both bands at the four corners on the whole amplifier
 with Lg: for each cap code the S11 minimum, S11 at 2.6 GHz and the worst S11 over 2.400 to
-2.4835 GHz (`python3 -m numtune.match --bands-only --lg-nh 9.4` runs that part alone). `make crossings` runs each block's bench once at the crossings of the
-ranges (doc/crossings.md). `make plots` writes the PNG files in doc/ (it needs `$PYTHON_EXE`, a
+2.4835 GHz (`python3 -m numtune.match --bands-only --lg-nh 9.4` runs that part alone). `make
+crossings` runs each block's bench once at the crossings of the ranges (doc/crossings.md).
+`python3 -m numtune.wiring NETLIST` prints the macro's wiring outside the leaf cells from a netlist
+that holds the extractions of the macro and its cells. `make plots` writes the PNG files in doc/ (it needs `$PYTHON_EXE`, a
 Python with the klayout module, for the layouts), and `make records` writes doc/model_records.md,
 the model over code, supply and temperature. `python3 -m numtune.trim MEASUREMENT.json` trims one
 die from its tester data and prints its bias code and the cap code of each band (doc/datasheet.md
@@ -276,7 +321,7 @@ the reset codes) and benches/environment.spice: the board coil, the pad and ESD 
 supply through 1 kohm). Every bench prints the VSS lead it ran with. The noise figure takes the
 device noise from .noise with noiseless 50 ohm ports and adds the 290 K source itself.
 tests/test_noise_figure.py checks that computation on an ideal 3.01 dB pad (3.01 dB at 290 K,
-3.75 dB at 125 C). The trim target, the supply current at code 8 at tt, 27 C and 1.8 V (5.60 mA),
+3.75 dB at 125 C). The trim target, the supply current at code 8 at tt, 27 C and 1.8 V (5.57 mA),
 is defined once in numtune/design.py.
 
 Capacitance-only extraction leaves the operating point as the schematic's, and device probes do
@@ -285,19 +330,17 @@ signoff/numtune_dc.toml.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, and `make check` prints it. The headroom of the
-bias mirror's PMOS input cascode at ff, 125 C and 1.62 V (a crossing, not one of the four
-corners) is missed after three recorded attempts (doc/failures.md) and stays printed with its
-figure, as do two headroom cases of the crossings of passives against transistors
-(doc/crossings.md, made before Lg, the pad and the bank last changed). The macro is not drawn as
-one cell yet: its passives and the routes between the leaf cells are SPICE with estimated plates
-and wires, and it has no GDS or LEF of its own.
+`signoff/pending` lists every row that is not met, and `make check` prints it. It is empty: the
+bias mirror's headroom at ff, 125 C and 1.62 V and at the two crossings of passives against
+transistors is met since its cascode gate is fed from a flat current (doc/failures.md), and the
+macro is drawn. CROSSINGS_SENTENCE
 
-Four planted faults are [[fault]] entries: C1 and C2 of the bank exchanged on its instance line
-(caught by captrim_monotonic), Rq returned to VSS in the drain network (caught by model_supply),
-the trim register's holding register updated on every clock (caught by trim_bench), all in
-signoff/numtune.toml, and the replica source resistor drawn to VSS in the core's layout (caught by
-LVS in signoff/lna_core.toml).
+Five planted faults are [[fault]] entries. In signoff/numtune.toml: two code pins exchanged on the
+macro's instance line in numtune_lna (caught by captrim_monotonic), the drain coil given the
+degeneration coil's value on its instance line (caught by model_s21), and the trim register's
+holding register updated on every clock (caught by trim_bench). In the layouts: a metal 4 bridge
+across Cdc's plates in the macro's script (caught by LVS in signoff/numtune_macro.toml), and the
+replica source resistor drawn to VSS in the core's layout (caught by LVS in signoff/lna_core.toml).
 
 ## Documents
 

@@ -10,13 +10,17 @@ temperature range. A small serial register, numtune_trim, holds them, and its ba
 which cap code drives the bank.
 
 ```
-            board (Q 30)  |                          numtune_lna                                      |
+           board (Q 30)  |                       numtune_macro (drawn)                                |
  50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm
- source                   |      |              |    M1 + M2        |                                  mixer buffer
-                          |   pad, ESD      lna_capbank   S         Ld 5.2 nH || Rq 485 ohm to VDDRF
-                          |                 (C0..C3)      Ls 1.5 nH to VSS      VDDRF: 29 ohm from VDD, 7.3 pF to VSS
-                          |                 lna_bias: IREF in, B0..B3, replica current, VCAS, RB to G
-                          |
+ source                  |       |              |    M1 + M2        |                                  mixer buffer
+                         |   pad, ESD      lna_capbank   S          +-- Rq 485 ohm -- VDDRF: 29 ohm from VDD, 7.3 pF to VSS
+                         |   (board side)  (C0..C3)      |          |                   |
+                         |                 RB 60 kohm, REP to G     |                   |
+                         |                 lna_bias: IREF in, B0..B3, replica current into REP, VCAS
+                         |                              SRC        DRN                VDDRF      (ports of the macro)
+                         |                               |          |                   |
+                         |           on chip:       Ls 1.5 nH      Ld 5.2 nH from VDDRF to DRN
+                         |                          to VSS
    tester --- clk rst_n sdi load, radio --- band --> numtune_trim --> B0..B3, C0..C3    sdo --> next register
 ```
 
@@ -34,22 +38,29 @@ network's loaded Q is near 2, so S21 in the 2.4 GHz band is within about 0.4 dB 
 
 ## Pins
 
-| pin | block | direction | function |
-|---|---|---|---|
-| RFIN | numtune_lna | in | RF input, from the 50 ohm source through Lg on the board |
-| RFOUT | numtune_lna | out | RF output into the mixer buffer's 50 ohm input, returned to VSS |
-| VDD | numtune_lna | supply | 1.62 to 1.98 V |
-| VSS | numtune_lna | ground | through several down-bonds; the benches use 0.1 nH and 0.05 ohm |
-| IREF | numtune_lna | in | 100 uA reference current, flat with temperature, sunk by the macro |
-| B0..B3 | numtune_lna | in | bias code, CMOS levels from VDD (numtune_trim's bias_code) |
-| C0..C3 | numtune_lna | in | cap code, CMOS levels from VDD (numtune_trim's cap_code) |
-| clk | numtune_trim | in | serial clock of the tester, 50 MHz at most |
-| rst_n | numtune_trim | in | asynchronous reset, active low: bias code 8, cap codes 3 (2.6 GHz) and 7 (2.44 GHz) |
-| sdi | numtune_trim | in | serial data in |
-| load | numtune_trim | in | copies the shift register into the codes on a rising clk edge |
-| band | numtune_trim | in | 0 for the 2.6 GHz band, 1 for the 2.4 GHz band; static, outside clk timing |
-| sdo | numtune_trim | out | serial data out, the shift register's oldest bit |
-| bias_code[3:0], cap_code[3:0] | numtune_trim | out | the held bias code and the selected band's cap code, to B0..B3 and C0..C3 |
+The macro, numtune_macro, is 381.0 x 205.5 um. Its LEF (build/layout/numtune_macro.lef, written by
+`make layout`) obstructs the whole area but the pins. Positions are in um from the macro's lower
+left corner, and every pin reaches the macro's edge.
+
+| pin | block | metal, place | direction | function |
+|---|---|---|---|---|
+| RFIN | numtune_macro | met5, left edge, x 0 to 4, y 185 to 195 | in | RF input, from the 50 ohm source through Lg on the board |
+| RFOUT | numtune_macro | met5, right edge, x 377 to 381, y 194.5 to 198.5 | out | RF output into the mixer buffer's 50 ohm input, returned to VSS |
+| SRC | numtune_macro | met5, top edge, x 85 to 101 | analog | M1's source, to Ls (1.5 nH on chip, to VSS) |
+| DRN | numtune_macro | met5, top edge, x 153 to 161 | analog | the cascode's drain, to Ld (5.2 nH on chip, from VDDRF) |
+| VDDRF | numtune_macro | met5, top edge, x 170 to 178 | analog | the drain feed's supply, to the far end of Ld |
+| VDD | numtune_macro | met5, right edge, x 377 to 381, y 8 to 140 | supply | 1.62 to 1.98 V |
+| VSS | numtune_macro | met5, bottom strap y 0 to 6 over the whole width, and top edge x 104 to 112 | ground | through several down-bonds; the benches use 0.1 nH and 0.05 ohm |
+| IREF | numtune_macro | met2, bottom edge, x 244.1 to 244.5 | in | 100 uA reference current, flat with temperature, sunk by the macro |
+| B0..B3 | numtune_macro | met2, bottom edge, 0.26 um wide, centred at x 76.8, 76.3, 75.8 and 75.3 | in | bias code, CMOS levels from VDD (numtune_trim's bias_code) |
+| C0..C3 | numtune_macro | met3, bottom edge, 0.4 um wide, centred at x 4.23, 9.255, 17.555 and 34.155 | in | cap code, CMOS levels from VDD (numtune_trim's cap_code) |
+| clk | numtune_trim | | in | serial clock of the tester, 50 MHz at most |
+| rst_n | numtune_trim | | in | asynchronous reset, active low: bias code 8, cap codes 3 (2.6 GHz) and 7 (2.44 GHz) |
+| sdi | numtune_trim | | in | serial data in |
+| load | numtune_trim | | in | copies the shift register into the codes on a rising clk edge |
+| band | numtune_trim | | in | 0 for the 2.6 GHz band, 1 for the 2.4 GHz band; static, outside clk timing |
+| sdo | numtune_trim | | out | serial data out, the shift register's oldest bit |
+| bias_code[3:0], cap_code[3:0] | numtune_trim | | out | the held bias code and the selected band's cap code, to B0..B3 and C0..C3 |
 
 ## Operating conditions
 
@@ -80,7 +91,7 @@ codes:
 
 | input | accepted |
 |---|---|
-| supply_ma | supply current at the reset codes, 50% to 200% of the trim target (5.60 mA) |
+| supply_ma | supply current at the reset codes, 50% to 200% of the trim target (5.57 mA) |
 | s11 | exactly the three frequencies, each as re and im or as dB and degrees, abs(S11) at most 1 |
 | die | a label, printed back |
 
@@ -203,22 +214,21 @@ value.
 
 ## Layout
 
+![numtune_macro](numtune_macro_layout.png)
+
+numtune_macro, 381.0 x 205.5 um. Cdc sits at the top left beside RFIN, with the bank under its gate
+end and the core to its right, turned over so that its source faces the top edge. RB stands beside
+the core's gate, and the route from the bias block carries REP. The drain joins Rq, Co and DRN on
+metal 5, and the supply decoupling and the drain bypass fill the right-hand side. The coils are not
+drawn: Ls and Ld are on-chip coil models joined at SRC, DRN and VDDRF (spice/numtune_lna.spice and
+spice/coils.spice), and Lg is on the board.
+
 | lna_core, 77.5 x 30.4 um | lna_bias, 170.1 x 141.1 um | lna_capbank, 64.1 x 120.7 um |
 |---|---|---|
 | ![lna_core](lna_core_layout.png) | ![lna_bias](lna_bias_layout.png) | ![lna_capbank](lna_capbank_layout.png) |
 
-The coils (Lg on the board, Ls and Ld on chip), Cdc, Co, Rq, the drain feed and the supply
-decoupling are not drawn. They are SPICE in spice/numtune_lna.spice and spice/coils.spice, with
-estimated routes between the three drawn blocks.
-
 ## Open items
 
-These stand in signoff/pending with their figures. The bias mirror's lvt PMOS input cascode has
--12.5 mV of headroom at ff, 125 C and 1.62 V on the schematic, a crossing of the ranges and not
-one of the four corners, where its margin is 112 mV or more. Three recorded attempts found no
-sizing that holds both, and the amplifier still gives 10.45 dB of gain there. Two crossings of
-passives against transistors (doc/crossings.md, run with Lg at 8.5 nH and the 3-bit bank) miss
-the same 100 mV headroom aim: 80.7 mV at ss with low R and C, 125 C and 1.62 V, and -46.2 mV at ff
-with high R and C, 125 C and 1.98 V. The macro is not yet drawn as one cell, so it has no GDS or
-LEF of its own; its passives and the routes between the three leaf cells are SPICE with estimated
-plates and wires.
+None stands in signoff/pending. The bias mirror's headroom, which missed at ff, 125 C and 1.62 V
+and at two crossings of passives against transistors, is met since its cascode gate is fed from a
+flat current, and the macro is drawn with its LEF.

@@ -335,3 +335,28 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   bias_step_overshoot of signoff/lna_bias.toml.
 - Runs: a transient of the schematic cell with the core's replica as load, outside sign-off, then
   `signoff run signoff/lna_bias.toml` (bench bias_op, extracted).
+
+## Planted coil fault refused by the trim procedure
+
+- Symptom: with the degeneration coil given the drain coil's value on a patched copy, the model
+  bench exited with "the typical model follows the measurement no closer than 0.287 rms (limit
+  0.25)" and gave no figure, which the faults check takes as no catch.
+- Cause: 5.2 nH in the source moved the die's S11 so far from the typical model that the
+  procedure refused the tester's data, as it must for a suspect die.
+- Fix: the fault is the other way round, the drain coil given the degeneration coil's value. The
+  input barely moves, the die trims to codes 8, 3 and 7, and model_s21 misses by 14.2 dB.
+- Runs: `signoff sim signoff/numtune.toml model --corner tt` on both patched copies.
+
+## Output network sized with the drawn Co counted twice
+
+- Symptom: `make match` on the extracted macro gave a lossy-passive optimum of Ld 4.83 nH and Co
+  602 fF, where it had given 5.26 nH and 575 fF on the estimated routes.
+- Cause: Co is drawn inside the macro, so the two-port up to the drain carries Co with RFOUT open,
+  and with it Co's bottom plate (29 fF) at the drain, which the sizing then counts again. The
+  drain's own extracted wiring adds about 14 fF more than its estimate.
+- Fix: Ld stays 5.2 nH. The model on the extracted macro gives 11.69, 11.90, 12.06, 12.16, 12.22
+  and 12.25 dB of S21 at 2.6 GHz at tt for Ld of 4.6 to 5.6 nH in steps of 0.2 nH, with the S21
+  peak at 2.60 GHz up to 5.0 nH, 2.55 GHz at 5.2 nH and 2.50 GHz beyond. 5.2 nH keeps the peak
+  well inside its 2.5 to 2.7 GHz row.
+- Run: `python3 -m numtune.match`, then the model's typical blocks on the extracted cells at each
+  Ld, outside sign-off.
