@@ -226,30 +226,31 @@ temperature (`make records`).
 
 ### Gain budget
 
-The model (`make records`, doc/model_records.md, on the working tree of commit 6638539) takes
-the two-port from RFIN to the drain, with the drain feed and Rq in place, whose output `make match`
-sizes. At tt, bias code 8 and cap code 0 its maximum available gain is 16.37 dB (`make match`
-gives 16.39 dB on the transistors), and the typical die's S21 at 2.6 GHz is 12.00 dB in the
-model. Lg, Ld and Co lie outside that two-port, so each one's share is what making it lossless in
-the model's cascade adds to S21, and what they leave is mismatch at the two ports.
+The model (`make records`, doc/model_records.md, on commit 1eb3452, whose circuits are those of
+ca4e724) takes the two-port from RFIN to the drain, with the drain feed and Rq in place, whose
+output `make match` sizes. At tt, bias code 8 and cap code 0 its maximum available gain is
+16.42 dB (`make match` gives 16.15 dB on the transistors, where Co hangs on the drain with RFOUT
+open), and the model's own typical die, which it trims to codes 8, 2 and 6, has 12.22 dB of S21 at
+2.6 GHz. Lg and Ld lie outside that two-port, so each one's share is what making it lossless in
+the model's cascade adds to S21, and what they leave is mismatch at the two ports. Co is the kit's
+MIM, whose model carries no loss.
 
 | step, at 2.6 GHz and tt | gain (dB) |
 |---|---|
-| maximum available gain of the two-port to the drain, cap code 0 | 16.37 |
+| maximum available gain of the two-port to the drain, cap code 0 | 16.42 |
 | Lg, board coil at Q 30 | -0.50 |
-| Ld with Rq, drain coil at Q 6 | -2.39 |
-| Co, series resistance | -0.04 |
-| mismatch at the two ports | -1.44 |
-| S21, codes 8 and 3 | 12.00 |
+| Ld with Rq, drain coil at Q 6 | -2.36 |
+| mismatch at the two ports | -1.33 |
+| S21, codes 8 and 2 | 12.22 |
 
-Ls, Rq and the pad sit inside the two-port and lower its maximum available gain itself. Made
-lossless one at a time in the model, Ls would add 0.09 dB to it and 0.25 dB to S21, and the pad's
-ESD conductance adds nothing measurable. Opening Rq would add 2.66 dB to S21 but drops K to 0.74,
-which is why Rq is there.
+Ls, Rq, the bank and the pad sit inside the two-port and lower its maximum available gain itself.
+Made lossless one at a time in the model, Ls would add 0.08 dB to it and 0.24 dB to S21, the
+bank's conductance 0.44 and 0.39 dB, and the pad's ESD conductance adds nothing measurable.
+Opening Rq would add 2.59 dB to S21 but drops K to 0.74, which is why Rq is there.
 
 ![S21, S11 and NF at the four corners](doc/corners.png)
 
-The plots come from `make plots` (numtune/plots.py), on the extracted cells, with each corner's
+The plots come from `make plots` (numtune/plots.py) on commit 1eb3452, on the extracted macro, with each corner's
 die trimmed at 27 C and 1.8 V by the production procedure; the dashed curves are the 2.4 GHz
 band. The datasheet has the others.
 

@@ -126,76 +126,80 @@ the RTL, and the benches read them from there.
 A band change switches several bank units at once. Each unit that turns on pulls its plate from
 VDD to VSS and steps the gate through the MIM, which recovers through RB. The bandchange bench
 switches the typical die's codes (3 and 7) with real edges through 1 kohm and measures the core
-current back within 1% of its final value in 0.57 to 0.89 us over the four corners (6 us
-allowed, as at power-up), with a largest gate step of 60 to 76 mV.
+current back within 1% of its final value in 0.59 to 0.91 us over the four corners (6 us
+allowed, as at power-up), with a largest gate step of 62 to 80 mV (`signoff run
+signoff/numtune.toml` on commit ca4e724).
 
 The register is synthesised and routed by flow/trimflow.sh through the kit's stock OpenROAD flow
 on sky130hd, with a 20 ns clock, inputs that change 8 to 12 ns after the rising edge and sdo
 wanted 10 ns before the next one; band is a mode pin and lies outside clk timing. After routing
 it has no violation, and its worst slack with a 5% derate is 6.27 ns for setup (slow corner, ss
 100 C 1.60 V) and 0.180 ns for hold (fast corner, ff -40 C 1.95 V), from `signoff sim
-signoff/numtune.toml trimflow --corner tt` on commit 6638539.
+signoff/numtune.toml trimflow --corner tt` on commit 6638539, and the same figures from `signoff
+run signoff/numtune.toml` on commit ca4e724.
 
 ## Performance
 
-Figures from `signoff sim signoff/numtune.toml BENCH --corner CORNER` on commit 6638539, the three
-leaf blocks extracted from their layouts. Each corner's die is trimmed at 27 C and 1.8 V by the
-production procedure and measured at the corner's supply and temperature in both bands with its
-three codes held. The mismatch column is the worst of eight samples at tt at each of the four ends
-of the supply and temperature ranges (`--samples 8`).
+Figures from one `signoff run signoff/numtune.toml` on commit ca4e724, the whole macro extracted
+from its layout. Each corner's die is trimmed at 27 C and 1.8 V by the production procedure and
+measured at the corner's supply and temperature in both bands with its three codes held. The
+mismatch column is the worst of eight samples at tt at each of the four ends of the supply and
+temperature ranges.
 
 | quantity | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
 | corner: process, supply, temperature | | tt, 1.8 V, 27 C | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | ss, 1.62 V, -40 C | tt, both ends | |
-| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 4, 8 | 8, 2, 6 | | extracted |
-| S21 at 2.6 GHz | 8 dB min | 12.02 | 10.69 | 12.71 | 13.09 | 10.66 | extracted |
-| S21 at 2.44 GHz | 8 dB min | 11.67 | 10.24 | 12.21 | 12.91 | 10.21 | extracted |
-| S21 spread over the corners, 2.6 and 2.44 GHz | 4 dB max | 2.39, 2.67 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed | -10 dB max | -19.02 | -19.87 | -15.91 | -18.53 | -17.71 | extracted |
-| S11 at 2.6 GHz at the reset codes | printed | -19.02 | -18.99 | -15.21 | -18.51 | | extracted |
-| S11 at 2.44 GHz, trimmed | -10 dB max | -14.04 | -15.77 | -11.53 | -14.23 | -13.10 | extracted |
-| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -12.89 | -14.82 | -10.43 | -13.30 | -12.02 | extracted |
-| noise figure at 2.6 GHz, 50 ohm source at 290 K | 6 dB max | 1.67 | 2.67 | 1.06 | 1.23 | 2.54 | extracted |
-| noise figure at 2.44 GHz | 6 dB max | 1.65 | 2.81 | 0.99 | 1.24 | 2.57 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.87 | 4.13 | 3.59 | 3.24 | 3.36 | extracted |
-| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.64 | 1.81 | 3.46 | | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9979 | 0.9976 | 0.9980 | 0.9977 | 0.9980 | extracted |
-| supply power at 1.8 V, trimmed | 16 mW max | 10.09 | | | | | extracted |
-| S11 minimum over the cap codes | 2.45 to 2.75 GHz covered | 2.3175 to 2.7675 | | | | | extracted |
-| IIP3, two tones at 2.58 and 2.62 GHz | -10 dBm min (stretch) | -0.83 | | | | | extracted |
-| transient gain at the reset codes | 8 dB min | 12.11 | 10.64 | 12.85 | 13.10 | | extracted |
-| gate settling after power-up | 6 us max | 2.37 | 2.85 | 2.01 | 2.70 | | extracted |
-| core current settled after a band change | 6 us max | 0.72 | 0.88 | 0.57 | 0.89 | | extracted |
-| model S21 against the transistors, 2.6 and 2.44 GHz | 0.5 dB max | 0.014, 0.031 | 0.005, 0.012 | 0.026, 0.041 | 0.001, 0.023 | | model and extracted |
+| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 3, 7 | 8, 2, 6 | | extracted |
+| S21 at 2.6 GHz | 8 dB min | 12.15 | 10.76 | 12.96 | 13.12 | 10.75 | extracted |
+| S21 at 2.44 GHz | 8 dB min | 11.91 | 10.37 | 12.62 | 13.02 | 10.37 | extracted |
+| S21 spread over the corners, 2.6 and 2.44 GHz | 4 dB max | 2.36, 2.65 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -19.60 | -20.05 | -16.53 | -19.13 | -18.11 | extracted |
+| S11 at 2.6 GHz at the reset codes | printed | -19.60 | -18.45 | -16.40 | -18.31 | | extracted |
+| S11 at 2.44 GHz, trimmed | -10 dB max | -14.38 | -15.73 | -12.01 | -14.29 | -13.53 | extracted |
+| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -13.40 | -15.10 | -10.82 | -13.60 | -12.58 | extracted |
+| noise figure at 2.6 GHz, 50 ohm source at 290 K | 6 dB max | 1.65 | 2.65 | 1.03 | 1.22 | 2.52 | extracted |
+| noise figure at 2.44 GHz | 6 dB max | 1.63 | 2.79 | 0.97 | 1.23 | 2.56 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.53 | 3.74 | 3.28 | 2.86 | 3.00 | extracted |
+| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.29 | 1.82 | 3.45 | | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9979 | 0.9976 | 0.9979 | extracted |
+| supply power at 1.8 V, trimmed | 16 mW max | 10.04 | | | | | extracted |
+| S11 minimum over the cap codes | 2.45 to 2.75 GHz covered | 2.2875 to 2.755 | | | | | extracted |
+| IIP3, two tones at 2.58 and 2.62 GHz | -10 dBm min (stretch) | -0.52 | | | | | extracted |
+| transient gain at the reset codes | 8 dB min | 12.23 | 10.70 | 13.10 | 13.12 | | extracted |
+| gate settling after power-up | 6 us max | 2.46 | 2.96 | 2.07 | 2.81 | | extracted |
+| core current settled after a band change | 6 us max | 0.74 | 0.90 | 0.59 | 0.91 | | extracted |
+| model S21 against the transistors, 2.6 and 2.44 GHz | 0.5 dB max | 0.016, 0.001 | 0.015, 0.009 | 0.016, 0.007 | 0.041, 0.010 | | model and extracted |
 
-Over supply and temperature at the typical process, with the codes that the typical die gets at
-27 C and 1.8 V (8, 3 and 7), the model (doc/model_records.md, `make records`) gives S21 from 10.69
-(125 C, 1.62 V) to 13.03 dB (-40 C, 1.98 V) and S11 from -17.25 to -19.95 dB at 2.6 GHz, and
-S21 from 10.23 to 12.72 dB with the worst S11 over the 2.4 GHz band from -11.78 to -13.85 dB. The
-supply current moves 5.57 to 5.67 mA over that range at code 8.
+Over supply and temperature at the typical process, with the codes that the model's own typical
+die gets at 27 C and 1.8 V (8, 2 and 6; the transistors' typical die trims to 8, 3 and 7), the
+model (doc/model_records.md, `make records`) gives S21 from 10.93 (125 C, 1.62 V) to 13.22 dB
+(-40 C, 1.98 V) and S11 from -17.46 to -19.85 dB at 2.6 GHz, and S21 from 10.56 to 13.04 dB with
+the worst S11 over the 2.4 GHz band from -11.93 to -13.84 dB. The supply current moves 5.53 to
+5.64 mA over that range at code 8.
 
 ### Gain budget
 
-The model (`make records`, doc/model_records.md, on the working tree of commit 6638539) takes
-the two-port from RFIN to the drain, with the drain feed and Rq in place, whose output `make match`
-sizes. At tt, bias code 8 and cap code 0 its maximum available gain is 16.37 dB (`make match`
-gives 16.39 dB on the transistors), and the typical die's S21 at 2.6 GHz is 12.00 dB in the
-model. Lg, Ld and Co lie outside that two-port, so each one's share is what making it lossless in
-the model's cascade adds to S21, and what they leave is mismatch at the two ports.
+The model (`make records`, doc/model_records.md, on commit 1eb3452, whose circuits are those of
+ca4e724) takes the two-port from RFIN to the drain, with the drain feed and Rq in place, whose
+output `make match` sizes. At tt, bias code 8 and cap code 0 its maximum available gain is
+16.42 dB (`make match` gives 16.15 dB on the transistors, where Co hangs on the drain with RFOUT
+open), and the model's own typical die, which it trims to codes 8, 2 and 6, has 12.22 dB of S21 at
+2.6 GHz. Lg and Ld lie outside that two-port, so each one's share is what making it lossless in
+the model's cascade adds to S21, and what they leave is mismatch at the two ports. Co is the kit's
+MIM, whose model carries no loss.
 
 | step, at 2.6 GHz and tt | gain (dB) |
 |---|---|
-| maximum available gain of the two-port to the drain, cap code 0 | 16.37 |
+| maximum available gain of the two-port to the drain, cap code 0 | 16.42 |
 | Lg, board coil at Q 30 | -0.50 |
-| Ld with Rq, drain coil at Q 6 | -2.39 |
-| Co, series resistance | -0.04 |
-| mismatch at the two ports | -1.44 |
-| S21, codes 8 and 3 | 12.00 |
+| Ld with Rq, drain coil at Q 6 | -2.36 |
+| mismatch at the two ports | -1.33 |
+| S21, codes 8 and 2 | 12.22 |
 
-Ls, Rq and the pad sit inside the two-port and lower its maximum available gain itself. Made
-lossless one at a time in the model, Ls would add 0.09 dB to it and 0.25 dB to S21, and the pad's
-ESD conductance adds nothing measurable. Opening Rq would add 2.66 dB to S21 but drops K to 0.74,
-which is why Rq is there.
+Ls, Rq, the bank and the pad sit inside the two-port and lower its maximum available gain itself.
+Made lossless one at a time in the model, Ls would add 0.08 dB to it and 0.24 dB to S21, the
+bank's conductance 0.44 and 0.39 dB, and the pad's ESD conductance adds nothing measurable.
+Opening Rq would add 2.59 dB to S21 but drops K to 0.74, which is why Rq is there.
 
 ## Curves
 
@@ -207,7 +211,7 @@ which is why Rq is there.
 
 ![S11 and S21 at each cap code at tt](s_parameters.png)
 
-All four come from `make plots` on the extracted cells. The corner curves use the codes that the
+All four come from `make plots` on commit 1eb3452 (circuits of ca4e724), on the extracted macro. The corner curves use the codes that the
 production procedure gives each corner's die at 27 C and 1.8 V, solid in the 2.6 GHz band and
 dashed in the 2.4 GHz band. The S11-minimum and supply plots hold the other code at its reset
 value.
