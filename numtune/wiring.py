@@ -18,7 +18,6 @@ OTHER = "*"
 # parent's net, so a small shortfall on one pair is no error
 LEEWAY = 2e-15
 
-
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -127,17 +126,6 @@ def wiring(netlist):
     shunt = {net: max(total.get(tuple(sorted((net, OTHER))), 0.0), 0.0) for net in NETS}
     coupling = {(a, b): max(farad, 0.0) for (a, b), farad in total.items() if a != b and OTHER not in (a, b)}
     return shunt, coupling
-
-
-def routes(netlist):
-    """{net: farad}: each net's shunt wiring with its coupling to the other nets of NETS added, as
-    if those were grounded."""
-    shunt, coupling = wiring(netlist)
-    found = dict(shunt)
-    for (a, b), farad in coupling.items():
-        found[a] += farad
-        found[b] += farad
-    return found
 
 
 def main(netlist):

@@ -42,7 +42,7 @@ def write(path, *parts):
 
 def test_the_wiring_is_the_macro_less_its_cells(tmp_path):
     netlist = write(tmp_path / "cells.spice", CORE, BIAS, BANK, flat(G=5.5, SRC=2, REP=1.25, RFIN=20, RFOUT=7))
-    found = wiring.routes(netlist)
+    found = wiring.wiring(netlist)[0]
     assert found["G"] == pytest.approx(5.5e-15)
     assert found["SRC"] == pytest.approx(2e-15)
     assert found["DRN"] == pytest.approx(0, abs=1e-21)
@@ -55,12 +55,12 @@ def test_included_files_are_read(tmp_path):
     write(tmp_path / "core.spice", CORE)
     write(tmp_path / "macro.spice", BIAS, BANK, flat(G=3))
     netlist = write(tmp_path / "cells.spice", f".include {tmp_path / 'core.spice'}", ".include macro.spice")
-    assert wiring.routes(netlist)["G"] == pytest.approx(3e-15)
+    assert wiring.wiring(netlist)[0]["G"] == pytest.approx(3e-15)
 
 
 def test_a_list_of_netlists_is_read_as_one(tmp_path):
     paths = [write(tmp_path / "core.spice", CORE), write(tmp_path / "rest.spice", BIAS, BANK, flat(DRN=4))]
-    assert wiring.routes(paths)["DRN"] == pytest.approx(4e-15)
+    assert wiring.wiring(paths)[0]["DRN"] == pytest.approx(4e-15)
 
 
 def test_values_with_units_and_exponents():
@@ -76,23 +76,23 @@ def test_the_schematic_of_the_macro_is_refused(tmp_path):
     schematic = (spice.ROOT / "spice" / "numtune_macro.spice").read_text()
     netlist = write(tmp_path / "cells.spice", CORE, BIAS, BANK, schematic)
     with pytest.raises(spice.SimulationError, match="carries no capacitance"):
-        wiring.routes(netlist)
+        wiring.wiring(netlist)
 
 
 def test_a_netlist_without_the_macro_is_refused(tmp_path):
     with pytest.raises(spice.SimulationError, match="holds no numtune_macro"):
-        wiring.routes(write(tmp_path / "cells.spice", CORE, BIAS, BANK))
+        wiring.wiring(write(tmp_path / "cells.spice", CORE, BIAS, BANK))
 
 
 def test_a_missing_cell_is_refused(tmp_path):
     with pytest.raises(spice.SimulationError, match="holds no lna_capbank"):
-        wiring.routes(write(tmp_path / "cells.spice", CORE, BIAS, flat()))
+        wiring.wiring(write(tmp_path / "cells.spice", CORE, BIAS, flat()))
 
 
 def test_a_missing_net_is_refused(tmp_path):
     text = flat().replace("Cw8 VDDRF VSS 0f\n", "")
     with pytest.raises(spice.SimulationError, match="no net VDDRF"):
-        wiring.routes(write(tmp_path / "cells.spice", CORE, BIAS, BANK, text))
+        wiring.wiring(write(tmp_path / "cells.spice", CORE, BIAS, BANK, text))
 
 
 def test_the_model_refuses_to_run_without_the_extraction(tmp_path):
