@@ -122,3 +122,11 @@ def test_the_model_places_each_coupling_in_its_deck(tmp_path):
     assert "Cwiring_g_rfin in_g in_rfin 1.3e-13" in passive.splitlines()
     assert "Cwiring_rep rep 0 3e-15" in stage.splitlines()
     assert "Cwiring_rfin in_rfin 0 3e-15" in passive.splitlines()
+
+
+def test_a_garbled_capacitor_line_is_refused(tmp_path):
+    text = flat().replace("Cw0 G SRC 2f", "Cw0 G SRC")
+    with pytest.raises(spice.SimulationError, match="capacitor line with no value"):
+        wiring.wiring(write(tmp_path / "cells.spice", CORE, BIAS, BANK, text))
+    with pytest.raises(spice.SimulationError, match="no netlist"):
+        wiring.wiring(tmp_path / "missing.spice")
