@@ -9,7 +9,8 @@ cap code drives the bank.
 
 The design starts from a simultaneous conjugate match computed from the amplifier's own
 S-parameters at 2.6 GHz, but only the output port gets that solution. The output network (Ld with
-Rq to the supply, Co in series) is the conjugate solution sized with the coil's loss at 2.6 GHz.
+Rq to the supply, Co in series) starts from the conjugate solution sized with the coil's loss at
+2.6 GHz, and Ld is set on the model of the extracted macro (spice/numtune_lna.spice gives both).
 At the input the solution wants a shunt capacitor on chip, and there is no room for it: on the
 extracted cells the wanted source impedance Z_G has a real part under 50 ohm, so every shunt
 capacitor at the gate moves the match away from it, and no sizing of the core within the kit
