@@ -335,7 +335,11 @@ signoff/numtune_dc.toml.
 `signoff/pending` lists every row that is not met, and `make check` prints it. It is empty: the
 bias mirror's headroom at ff, 125 C and 1.62 V and at the two crossings of passives against
 transistors is met since its cascode gate is fed from a flat current (doc/failures.md), and the
-macro is drawn. CROSSINGS_SENTENCE
+macro is drawn. The crossings of the ranges were run again on the drawn macro (`make crossings` on
+commit 5a1b519, doc/crossings.md), and no binding row or row of the project's own misses at any
+of them: the least K is 1.82 (ff_cold with a 0.4 nH lead), the worst S11 over the 2.4 GHz band
+-11.48 dB (ff_cold with a 0.2 nH lead), and the least headroom 119.3 mV (ss with low R and C,
+125 C, 1.62 V).
 
 Five planted faults are [[fault]] entries. In signoff/numtune.toml: two code pins exchanged on the
 macro's instance line in numtune_lna (caught by captrim_monotonic), the drain coil given the

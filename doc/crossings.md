@@ -5,16 +5,17 @@ and fast with fast. The cases below cross them: fast and hot at low supply, pass
 transistors at both ends of the temperature range, and a longer VSS lead at each of the four
 corners. Slow and cold at 1.62 V is the ss_cold corner itself, which CI runs.
 
-The design is the present one. Every whole-amplifier testbench (func, trimmed, captrim and
+Every whole-amplifier testbench (func, trimmed, captrim and
 powerup) places numtune_macro as drawn and simulates its flat extraction, with Lg at 9.4 nH and the
 4-bit bank. The bias mirror is the repaired one, whose cascode gate is fed from its own flat
 current through RXA and RXB. The cell testbenches (core_op, bias_op and capbank_ac) run each leaf
 cell's own extraction. Headroom is still judged on the schematic, because device probes do not
 survive extraction.
 
-The table comes from one run of `make crossings` on commit 5a1b519 of branch crossings, outside
-CI. It ran each block's shortest testbench once per case through benches/crossings.toml, which
-adds the passive crossings as corners to signoff/numtune.toml, and it wrote build/crossings.log.
+The table comes from one run of `make crossings` on commit 5a1b519, outside CI, whose circuits
+and benches are those of the commits after it. It ran each block's shortest testbench once per
+case through benches/crossings.toml, which adds the passive crossings as corners to
+signoff/numtune.toml, and it wrote build/crossings.log.
 All 56 runs finished and printed their figures. The table was written by reading each record of
 that log, and figures not named here are in the log. Neither `make check` nor the sign-off run of
 signoff/numtune.toml was run with it, and the bandchange, iip3 and model testbenches are not part
