@@ -207,12 +207,14 @@ cell's own configurations:
 | smallest device margin, codes 0, 8 and 15 | 100 mV min | 166.7 | 124.7 | 144.0 | 167.2 | schematic |
 | smallest device margin at ff, 125 C, 1.62 V | 100 mV min | | | 129.5 | | schematic |
 | smallest device margin at ss, low R and C, 125 C, 1.62 V, and at ff, high R and C, 125 C, 1.98 V | 100 mV min | | | 119.3, 124.1 | | schematic |
-| trim switch overdrive | 100 mV min | | | 929.7 at ff, 125 C, 1.62 V | | schematic |
+| trim switch overdrive | 100 mV min | 1029 | 905 | 1173 | 781 | schematic |
+| trim switch overdrive at ff, 125 C, 1.62 V | 100 mV min | | | 929.7 | | schematic |
 
 The macro's rows come from `signoff run signoff/numtune_macro.toml` and the bias cell's from
 `signoff run signoff/lna_bias.toml`, and the headroom rows from `signoff sim
 signoff/numtune_dc.toml headroom` at each of its corners, on the bias block as merged (commit
-6667187, whose bias cell is that of ca4e724). In the trimmed runs the procedure's codes and the
+6667187, whose bias cell is that of ca4e724). A clean CI run on commit 92bf4f9 gave every one of
+these figures again, and all 470 values of numtune's table equal those of the run on ca4e724. In the trimmed runs the procedure's codes and the
 direct search's agree in the 2.6 GHz band at every corner and differ by one code in the 2.4 GHz
 band at all four: the search takes one code less at tt, ss_hot and ss_cold and one more at
 ff_cold. The trimmed bench prints both, and every row judges the procedure's codes.
