@@ -2,10 +2,10 @@
 budget of both bands at the four corners.
 
 The two-port runs from RFIN, with the pad, ESD diodes, the macro as extracted (Cdc, RB, the bank,
-its wiring) and the package in place, to the drain, with Rq and the drain feed in place. Co is drawn in the macro, so it hangs on the drain
-with RFOUT open, and the two-port carries Co's bottom plate (about 29 fF through 588 fF) at the
-drain, which the output network sized here counts once more. A bias tee of
-the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out. The band budget runs the
+its wiring) and the package in place, to the drain, with Rq and the drain feed in place. Co is
+drawn in the macro, so it hangs on the drain with RFOUT open, and the two-port carries Co's bottom
+plate (about 29 fF through 588 fF) at the drain, which the output network sized here counts once
+more. A bias tee of the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out. The band budget runs the
 whole amplifier with Lg, as the captrim bench does, at every cap code.
 """
 

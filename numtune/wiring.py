@@ -78,7 +78,8 @@ def pair_capacitance(lines, rename=None):
 
 
 def children(schematic_text):
-    """[(cell, {cell port: macro net})] for each leaf cell that the macro's schematic places."""
+    """[(cell, [macro net of each of the cell's ports, in their order])] for each leaf cell that the
+    macro's schematic places."""
     blocks = subcircuits(schematic_text)
     if MACRO not in blocks:
         raise spice.SimulationError(f"{SCHEMATIC} has no subcircuit {MACRO}")
