@@ -8,6 +8,9 @@ SUPPLY_TARGET = 5.57e-3
 BAND_CENTRES = (2.6e9, 2.44e9)
 BAND_EDGES = ((2.6e9, 2.6e9), (2.400e9, 2.4835e9))
 
+# Channels at which each band's S11 is judged, evenly spaced from edge to edge
+BAND_CHANNELS = (1, 11)
+
 # Reset codes of the trim register: the bias code and the centre cap code of each band. The
 # tester measures at the bias code and band 0's cap code.
 RESET_BIAS = 8

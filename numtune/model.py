@@ -9,7 +9,7 @@ import numpy as np
 import skrf
 
 from numtune import spice, twoport, wiring
-from numtune.design import BAND_CENTRES, RESET_CODES
+from numtune.design import BAND_CENTRES, BAND_CHANNELS, BAND_EDGES, RESET_CODES
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -22,7 +22,7 @@ TESTER_FREQUENCIES = (2.45e9, 2.6e9, 2.75e9)
 # which falls between them.
 SWEEP = (25, 2.0e9, 3.2e9)
 TESTER_SWEEP = (3, 2.45e9, 2.75e9)
-TRIM_SWEEP = ((1, BAND_CENTRES[1], BAND_CENTRES[1]), TESTER_SWEEP)
+TRIM_SWEEP = ((BAND_CHANNELS[1], *BAND_EDGES[1]), (1, BAND_CENTRES[1], BAND_CENTRES[1]), TESTER_SWEEP)
 BIAS_CODES = range(16)
 CAP_CODES = range(16)
 

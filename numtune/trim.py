@@ -33,7 +33,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from numtune.design import BAND_CENTRES, RESET_CODES, SUPPLY_TARGET
+from numtune.design import BAND_CENTRES, BAND_CHANNELS, BAND_EDGES, RESET_CODES, SUPPLY_TARGET
 
 FREQUENCIES = (2.45e9, 2.60e9, 2.75e9)
 BIAS_CODES = range(16)
@@ -64,14 +64,16 @@ class Measurement:
 
 @dataclass(frozen=True)
 class Trim:
-    """The codes of one die. cap_codes, s11 (predicted at the band's centre) and cap_clamped
-    hold one entry per band, band 0 first."""
+    """The codes of one die. cap_codes, s11 (predicted at the band's centre), worst (the highest
+    predicted abs(S11) over the band's channels) and cap_clamped hold one entry per band, band 0
+    first."""
     bias_code: int
     cap_codes: tuple
     offset: float
     misfit: float
     supply: float
     s11: tuple
+    worst: tuple
     bias_clamped: bool
     cap_clamped: tuple
     notes: tuple
@@ -257,22 +259,33 @@ def fit_offset(s11, model):
     return float(found.x) * 1e-15, rms
 
 
-def choose_cap(offset, bias_code, model, centre):
-    """(cap code, predicted S11 at centre, clamped): the code with the lowest abs(S11) at centre.
+def channels(band):
+    """The frequencies at which a band's S11 is judged; band 0 has its centre only."""
+    return np.linspace(*BAND_EDGES[band], BAND_CHANNELS[band])
 
-    A code counts as clamped when one more code past the end would have given a lower abs(S11).
+
+def worst_s11(model, band, bias_code, cap_code, offset):
+    """The highest predicted abs(S11) over the band's channels."""
+    return float(np.max(abs(model_s11(model, channels(band), bias_code, cap_code, offset))))
+
+
+def choose_cap(offset, bias_code, model, band):
+    """(cap code, predicted S11 at the band's centre, worst abs(S11) over its channels, clamped):
+    the code with the lowest worst abs(S11) over the band's channels.
+
+    A code counts as clamped when one more code past the end would have given a lower worst abs(S11).
     """
-    values = [complex(model_s11(model, centre, bias_code, code, offset).ravel()[0]) for code in CAP_CODES]
-    code = int(np.argmin([abs(value) for value in values]))
+    worst = [worst_s11(model, band, bias_code, code, offset) for code in CAP_CODES]
+    code = int(np.argmin(worst))
     clamped = False
     if code in (CAP_CODES[0], CAP_CODES[-1]):
         # A code past the end is stood in for by one more bank step of offset, because the bank
         # and the offset are both shunt capacitance at the gate.
         inward = code + 1 if code == CAP_CODES[0] else code - 1
         step = model.bank_capacitance(code) - model.bank_capacitance(inward)
-        outward = complex(model_s11(model, centre, bias_code, code, offset + step).ravel()[0])
-        clamped = bool(abs(outward) < abs(values[code]))
-    return code, values[code], clamped
+        clamped = worst_s11(model, band, bias_code, code, offset + step) < worst[code]
+    centre = complex(model_s11(model, BAND_CENTRES[band], bias_code, code, offset).ravel()[0])
+    return code, centre, worst[code], bool(clamped)
 
 
 def band_name(band):
@@ -282,14 +295,15 @@ def band_name(band):
 def trim(measurement, model):
     """The codes of one die, from its Measurement (or tester mapping) and the typical model.
 
-    One capacitance offset, fitted at the reset codes in band 0, gives the cap code of every band.
+    One capacitance offset, fitted at the reset codes in band 0, gives the cap code of every band,
+    each chosen over that band's channels.
     """
     if not isinstance(measurement, Measurement):
         measurement = read(measurement)
 
     bias, supply, bias_clamped = choose_bias(measurement.supply, model)
     offset, misfit = fit_offset(measurement.s11, model)
-    caps, s11, cap_clamped = zip(*(choose_cap(offset, bias, model, centre) for centre in BAND_CENTRES))
+    caps, s11, worst, cap_clamped = zip(*(choose_cap(offset, bias, model, band) for band in range(len(BAND_CENTRES))))
 
     notes = []
     if bias_clamped:
@@ -301,16 +315,21 @@ def trim(measurement, model):
             notes.append(f"{band_name(band)} cap code clamped at {cap}: the die needs {side} bank capacitance "
                          f"than the code range gives")
     return Trim(bias_code=bias, cap_codes=tuple(caps), offset=offset, misfit=misfit, supply=supply, s11=tuple(s11),
-                bias_clamped=bias_clamped, cap_clamped=tuple(cap_clamped), notes=tuple(notes))
+                worst=tuple(worst), bias_clamped=bias_clamped, cap_clamped=tuple(cap_clamped), notes=tuple(notes))
 
 
 def report(result, measurement):
     lines = [f"die {measurement.die}"] if measurement.die else []
     lines.append(f"bias code {result.bias_code} (predicted supply {result.supply * 1e3:.3f} mA, "
                  f"measured {measurement.supply * 1e3:.3f} mA at code {RESET_CODES[0]})")
-    for band, (code, s11) in enumerate(zip(result.cap_codes, result.s11)):
-        lines.append(f"{band_name(band)} cap code {code} (predicted S11 {20 * math.log10(abs(s11)):.2f} dB, "
-                     f"{math.degrees(np.angle(s11)):.1f} degrees)")
+    for band, (code, s11, worst) in enumerate(zip(result.cap_codes, result.s11, result.worst)):
+        line = (f"{band_name(band)} cap code {code} (predicted S11 {20 * math.log10(abs(s11)):.2f} dB, "
+                f"{math.degrees(np.angle(s11)):.1f} degrees")
+        if BAND_CHANNELS[band] > 1:
+            low, high = BAND_EDGES[band]
+            line += (f", worst {20 * math.log10(worst):.2f} dB over {BAND_CHANNELS[band]} channels from "
+                     f"{low / 1e9:.3f} to {high / 1e9:.4f} GHz")
+        lines.append(line + ")")
     lines.append(f"capacitance offset {result.offset * 1e15:+.2f} fF (rms S11 misfit {result.misfit:.4f})")
     lines += [f"note: {note}" for note in result.notes]
     return "\n".join(lines)

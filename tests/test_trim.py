@@ -9,8 +9,8 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq, minimize_scalar
 
-from numtune import trim
-from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_BIAS, RESET_CAPS, RESET_CODES, SUPPLY_TARGET
+from numtune import model, trim
+from numtune.design import BAND_CENTRES, BAND_CHANNELS, BAND_EDGES, RESET_BIAS, RESET_CAPS, RESET_CODES, SUPPLY_TARGET
 
 CASES = Path(__file__).parent / "cases"
 RESET_CAP = RESET_CODES[1]
@@ -85,15 +85,30 @@ def nearest_minimum_code(bias_code, offset, model=TYPICAL, band=0):
                           for code in range(16)]))
 
 
+def channels(band):
+    return np.linspace(*BAND_EDGES[band], BAND_CHANNELS[band])
+
+
+def worst(model, bias_code, code, offset, band):
+    return float(np.max(abs(model.s11(channels(band), bias_code, code, offset))))
+
+
 def lowest_code(model, bias_code, offset, band=0):
+    """The code of lowest worst S11 over the band's channels; band 0 has only its centre."""
+    return int(np.argmin([worst(model, bias_code, code, offset, band) for code in range(16)]))
+
+
+def centre_code(model, bias_code, offset, band):
+    """The code of lowest S11 at the band's centre, which the procedure does not use."""
     return int(np.argmin([abs(model.s11(BAND_CENTRES[band], bias_code, code, offset)) for code in range(16)]))
 
 
 def unbounded_code(model, bias_code, offset, band):
-    """The code of lowest S11 at the band's centre on a bank that runs on past both ends."""
+    """The code of lowest worst S11 over the band's channels on a bank that runs on past both ends."""
     codes = np.arange(-20, 36)
     shunts = model.bank_base + model.bank_step * codes + offset
-    return int(codes[np.argmin(abs(model.reflection(BAND_CENTRES[band], bias_code, shunts)))])
+    reflections = model.reflection(channels(band)[:, None], bias_code, shunts[None, :])
+    return int(codes[np.argmin(np.max(abs(reflections), axis=0))])
 
 
 def expected_bias(scale):
@@ -208,13 +223,14 @@ def test_die_tuned_high_gets_higher_codes_in_both_bands(shift):
         assert result.cap_codes[band] == lowest_code(TYPICAL, result.bias_code, offset, band)
 
 
-def test_chosen_cap_codes_have_the_lowest_s11_at_the_centres():
+def test_chosen_cap_codes_have_the_lowest_worst_s11_over_the_channels():
     result = trim.trim(measurement(offset_for_minimum(2.66e9)), TYPICAL)
     for band in BANDS:
         code = result.cap_codes[band]
         assert code == lowest_code(TYPICAL, result.bias_code, result.offset, band)
         assert result.s11[band] == pytest.approx(complex(TYPICAL.s11(BAND_CENTRES[band], result.bias_code, code,
                                                                      result.offset)))
+        assert result.worst[band] == pytest.approx(worst(TYPICAL, result.bias_code, code, result.offset, band))
 
 
 def test_cap_code_is_chosen_at_the_trimmed_bias_code():
@@ -242,8 +258,15 @@ TIE_REASON = ("the die's gate resistance is 10% off the typical model's, which t
 COIL_REASON = ("the die's board coil is 3% above the typical model's, which the fitted capacitance offset absorbs "
                "only in part, so the model picks code 0 where the die's own best is code 1 (-27.9 against -29.0 dB "
                "at 2.6 GHz)")
+EDGE_REASON = ("over the 2.4 GHz band's channels the die's worst S11 sits at an edge of the band, where the width of "
+               "the die's dip and the fall of its depth with the code count, and neither follows the typical model "
+               "when the gate resistance or the board coil is off, so the model picks the code next to the die's own "
+               "best: 0.11 to 0.59 dB worse over the channels, and 1.17 dB with the board coil 3% high at 2.60 GHz")
 SPREAD_MISSES = {("gate resistance 10% low", 2.70, 1): TIE_REASON, ("gate resistance 10% high", 2.60, 0): TIE_REASON,
-                 ("board coil 3% high", 2.50, 0): COIL_REASON}
+                 ("board coil 3% high", 2.50, 0): COIL_REASON,
+                 ("gate resistance 10% high", 2.50, 1): EDGE_REASON, ("gate resistance 10% high", 2.60, 1): EDGE_REASON,
+                 ("board coil 3% low", 2.70, 1): EDGE_REASON, ("board coil 3% high", 2.50, 1): EDGE_REASON,
+                 ("board coil 3% high", 2.60, 1): EDGE_REASON}
 SPREAD_CASES = [pytest.param(name, minimum, band,
                              marks=pytest.mark.xfail(strict=False, reason=SPREAD_MISSES[name, minimum, band]))
                 if (name, minimum, band) in SPREAD_MISSES else (name, minimum, band)
@@ -271,7 +294,7 @@ def test_die_off_the_model_gets_its_nearest_minimum():
 MISMATCHED = Synthetic(gate_r=40.0, gate_c=346e-15)
 
 
-def test_mismatched_network_keeps_the_lowest_s11_at_the_centres():
+def test_mismatched_network_keeps_the_lowest_worst_s11_of_each_band():
     offset = 8e-15
     result = trim.trim(measurement(offset, model=MISMATCHED), MISMATCHED)
     assert result.offset == pytest.approx(offset, abs=0.01e-15)
@@ -287,12 +310,12 @@ def test_mismatched_network_recovers_the_nearest_minimum():
 
 
 # Clamping at the ends of the cap range of each band, in bank steps of offset past the reset codes.
-# The nominal die's best codes are about 3.1 in band 0 and 6.4 in band 1, and each step of
-# offset moves both by one code.
+# The nominal die's best codes are about 3.1 in band 0 and 7.3 in band 1 (over its channels), and
+# each step of offset moves both by one code.
 
 @pytest.mark.parametrize("band, steps, code, clamped", [
     (0, 4.6, 0, True), (0, 2.8, 0, False), (0, -11.8, 15, False), (0, -13.6, 15, True),
-    (1, 7.9, 0, True), (1, 6.1, 0, False), (1, -8.5, 15, False), (1, -10.3, 15, True)])
+    (1, 8.7, 0, True), (1, 7.2, 0, False), (1, -7.8, 15, False), (1, -9.6, 15, True)])
 def test_cap_clamp(band, steps, code, clamped):
     offset = steps * TYPICAL.bank_step
     result = trim.trim(measurement(offset), TYPICAL)
@@ -446,6 +469,7 @@ DIES = {
     "trim_die_high.json": dict(minimum=2.67e9, scale=1.1, forms=("complex", "polar", "complex")),
     "trim_die_beyond.json": dict(minimum=2.25e9, scale=1.0, forms=("polar",) * 3),
     "trim_die_beyond_high.json": dict(minimum=3.10e9, scale=1.0, forms=("complex",) * 3),
+    "trim_die_channels.json": dict(minimum=2.57e9, scale=1.05, forms=("polar", "complex", "polar")),
 }
 
 
@@ -489,6 +513,43 @@ def test_die_files_cover_both_directions_and_both_clamps():
     assert beyond_high.cap_codes[1] == 15 and beyond_high.cap_clamped == (False, True)
 
 
+# On the synthetic network every cap code's S11 dip is shallower than the one before, because more
+# shunt capacitance lowers the real part at the gate. The code of lowest S11 at 2.44 GHz therefore
+# puts its dip above the band and leaves 2.400 GHz as the worst channel. The channel die was made
+# to differ by its offset alone: its S11 minimum at the reset codes sits at 2.57 GHz, where the
+# centre's code loses most over the channels.
+
+def test_band_code_is_chosen_over_the_channels_and_not_at_the_centre():
+    case = DIES["trim_die_channels.json"]
+    offset = offset_for_minimum(case["minimum"])
+    result = trim.trim(trim.load(CASES / "trim_die_channels.json"), TYPICAL)
+    bias, chosen = result.bias_code, result.cap_codes[1]
+    centre = centre_code(TYPICAL, bias, offset, 1)
+    assert chosen == lowest_code(TYPICAL, bias, offset, 1) == centre + 1
+
+    at_centre = {code: abs(complex(TYPICAL.s11(BAND_CENTRES[1], bias, code, offset))) for code in (centre, chosen)}
+    over_channels = {code: abs(TYPICAL.s11(channels(1), bias, code, offset)) for code in (centre, chosen)}
+    assert at_centre[centre] < at_centre[chosen]
+    assert np.argmax(over_channels[centre]) == 0
+    assert 20 * math.log10(over_channels[centre].max() / over_channels[chosen].max()) > 0.8
+    assert result.worst[1] == pytest.approx(over_channels[chosen].max(), rel=1e-6)
+
+
+def test_procedure_asks_the_model_only_where_the_typical_model_is_simulated():
+    simulated = np.concatenate([np.linspace(start, stop, count) for count, start, stop in model.segments(model.TRIM_SWEEP)])
+    asked = []
+
+    class Recording(Synthetic):
+        def s11(self, frequency, bias_code, cap_code, offset=0.0):
+            asked.extend(np.atleast_1d(frequency).tolist())
+            return super().s11(frequency, bias_code, cap_code, offset)
+
+    for name in DIES:
+        trim.trim(trim.load(CASES / name), Recording())
+    assert asked
+    assert max(np.min(abs(simulated - frequency)) for frequency in asked) < 1.0
+
+
 # Command line, with the synthetic model standing in for the simulated one
 
 @pytest.fixture
@@ -509,7 +570,8 @@ def test_command_line_prints_the_three_codes(typical_model, capsys, tmp_path):
     assert typical_model == [(tmp_path, None)]
     assert "bias code 11 " in out
     assert "band 0 (2.60 GHz) cap code 2 " in out
-    assert "band 1 (2.44 GHz) cap code 5 " in out
+    assert "band 1 (2.44 GHz) cap code 6 " in out
+    assert "worst -17.73 dB over 11 channels from 2.400 to 2.4835 GHz" in out
     assert "capacitance offset +" in out and "predicted S11" in out
     assert "note:" not in out
 
