@@ -16,7 +16,7 @@ from pathlib import Path
 
 
 from numtune import measure, model, spice, trim, twoport
-from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_BIAS, RESET_CAPS, RESET_CODES, SUPPLY_TARGET
+from numtune.design import BAND_CENTRES, BAND_CHANNELS, BAND_EDGES, RESET_BIAS, RESET_CAPS, RESET_CODES, SUPPLY_TARGET
 
 EXTREMES = ((0, 0), (0, 15), (15, 0), (15, 15))
 AGREEMENT = 1e-4
@@ -103,14 +103,16 @@ end
 let code = 0
 while code < 16
 {bits_best_code}
-  * three points with both centres at the ends, because sp lin 2 gives a single point
-  sp lin 3 {band_centre:g} {centre:g}
-  let s11_band = abs(s_1_1[0])
-  let s11_centre = abs(s_1_1[2])
+  sp lin 1 {centre:g} {centre:g}
+  let s11_centre = abs(s_1_1)
   if s11_centre < best_s11
     let best_s11 = s11_centre
     let best_cap = code
   end
+
+  * each sp makes a plot of its own, so the centre is judged before the channels' sweep
+  sp lin {channels} {band_low:g} {band_high:g}
+  let s11_band = vecmax(abs(s_1_1))
   if s11_band < best_s11_band
     let best_s11_band = s11_band
     let best_cap_band = code
@@ -210,7 +212,8 @@ def tester(header, netlist, folder, search=True):
     the production procedure reads it, and the codes of the direct search (None without it)."""
     trim_header = spice.corner_header(header, temp=27, vdd=1.8)
     loop = dict(vdd=1.8, bias="code", cap="cap")
-    control = TRIM.format(reset_cap=RESET_CODES[1], target=SUPPLY_TARGET, centre=BAND_CENTRES[0], band_centre=BAND_CENTRES[1],
+    control = TRIM.format(reset_cap=RESET_CODES[1], target=SUPPLY_TARGET, centre=BAND_CENTRES[0],
+                          channels=BAND_CHANNELS[1], band_low=BAND_EDGES[1][0], band_high=BAND_EDGES[1][1],
                           bits_code_cap=CODE_BITS.format(**loop),
                           bits_best_code=CODE_BITS.format(vdd=1.8, bias="best_bias", cap="code"))
     if not search:
