@@ -1,4 +1,4 @@
-numtune bandchange: cap code switched from the 2.6 GHz band's code to the 2.4 GHz band's and back
+numtune bandchange: cap code switched between the ends of its range and back
 .include $ROOT/benches/defaults.spice
 .include $ROOT/benches/environment.spice
 
@@ -6,9 +6,11 @@ numtune bandchange: cap code switched from the 2.6 GHz band's code to the 2.4 GH
 Rsource src 0 50
 Rport rfout vss 50
 
-* Both codes as node voltages, so that the control block can work out the driver edges
-Vcode_from code_from 0 {cap_code}
-Vcode_to code_to 0 {cap_code_2g4}
+* Codes 0 and 15 as node voltages, so that the control block can work out the driver edges. Every
+* unit of the bank switches, so the step bounds that of any pair of trimmed codes that a die can
+* hold for its two bands, at any corner and after any trim.
+Vcode_from code_from 0 0
+Vcode_to code_to 0 15
 
 .control
 set num_threads=1
@@ -59,10 +61,10 @@ let gate_step = abs(v(xlna.xmacro.g) - gate_before)
 meas tran gate_step_max max gate_step from=0.5u to=13.5u
 let gate_step_mv = gate_step_max * 1e3
 let core_ma = core_before * 1e3
-let core_2g4_ma = core_to * 1e3
+let core_to_ma = core_to * 1e3
 meas tran lead_nh avg v(lead_probe) from=0 to=0.5u
 echo "core_ma = $&core_ma"
-echo "core_2g4_ma = $&core_2g4_ma"
+echo "core_to_ma = $&core_to_ma"
 echo "settle_us = $&settle_us"
 echo "gate_step_mv = $&gate_step_mv"
 echo "lead_nh = $&lead_nh"
