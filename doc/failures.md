@@ -360,3 +360,24 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   well inside its 2.5 to 2.7 GHz row.
 - Run: `python3 -m numtune.match`, then the model's typical blocks on the extracted cells at each
   Ld, outside sign-off.
+
+## 2.4 GHz band's code chosen at its centre
+
+- Symptom: at ff_cold the trimmed die held cap code 7 in the 2.4 GHz band and its worst S11 over
+  the channels was -10.82 dB, while the direct search on the die at 27 C and 1.8 V put the lowest
+  S11 at 2.44 GHz on code 8. At tt the procedure held code 7 and the search code 6.
+- Cause: every higher cap code gives a shallower S11 dip, so the code of lowest S11 at 2.44 GHz
+  places its dip above the band and leaves the lower edge as the worst channel.
+- Fix: the procedure and the search pick the code of lowest worst S11 over the 11 channels from
+  2.400 to 2.4835 GHz. Both now give code 9 at ff_cold (worst -11.29 dB) and code 8 at tt (worst
+  -13.42 dB against -13.40 dB), on the extracted macro.
+- Runs: `signoff sim signoff/numtune.toml trimmed --corner tt -j 2 --samples 0` and the same at
+  ff_cold, before and after the change.
+
+## One-point sweep read as a vector
+
+- Symptom: the trim step of the trimmed bench stopped with `indexing a scalar (S_1_1)` once the
+  search judged 2.6 GHz from a sweep of its own.
+- Cause: `sp lin 1 F F` gives a scalar, which cannot be indexed.
+- Fix: the search takes `abs(s_1_1)` without an index.
+- Run: `signoff sim signoff/numtune.toml trimmed --corner tt -j 2 --samples 0`.
