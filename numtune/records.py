@@ -14,15 +14,15 @@ from pathlib import Path
 import numpy as np
 
 from numtune import model, spice, trim, twoport
-from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CODES
+from numtune.design import BAND_CENTRES, BAND_CHANNELS, BAND_EDGES, RESET_CODES
 
 TEMPERATURES = (-40.0, 27.0, 125.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 FREQUENCY = BAND_CENTRES[0]
 SOURCE = 50.0
 
-# The model's sweep, the 2.44 GHz band's centre and six points across that band
-SWEEP = (model.SWEEP, (1, BAND_CENTRES[1], BAND_CENTRES[1]), (6, *BAND_EDGES[1]))
+# The model's sweep, the 2.44 GHz band's centre and its channels, where the procedure judges the band
+SWEEP = (model.SWEEP, (1, BAND_CENTRES[1], BAND_CENTRES[1]), (BAND_CHANNELS[1], *BAND_EDGES[1]))
 
 # Gain budget: each element made lossless in turn. Resistors are changed for AC only, so that the
 # operating point stays where it is (the degeneration coil's loss carries the core's DC).
