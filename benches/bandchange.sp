@@ -41,7 +41,7 @@ alter @vc1[pwl] = [ 0 $&a1 0.5u $&a1 0.501u $&b1 7u $&b1 7.001u $&a1 ]
 alter @vc2[pwl] = [ 0 $&a2 0.5u $&a2 0.501u $&b2 7u $&b2 7.001u $&a2 ]
 alter @vc3[pwl] = [ 0 $&a3 0.5u $&a3 0.501u $&b3 7u $&b3 7.001u $&a3 ]
 
-save i(l.xlna.xls.lcoil) v(xlna.xmacro.g) v(lead_probe)
+save i(l.xlna.xls.lcoil) v(xlna.xmacro.g) v(lead_probe) v(pad_probe)
 tran 2n 13.5u
 
 * core current through the degeneration coil, settled when it stays within 1% of each end value
@@ -61,10 +61,12 @@ let gate_step_mv = gate_step_max * 1e3
 let core_ma = core_before * 1e3
 let core_2g4_ma = core_to * 1e3
 meas tran lead_nh avg v(lead_probe) from=0 to=0.5u
+meas tran pad_ff avg v(pad_probe) from=0 to=0.5u
 echo "core_ma = $&core_ma"
 echo "core_2g4_ma = $&core_2g4_ma"
 echo "settle_us = $&settle_us"
 echo "gate_step_mv = $&gate_step_mv"
 echo "lead_nh = $&lead_nh"
+echo "pad_ff = $&pad_ff"
 .endc
 .end

@@ -77,5 +77,7 @@ echo "s21_peak_ghz = $&s21_peak_ghz"
 op
 let lead_nh = v(lead_probe)
 echo "lead_nh = $&lead_nh"
+let pad_ff = v(pad_probe)
+echo "pad_ff = $&pad_ff"
 .endc
 .end

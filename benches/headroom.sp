@@ -92,6 +92,8 @@ let headroom_core_mv = worst_core * 1e3
 let switch_mv = worst_switch * 1e3
 let lead_nh = v(lead_probe)
 echo "lead_nh = $&lead_nh"
+let pad_ff = v(pad_probe)
+echo "pad_ff = $&pad_ff"
 echo "headroom_mv = $&headroom_mv"
 echo "headroom_core_mv = $&headroom_core_mv"
 echo "switch_mv = $&switch_mv"

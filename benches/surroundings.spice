@@ -7,10 +7,12 @@ Vsupply vdd_board 0 dc {vdd} pwl(0 {vdd*(1-power_ramp)} {ramp_us*1u} {vdd})
 Lvdd vdd_board vdd_bond 1n
 Rvdd vdd_bond vdd 0.1
 
-Xpad rfin vdd vss rf_pad
+Xpad rfin vss rf_pad
 
-* The lead inductance in nH as a node voltage, so that every bench can print the lead it ran with
+* The lead inductance in nH and the pad in fF as node voltages, so that every bench can print what
+* it ran with
 Vlead_probe lead_probe 0 {lvss_nh}
+Vpad_probe pad_probe 0 {pad_ff}
 
 * Reference current, flat with temperature, following the supply by half a ramp
 Iref 0 iref dc 100u pwl(0 {100u*(1-power_ramp)} {ramp_us*0.5u} {100u*(1-power_ramp)} {ramp_us*1.5u} 100u)

@@ -58,6 +58,8 @@ set rq [generate sky130_fd_pr__res_high_po_2p85 w 2.85 l 3 guard 0]
 set rfeed [generate sky130_fd_pr__res_generic_po w 4 l 2.4 guard 0]
 set rsup [generate sky130_fd_pr__res_generic_po w 4 l 0.7 lmin 0.7 guard 0]
 set rb [generate sky130_fd_pr__res_high_po_0p69 w 0.69 l 32.25 nx 4 guard 0]
+set esd_vss [generate sky130_fd_pr__diode_pw2nd_05v5 w 3.74 l 3.74]
+set esd_vdd [generate sky130_fd_pr__diode_pd2nw_05v5 w 3.74 l 3.74]
 load numtune_macro -silent
 
 # The core is turned over, so that its source strip faces the top edge, where SRC is
@@ -103,6 +105,26 @@ rect m4 65.9 172.0 71.2 172.6
 rect m4 0 185 10.78 195
 rect m5 0 185 4 195
 via via4 0.4 185.4 3.6 194.6
+
+# ESD diodes at RFIN, the one to VSS above the pin and the one to VDD below it in its own well,
+# each with its centre stacked up to metal 4 and joined to the pin there
+place $esd_vss 4 200
+place $esd_vdd 4 180.8
+stack 1 4 2.6 198.6 5.4 201.4
+stack 1 4 2.6 179.4 5.4 182.2
+rect m4 2.5 179.3 5.5 201.5
+
+# The well's tap ring is only 0.17 um wide, so a wider strip of local interconnect takes the
+# contacts that bring VDD out on metal 3, down the left edge to the bottom strap
+rect li 1.45 179.2 1.79 182.4
+rect mcon 1.50 179.3 1.67 182.3
+stack 1 3 1.40 179.4 1.70 182.2
+rect m3 0.2 177.5 1.80 182.3
+rect m3 0.2 8 2.6 170.4
+
+# Past the bank's top MIM the line narrows to keep its spacing to the plates
+rect m3 0.2 170.0 0.6 177.9
+via via3 0.3 8.4 2.5 10.6
 
 # S: a wide metal 5 strap to the top edge
 rect m5 85 175.6 101 205.5

@@ -66,14 +66,14 @@ Vport2 port_drain 0 dc 0 ac 0 portnum 2 z0 50
 
 # Passive blocks, each on ports of its own: the board coil and the VSS bonds as series elements
 # (one port, far end grounded), the pad as a shunt element at one port, and the input and output
-# networks as two-ports. The drain feed with Rq also stands alone as a shunt one-port, for the
-# two-port up to the drain that make match sizes the output network on.
+# networks (the input with its ESD diodes) as two-ports. The drain feed with Rq also stands alone
+# as a shunt one-port, for the two-port up to the drain that make match sizes the output network on.
 PASSIVE = """
 Vsupply vdd 0 {{vdd}}
 XLg lg 0 coil_board l={{lg_nh*1n}} q=30
 Xbonds bonds 0 ground_bonds l={{lvss_nh*1n}}
-Xpad pad vdd 0 rf_pad
-Xin in_rfin in_g numtune_input
+Xpad pad 0 rf_pad
+Xin in_rfin in_g vdd 0 numtune_input
 Xdrain vdd out_rf out_d 0 numtune_drain
 XLd out_rf out_d 0 coil_onchip l={ld_nh}n q=6
 Xout out_d out_rfout numtune_output
@@ -363,8 +363,9 @@ def noise_figure_db(ca, source=Z0):
 
 
 class Model:
-    """The cascade of the blocks: 50 ohm source, board coil and VSS bonds in series, pad and ESD,
-    input DC block, bank at the gate (with an offset capacitance), stage, output network, 50 ohm."""
+    """The cascade of the blocks: 50 ohm source, board coil and VSS bonds in series, the integrator's
+    pad, the macro's input (ESD diodes and DC block), bank at the gate (with an offset capacitance),
+    stage, output network, 50 ohm."""
 
     def __init__(self, blocks):
         self.blocks = blocks

@@ -163,7 +163,8 @@ def measure_control(bias, caps, vdd, temp):
     lines = ["alterparam vdd = 1.8", "reset", "option temp = 27", "op", "let check_supply = -i(vsupply)",
              "print check_supply"]
     lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}"] + codes(bias, caps[0], vdd)
-    lines += ["op", "let supply = -i(vsupply)", "let lead_nh = v(lead_probe)", "print supply lead_nh"]
+    lines += ["op", "let supply = -i(vsupply)", "let lead_nh = v(lead_probe)", "let pad_ff = v(pad_probe)",
+              "print supply lead_nh pad_ff"]
     for band in (0, 1):
         lines += band_lines(band, bias, caps[band], vdd)
     for n, (b, c) in enumerate(EXTREMES):
@@ -255,12 +256,13 @@ def main():
 
     log = spice.run(DECK.format(step=f"measure at {temp:g} C and {vdd:g} V", header=header, netlist=netlist,
                                 control=measure_control(bias, caps, vdd, temp)), folder, "measure")
-    again = spice.read_values(log, ("check_supply", "supply", "lead_nh"))
+    again = spice.read_values(log, ("check_supply", "supply", "lead_nh", "pad_ff"))
     if abs(again["check_supply"] / tester_supply - 1) > AGREEMENT:
         print(f"trimmed: the measure step draws {again['check_supply']:.9e} A at 27 C and 1.8 V where the trim "
               f"step drew {tester_supply:.9e} A, so the two did not see the same circuit", file=sys.stderr)
         return 1
     print(f"lead_nh = {again['lead_nh']:.6g}")
+    print(f"pad_ff = {again['pad_ff']:.6g}")
     for name, value in figures(folder, again["supply"], vdd).items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -4,7 +4,7 @@
 * and Ld from VDDRF to DRN. The plates' parasitics and the routes come from the extraction.
 
 .subckt numtune_macro RFIN RFOUT SRC DRN VDDRF VDD VSS IREF B0 B1 B2 B3 C0 C1 C2 C3
-XIN RFIN G numtune_input
+XIN RFIN G VDD VSS numtune_input
 XBANK G C0 C1 C2 C3 VDD VSS lna_capbank
 XCORE G SRC DRN VCAS REP VSS lna_core
 XBIAS IREF B0 B1 B2 B3 REP VCAS VDD VSS lna_bias
