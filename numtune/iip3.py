@@ -8,7 +8,7 @@ transient with two tones of -30 dBm each, 40 MHz apart.
 import sys
 from pathlib import Path
 
-from numtune import spice, tones, trimmed
+from numtune import gate, spice, tones, trimmed
 
 TONES = (2.58e9, 2.62e9)
 PRODUCTS = (2.54e9, 2.66e9)
@@ -44,6 +44,7 @@ wrdata waveform.txt v(rfout)
 
 def main():
     header, netlist, folder, vdd, temp = trimmed.signoff_environment()
+    netlist = gate.counted(netlist, folder)
     _, result, _ = trimmed.production_codes(header, netlist, folder, search=False)
     bias, cap = result.bias_code, result.cap_code
     amplitude = 2 * (2 * 50 * 10 ** (INPUT_DBM / 10) * 1e-3) ** 0.5

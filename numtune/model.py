@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from numtune import spice, twoport, wiring
+from numtune import gate, spice, twoport, wiring
 from numtune.design import BAND_CENTRES, RESET_CODES
 
 BOLTZMANN = 1.380649e-23
@@ -36,9 +36,10 @@ PREAMBLE = """numtune model, {block}
 """
 
 # Bias and core with the degeneration coil and the macro's wiring at the gate, source, drain and
-# the bias lines, as numtune_macro wires them. The drain is fed through a choke from a copy of
-# the drain and output networks, so that it sits at its own DC voltage while the two-port sees no
-# load; the bias block's draw and the drain current are read through 0 V sources.
+# the bias lines, as numtune_macro wires them, and M1's gate resistance in series with the core's
+# gate, which neither the kit's models nor the extraction carry. The drain is fed through a choke
+# from a copy of the drain and output networks, so that it sits at its own DC voltage while the
+# two-port sees no load; the bias block's draw and the drain current are read through 0 V sources.
 STAGE = """
 Vsupply vdd 0 {{vdd}}
 Vdrain_supply vdd_drain 0 {{vdd}}
@@ -49,7 +50,8 @@ Vb2 b2 0 dc 0
 Vb3 b3 0 dc 0
 Xbias iref b0 b1 b2 b3 rep vcas vdd 0 lna_bias
 Xrb g rep 0 gate_bias
-Xcore g s d vcas rep 0 lna_core
+{gate_resistor}
+Xcore g_fingers s d vcas rep 0 lna_core
 XLs s 0 0 coil_onchip l={ls_nh}n q=6
 {stage_wiring}
 Xdrain vdd_drain vdd_rf d_feed 0 numtune_drain
@@ -201,7 +203,8 @@ def _values(netlist):
     """The coils of the top level, and the macro's wiring from the extraction in netlist."""
     stage, passive, feed = wiring_lines(netlist)
     return dict(ls_nh=_top_parameter("numtune_lna", "ls_nh"), ld_nh=_top_parameter("numtune_lna", "ld_nh"),
-                stage_wiring=stage, passive_wiring=passive, feed_wiring=feed)
+                stage_wiring=stage, passive_wiring=passive, feed_wiring=feed,
+                gate_resistor=gate.resistor("Rgate", "g", "g_fingers"))
 
 
 def _read(folder, name, sweep, ports, noise=True):
@@ -365,7 +368,7 @@ def noise_figure_db(ca, source=Z0):
 class Model:
     """The cascade of the blocks: 50 ohm source, board coil and VSS bonds in series, the integrator's
     pad, the macro's input (ESD diodes and DC block), bank at the gate (with an offset capacitance),
-    stage, output network, 50 ohm."""
+    stage with M1's gate resistance, output network, 50 ohm."""
 
     def __init__(self, blocks):
         self.blocks = blocks

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from numtune import measure, model, spice, trimmed
+from numtune import gate, measure, model, spice, trimmed
 from numtune.design import BAND_CENTRES, RESET_BIAS, RESET_CAPS, RESET_CODES
 
 # Figure suffix and centre of each band, named as the trimmed bench names them
@@ -42,6 +42,7 @@ def transistors(header, netlist, folder, vdd, points):
 
 def main():
     header, netlist, folder, vdd, temp = trimmed.signoff_environment()
+    netlist = gate.counted(netlist, folder)
     _, result, _ = trimmed.production_codes(header, netlist, folder, search=False)
     bias, caps = result.bias_code, result.cap_codes
     print(f"trim_bias_code = {bias}")

@@ -15,7 +15,7 @@ import sys
 from pathlib import Path
 
 
-from numtune import measure, model, spice, trim, twoport
+from numtune import gate, measure, model, spice, trim, twoport
 from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_BIAS, RESET_CAPS, RESET_CODES, SUPPLY_TARGET
 
 EXTREMES = ((0, 0), (0, 15), (15, 0), (15, 15))
@@ -237,6 +237,7 @@ def production_codes(header, netlist, folder, search=True):
 
 def main():
     header, netlist, folder, vdd, temp = signoff_environment()
+    netlist = gate.counted(netlist, folder)
     measurement, result, search = production_codes(header, netlist, folder)
     bias, caps = result.bias_code, result.cap_codes
     tester_supply = measurement["supply_ma"] * 1e-3
