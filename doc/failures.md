@@ -360,3 +360,19 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   well inside its 2.5 to 2.7 GHz row.
 - Run: `python3 -m numtune.match`, then the model's typical blocks on the extracted cells at each
   Ld, outside sign-off.
+
+## Code 0 under 2.75 GHz once the ESD diodes are drawn in the macro
+
+- Symptom: with the two RFIN diodes drawn beside the pin and the pad at its nominal 28 fF, the S11
+  minimum of code 0 fell from 2.755 to 2.730 GHz at tt, under the 2.75 GHz of row captrim_high.
+  With the pad at 36 fF it sits at 2.700 GHz (row captrim_high_large_pad), and with 20 fF at
+  2.7675 GHz. The lowest minimum is 2.2775 GHz at 28 fF and 2.2975 GHz at 20 fF, inside the
+  2.32 GHz of rows captrim_2g4_range and captrim_low_small_pad.
+- Cause: the bench had the diodes as bare devices on the pad's node, with no wiring. Drawn, their
+  via stacks, the metal 4 strip to the pin and the well tie to VDD add 5.1 fF to RFIN in the
+  extraction (30.7 to 35.8 fF, of which 2.1 fF is to VDD), about 5 MHz of code 0 per fF.
+- Fix: none on this network. The diodes keep their size, and the metal 4 strip was narrowed from
+  a plate to 3 um, which took 1.2 fF back. Code 0 needs a wider bank span or the input network of
+  the board shunt coil; both rows stay failing until then.
+- Runs: `signoff sim signoff/numtune.toml captrim --corner tt` with `--at pad_ff=36` and
+  `--at pad_ff=20`, on the extracted macro, against the same bench on the previous commit.
