@@ -8,6 +8,12 @@
 .include $ROOT/spice/numtune_lna.spice
 .include $ROOT/benches/surroundings.spice
 
-* Input coil on the board, and the macro
-XLg src rfin coil_board l={lg_nh*1n} q=30
+* Input network on the board, and the macro
+* Re Z_G is under 50 ohm in both bands, so the shunt element sits at the source side of Lg. It is
+* a coil and not a capacitor because make match's fit over both centres gives -29.8 dB with a
+* 5.3 nH coil and Lg 8.26 nH, against -25.6 dB with 0.68 pF and Lg 11.0 nH, whose longer Lg adds
+* loss. The coil also gives the antenna side a DC path to ground. The board's parts may sit off
+* the tester's by board_tol_pct and at their own Q.
+XLsh src 0 coil_board l={lsh_nh*(1+board_tol_pct/100)*1n} q={board_q}
+XLg src rfin coil_board l={lg_nh*(1+board_tol_pct/100)*1n} q={board_q}
 Xlna rfin rfout vdd vss iref b0 b1 b2 b3 c0 c1 c2 c3 numtune_lna

@@ -12,11 +12,16 @@ Rport rfout vss 50
 .control
 set num_threads=1
 save v(rfout) i(vsupply) v(lead_probe)
+save v(board_lsh_probe) v(board_lsh_q_probe) v(board_lg_probe) v(board_lg_q_probe)
 tran 5p 30n 0 5p
 
 meas tran idle_supply avg i(vsupply) from=0.5n to=2n
 meas tran out_pp pp v(rfout) from=20n to=30n
 meas tran lead_nh avg v(lead_probe) from=0 to=2n
+meas tran board_lsh_nh avg v(board_lsh_probe) from=0 to=2n
+meas tran board_lsh_q avg v(board_lsh_q_probe) from=0 to=2n
+meas tran board_lg_nh avg v(board_lg_probe) from=0 to=2n
+meas tran board_lg_q avg v(board_lg_q_probe) from=0 to=2n
 let idle_ma = -idle_supply * 1e3
 
 * transducer gain: output amplitude against half the open-circuit source amplitude
@@ -24,5 +29,9 @@ let gain_db = 20 * log10((out_pp / 2) / (0.02 / 2))
 echo "idle_ma = $&idle_ma"
 echo "gain_db = $&gain_db"
 echo "lead_nh = $&lead_nh"
+echo "board_lsh_nh = $&board_lsh_nh"
+echo "board_lsh_q = $&board_lsh_q"
+echo "board_lg_nh = $&board_lg_nh"
+echo "board_lg_q = $&board_lg_q"
 .endc
 .end

@@ -92,6 +92,14 @@ let headroom_core_mv = worst_core * 1e3
 let switch_mv = worst_switch * 1e3
 let lead_nh = v(lead_probe)
 echo "lead_nh = $&lead_nh"
+let board_lsh_nh = v(board_lsh_probe)
+echo "board_lsh_nh = $&board_lsh_nh"
+let board_lsh_q = v(board_lsh_q_probe)
+echo "board_lsh_q = $&board_lsh_q"
+let board_lg_nh = v(board_lg_probe)
+echo "board_lg_nh = $&board_lg_nh"
+let board_lg_q = v(board_lg_q_probe)
+echo "board_lg_q = $&board_lg_q"
 echo "headroom_mv = $&headroom_mv"
 echo "headroom_core_mv = $&headroom_core_mv"
 echo "switch_mv = $&switch_mv"

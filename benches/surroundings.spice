@@ -12,6 +12,12 @@ Xpad rfin vdd vss rf_pad
 * The lead inductance in nH as a node voltage, so that every bench can print the lead it ran with
 Vlead_probe lead_probe 0 {lvss_nh}
 
+* The board's input coils as node voltages (nH and Q), so that every bench can print the parts it ran with
+Vboard_lsh_probe board_lsh_probe 0 {lsh_nh*(1+board_tol_pct/100)}
+Vboard_lsh_q_probe board_lsh_q_probe 0 {board_q}
+Vboard_lg_probe board_lg_probe 0 {lg_nh*(1+board_tol_pct/100)}
+Vboard_lg_q_probe board_lg_q_probe 0 {board_q}
+
 * Reference current, flat with temperature, following the supply by half a ramp
 Iref 0 iref dc 100u pwl(0 {100u*(1-power_ramp)} {ramp_us*0.5u} {100u*(1-power_ramp)} {ramp_us*1.5u} 100u)
 

@@ -160,3 +160,57 @@ def lossy_output(device_abcd, z_source, frequency, coil_q, capacitor_esr=0.0, pl
     inductance, capacitance = math.exp(found.x[0]), math.exp(found.x[1])
     coil_loss, capacitor_loss = output_losses(inductance, capacitance, frequency, coil_q, capacitor_esr, plate, r_load)
     return LossyOutput(inductance, capacitance, -found.fun, coil_loss, capacitor_loss)
+
+
+# Board network at the source: a shunt element to ground at the 50 ohm side, then the series coil
+
+def board_coil(inductance, frequency, coil_q, q_frequency=2.6e9):
+    """A board coil as spice/coils.spice has it: L with the series resistance that gives Q at q_frequency."""
+    return complex(2 * math.pi * q_frequency * inductance / coil_q, 2 * math.pi * frequency * inductance)
+
+
+def shunt_impedance(shunt, frequency, coil_q=math.inf, shunt_kind="L"):
+    """A board coil of shunt henry, or a lossless capacitor of shunt farad."""
+    if shunt_kind == "L":
+        return board_coil(shunt, frequency, coil_q)
+    if shunt_kind == "C":
+        return 1 / (2j * math.pi * frequency * shunt)
+    raise ValueError(f"a shunt element is 'L' or 'C', not {shunt_kind!r}")
+
+
+def source_impedance(shunt, series, frequency, coil_q=math.inf, shunt_kind="L", r0=Z0):
+    """The impedance that a shunt element (henry or farad) across r0, then a series coil, shows the die."""
+    return parallel(complex(r0), shunt_impedance(shunt, frequency, coil_q, shunt_kind)) + board_coil(series, frequency, coil_q)
+
+
+def source_reflection(shunt, series, z_die, frequency, coil_q=math.inf, shunt_kind="L", r0=Z0):
+    """S11 at the 50 ohm source with the network ahead of a die of impedance z_die."""
+    z = parallel(shunt_impedance(shunt, frequency, coil_q, shunt_kind), board_coil(series, frequency, coil_q) + z_die)
+    return (z - r0) / (z + r0)
+
+
+def conjugate_source(z_wanted, frequency, shunt_kind="L", r0=Z0):
+    """(shunt, series) in henry or farad and henry: the lossless L-network with its shunt element at
+    the source side that shows z_wanted, for a wanted resistance under r0. None if no such network
+    has a series coil."""
+    for one in synthesise(z_wanted, r0):
+        if one.shunt_side != "termination" or one.series <= 0 or math.isinf(one.shunt):
+            continue
+        kind, value = element(one.shunt, frequency)
+        if kind == shunt_kind:
+            return value, element(one.series, frequency)[1]
+    return None
+
+
+def fit_source(z_dies, frequencies, start, coil_q=math.inf, shunt_kind="L", r0=Z0):
+    """(shunt, series, worst abs(S11)): the network of fixed parts whose worst S11 over the dies'
+    frequencies is least, from a start (shunt, series). The dies' impedances are given per frequency."""
+    points = list(zip(z_dies, frequencies))
+
+    def worst(logs):
+        shunt, series = math.exp(logs[0]), math.exp(logs[1])
+        return max(abs(source_reflection(shunt, series, z, f, coil_q, shunt_kind, r0)) for z, f in points)
+
+    found = optimize.minimize(worst, (math.log(start[0]), math.log(start[1])), method="Nelder-Mead",
+                              options={"xatol": 1e-7, "fatol": 1e-10, "maxiter": 4000})
+    return math.exp(found.x[0]), math.exp(found.x[1]), float(found.fun)

@@ -6,7 +6,11 @@ its wiring) and the package in place, to the drain, with Rq and the drain feed i
 drawn in the macro, so it hangs on the drain with RFOUT open, and the two-port carries Co's bottom
 plate (about 29 fF through 588 fF) at the drain, which the output network sized here counts once
 more. A bias tee of the measurement (1 uH, 1 uF) feeds the drain and keeps the port's DC out. The band budget runs the
-whole amplifier with Lg, as the captrim bench does, at every cap code.
+whole amplifier with the board network, as the captrim bench does, at every cap code.
+
+The board network (Lsh at the source side, then Lg) is sized on the impedance at RFIN of the whole
+amplifier with the mixer buffer's port at RFOUT, at tt and each band's centre at its reset cap code.
+--centre then runs the trim of the typical die at a few values of Lg, as the trimmed bench does.
 """
 
 import argparse
@@ -18,8 +22,8 @@ from pathlib import Path
 
 import numpy as np
 
-from numtune import lnetwork, model, spice, twoport, wiring
-from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CODES
+from numtune import lnetwork, model, spice, trim, trimmed, twoport, wiring
+from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CAPS, RESET_CODES
 
 FREQUENCY = 2.6e9
 COIL_Q = 6
@@ -110,10 +114,28 @@ end
 """
 
 
+# The whole amplifier from RFIN, with the pad and package, into the mixer buffer's port
+INPUT = """numtune match input at RFIN
+.include $ROOT/benches/defaults.spice
+{header}{cells}
+.include $ROOT/spice/coils.spice
+.include $ROOT/spice/numtune_lna.spice
+.include $ROOT/benches/surroundings.spice
+Xlna rfin rfout vdd vss iref b0 b1 b2 b3 c0 c1 c2 c3 numtune_lna
+Vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+Vport2 rfout vss dc 0 ac 0 portnum 2 z0 50
+.control
+set num_threads=1
+set numdgt=10
+{runs}
+.endc
+.end
+"""
+
 # The whole amplifier between the 50 ohm source and the mixer buffer's port, at one corner
 BAND_DECK = """numtune match band budget at {corner}
 .include $ROOT/benches/defaults.spice
-{header}{lg}{cells}
+{header}{board}{cells}
 .include $ROOT/benches/environment.spice
 .include $ROOT/benches/ports.spice
 .control
@@ -126,9 +148,16 @@ set numdgt=8
 CAP_CODES = model.CAP_CODES
 WIDE = (481, 2.0e9, 3.2e9)
 CHANNELS = 11
+WORKERS = 2
 
 
-def band_budget(netlists, folder, corner, lg_nh=None):
+def board_lines(lg_nh=None, lsh_nh=None):
+    """Parameter lines that set the board's coils, where given."""
+    values = [f"{name}={value:g}" for name, value in (("lg_nh", lg_nh), ("lsh_nh", lsh_nh)) if value is not None]
+    return f".param {' '.join(values)}\n" if values else ""
+
+
+def band_budget(netlists, folder, corner, lg_nh=None, lsh_nh=None):
     """{cap code: (S11 minimum in Hz, S11 at 2.6 GHz in dB, worst S11 over the 2.4 GHz band in dB)}
     of the whole amplifier at one corner, at the reset bias code."""
     header = spice.header(corner["process"], corner["temp"], corner["vdd"], rescap=corner["rescap"])
@@ -137,8 +166,8 @@ def band_budget(netlists, folder, corner, lg_nh=None):
         runs += model.code_lines("c", 4, code, corner["vdd"])
         runs += [f"sp lin {WIDE[0]} {WIDE[1]:g} {WIDE[2]:g}", f"wrdata wide{code}.txt s_1_1",
                  f"sp lin {CHANNELS} {BAND_EDGES[1][0]:g} {BAND_EDGES[1][1]:g}", f"wrdata band{code}.txt s_1_1"]
-    lg = f".param lg_nh={lg_nh:g}\n" if lg_nh is not None else ""
-    deck = BAND_DECK.format(corner=corner["name"], header=header, lg=lg, cells=spice.cell_includes(netlists),
+    deck = BAND_DECK.format(corner=corner["name"], header=header, board=board_lines(lg_nh, lsh_nh),
+                            cells=spice.cell_includes(netlists),
                             runs="\n".join(runs))
     folder = Path(folder) / corner["name"]
     spice.run(deck, folder, "band")
@@ -153,8 +182,9 @@ def band_budget(netlists, folder, corner, lg_nh=None):
     return found
 
 
-def band_report(budgets, lg_nh):
-    lines = [f"band budget, whole amplifier with Lg {lg_nh:g} nH, bias code {RESET_CODES[0]}: S11 minimum (GHz), "
+def band_report(budgets, lg_nh, lsh_nh):
+    lines = [f"band budget, whole amplifier with Lsh {lsh_nh:g} nH and Lg {lg_nh:g} nH, bias code {RESET_CODES[0]}: "
+             f"S11 minimum (GHz), "
              f"S11 at 2.6 GHz (dB), worst S11 over 2.400 to 2.4835 GHz (dB)"]
     lines.append("code " + "".join(f"{name:>26}" for name in budgets))
     for code in CAP_CODES:
@@ -165,6 +195,96 @@ def band_report(budgets, lg_nh):
         band = min(CAP_CODES, key=lambda code: one[code][2])
         lines.append(f"{name}: code 0 minimum at {one[0][0] / 1e9:.4f} GHz; best at 2.6 GHz code {centre} "
                      f"({one[centre][1]:.2f} dB); best over the band code {band} ({one[band][2]:.2f} dB)")
+    return "\n".join(lines)
+
+
+def die_input(netlists, folder):
+    """[(frequency, S at RFIN and RFOUT)] of the whole amplifier at tt, at each band's centre and
+    reset cap code, with the reset bias code."""
+    runs = []
+    for band, (centre, code) in enumerate(zip(BAND_CENTRES, RESET_CAPS)):
+        runs += model.code_lines("c", 4, code, 1.8)
+        runs += [f"sp lin 1 {centre:g} {centre:g}", f"wrdata input{band}.txt {' '.join(spice.S_NAMES)}"]
+    spice.run(INPUT.format(header=spice.header(), cells=spice.cell_includes(netlists), runs="\n".join(runs)),
+              folder, "input")
+    return [(centre, spice.read_sparameters(folder, f"input{band}.txt")[0]) for band, centre in enumerate(BAND_CENTRES)]
+
+
+def board_network(points, coil_q=BOARD_Q):
+    """The board network from the die's S-parameters at the bands' centres: per band the lossless
+    L-network onto the conjugate of the die's input impedance, and the fixed parts with lossy coils
+    that give the least worst S11 over the bands, for a shunt coil and for a shunt capacitor."""
+    bands = []
+    for frequency, s in points:
+        z_die = twoport.impedance(s[0, 0])
+        gamma_g, _ = twoport.simultaneous_match(s)
+        wanted = z_die.conjugate()
+        bands.append(dict(frequency=frequency, z_die=z_die, z_g=twoport.impedance(gamma_g),
+                          coil=lnetwork.conjugate_source(wanted, frequency, "L"),
+                          capacitor=lnetwork.conjugate_source(wanted, frequency, "C")))
+    fits = {}
+    for kind, name in (("L", "coil"), ("C", "capacitor")):
+        singles = [band[name] for band in bands]
+        if any(one is None for one in singles):
+            continue
+        start = (math.fsum(one[0] for one in singles) / len(singles), math.fsum(one[1] for one in singles) / len(singles))
+        fits[name] = lnetwork.fit_source([band["z_die"] for band in bands], [band["frequency"] for band in bands],
+                                         start, coil_q, kind)
+    return bands, fits
+
+
+def board_report(bands, fits, lsh_nh, lg_nh, coil_q=BOARD_Q):
+    lines = [f"input at RFIN, tt, bias code {RESET_CODES[0]}, mixer buffer's port at RFOUT:"]
+    for band, code in zip(bands, RESET_CAPS):
+        line = (f"  {band['frequency'] / 1e9:g} GHz, cap code {code}: Z_in {band['z_die']:.2f} ohm, simultaneous "
+                f"conjugate Z_G {band['z_g']:.2f} ohm")
+        if band["coil"]:
+            line += f"; lossless L-network Lsh {band['coil'][0] * 1e9:.2f} nH, Lg {band['coil'][1] * 1e9:.2f} nH"
+        if band["capacitor"]:
+            line += f" (or Csh {band['capacitor'][0] * 1e12:.3f} pF, Lg {band['capacitor'][1] * 1e9:.2f} nH)"
+        lines.append(line)
+    for name, (shunt, series, worst) in fits.items():
+        value = f"Lsh {shunt * 1e9:.2f} nH" if name == "coil" else f"Csh {shunt * 1e12:.3f} pF"
+        lines.append(f"board network for both bands, coils at Q {coil_q:g}, shunt {name}: {value}, Lg {series * 1e9:.2f} nH, "
+                     f"worst S11 at the centres {20 * math.log10(worst):.2f} dB")
+    bench = [abs(lnetwork.source_reflection(lsh_nh * 1e-9, lg_nh * 1e-9, band["z_die"], band["frequency"], coil_q))
+             for band in bands]
+    lines.append(f"the bench's board network, Lsh {lsh_nh:g} nH and Lg {lg_nh:g} nH at Q {coil_q:g}: S11 "
+                 + ", ".join(f"{20 * math.log10(one):.2f} dB at {band['frequency'] / 1e9:g} GHz" for one, band in zip(bench, bands)))
+    return "\n".join(lines)
+
+
+def centre(netlists, folder, lg_values, lsh_nh):
+    """{Lg in nH: the typical die's Trim} with the tester's board network at Lg and Lsh, trimmed by
+    the production procedure with the typical model as the trimmed bench does, at tt, 27 C and 1.8 V."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.spice"
+    cells.write_text(spice.cell_includes(netlists) + "\n")
+
+    def one(lg_nh):
+        header = spice.header("tt", 27.0, 1.8) + board_lines(lg_nh, lsh_nh)
+        where = folder / f"lg{lg_nh:g}"
+        measurement, _ = trimmed.tester(header, cells.resolve(), where, search=False)
+        typical = model.Model(model.simulate(header, cells.resolve(), where / "typical", tag="typical",
+                                             sweep=model.TRIM_SWEEP, noise=False))
+        return trim.trim(measurement, typical)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return dict(zip(lg_values, pool.map(one, lg_values)))
+
+
+def centre_report(found, lsh_nh):
+    lines = [f"trim of the typical die with Lsh {lsh_nh:g} nH: Lg nH, bias code, cap codes of the 2.6 and 2.44 GHz bands, "
+             f"offset fF"]
+    lines += [f"  {lg:6.3f} {one.bias_code:3d} {one.cap_codes[0]:3d} {one.cap_codes[1]:3d} {one.offset * 1e15:8.2f}"
+              for lg, one in sorted(found.items())]
+    centred = sorted(lg for lg, one in found.items() if tuple(one.cap_codes) == tuple(RESET_CAPS))
+    if centred:
+        lines.append(f"reset cap codes {RESET_CAPS[0]} and {RESET_CAPS[1]} from Lg {centred[0]:g} to {centred[-1]:g} nH; "
+                     f"centre {(centred[0] + centred[-1]) / 2:g} nH")
+    else:
+        lines.append(f"no Lg of these trims the typical die to cap codes {RESET_CAPS[0]} and {RESET_CAPS[1]}")
     return "\n".join(lines)
 
 
@@ -201,7 +321,7 @@ def room_sweep(folder, fingers=(30, 50, 80), currents=(5e-3, 6.5e-3, 8e-3), coil
     return points
 
 
-def design(two_ports, gate, cdc, lg):
+def design(two_ports, gate, cdc, lg, lsh):
     omega = 2 * math.pi * FREQUENCY
     floor = two_ports[0]
     factors = twoport.stability(floor)
@@ -215,8 +335,8 @@ def design(two_ports, gate, cdc, lg):
     source = [one for one in lnetwork.synthesise(z_g) if one.series > 0 and one.shunt < 0 and one.shunt_side == "device"]
     load = [one for one in lnetwork.synthesise(z_l) if one.series < 0 and one.shunt > 0 and one.shunt_side == "device"]
 
-    # The output network with the coil's loss, at the reset cap code and with Lg as the bench has it
-    z_source = 50 + complex(omega * lg / BOARD_Q, omega * lg)
+    # The output network with the coil's loss, at the reset cap code and with the board network as the bench has it
+    z_source = lnetwork.source_impedance(lsh, lg, FREQUENCY, BOARD_Q)
     device = twoport.abcd(two_ports[RESET_CODES[1]])
     lossless = [lnetwork.element(load[0].shunt, FREQUENCY)[1], lnetwork.element(load[0].series, FREQUENCY)[1]] if load else None
     lossy = lnetwork.lossy_output(device, z_source, FREQUENCY, COIL_Q, CO_ESR, start=lossless, oxide=COIL_OXIDE)
@@ -291,24 +411,34 @@ def main(argv=None):
     parser.add_argument("--out", default="build/match", help="run folder")
     parser.add_argument("--ls-nh", type=float, default=None, help="degeneration coil, as in numtune_lna")
     parser.add_argument("--cdc-pf", type=float, default=3.0, help="Cdc, for the fixed-capacitance estimate")
-    parser.add_argument("--lg-nh", type=float, default=None, help="board coil of the band budget, else the bench default")
+    parser.add_argument("--lg-nh", type=float, default=None, help="series board coil, else the bench default")
+    parser.add_argument("--lsh-nh", type=float, default=None, help="shunt board coil, else the bench default")
     parser.add_argument("--bands-only", action="store_true", help="the band budget alone")
+    parser.add_argument("--centre", action="store_true",
+                        help="trim the typical die at Lg around its default (or --lg-values) and print its codes")
+    parser.add_argument("--lg-values", type=float, nargs="+", help="Lg in nH for --centre")
     args = parser.parse_args(argv)
     ls_nh = args.ls_nh if args.ls_nh is not None else model._top_parameter("numtune_lna", "ls_nh")
+    lg_nh = args.lg_nh if args.lg_nh is not None else bench_parameter("lg_nh")
+    lsh_nh = args.lsh_nh if args.lsh_nh is not None else bench_parameter("lsh_nh")
     folder = Path(args.out)
     netlists = spice.leaf_netlists()
     print(f"cells: {spice.describe(netlists)}")
+    if args.centre:
+        values = args.lg_values or [round(lg_nh + step * 0.05, 3) for step in range(-5, 6)]
+        print(centre_report(centre(netlists, folder / "centre", values, lsh_nh), lsh_nh))
+        return 0
     if not args.bands_only:
         two_ports, gate = simulate(netlists, folder, ls_nh)
-        result = design(two_ports, gate, args.cdc_pf * 1e-12, bench_parameter("lg_nh") * 1e-9)
+        result = design(two_ports, gate, args.cdc_pf * 1e-12, lg_nh * 1e-9, lsh_nh * 1e-9)
         print(report(result, routes(netlists), room_sweep(folder)))
+        print(board_report(*board_network(die_input(netlists, folder)), lsh_nh, lg_nh))
 
-    lg_nh = args.lg_nh if args.lg_nh is not None else bench_parameter("lg_nh")
     table = spice.corners()
-    with ThreadPoolExecutor(max_workers=len(table)) as pool:
-        runs = [pool.submit(band_budget, netlists, folder / "bands", corner, args.lg_nh) for corner in table]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = [pool.submit(band_budget, netlists, folder / "bands", corner, args.lg_nh, args.lsh_nh) for corner in table]
         budgets = {corner["name"]: run.result() for corner, run in zip(table, runs)}
-    print(band_report(budgets, lg_nh))
+    print(band_report(budgets, lg_nh, lsh_nh))
     return 0
 
 

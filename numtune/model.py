@@ -68,9 +68,11 @@ Vport2 port_drain 0 dc 0 ac 0 portnum 2 z0 50
 # (one port, far end grounded), the pad as a shunt element at one port, and the input and output
 # networks as two-ports. The drain feed with Rq also stands alone as a shunt one-port, for the
 # two-port up to the drain that make match sizes the output network on.
+# The board's shunt coil Lsh, at the source side of Lg, is a shunt one-port like the pad.
 PASSIVE = """
 Vsupply vdd 0 {{vdd}}
-XLg lg 0 coil_board l={{lg_nh*1n}} q=30
+XLg lg 0 coil_board l={{lg_nh*(1+board_tol_pct/100)*1n}} q={{board_q}}
+XLsh lsh 0 coil_board l={{lsh_nh*(1+board_tol_pct/100)*1n}} q={{board_q}}
 Xbonds bonds 0 ground_bonds l={{lvss_nh*1n}}
 Xpad pad vdd 0 rf_pad
 Xin in_rfin in_g numtune_input
@@ -90,6 +92,7 @@ Vport5 in_g 0 dc 0 ac 0 portnum 5 z0 50
 Vport6 port_out_d 0 dc 0 ac 0 portnum 6 z0 50
 Vport7 out_rfout 0 dc 0 ac 0 portnum 7 z0 50
 Vport8 port_feed_d 0 dc 0 ac 0 portnum 8 z0 50
+Vport9 lsh 0 dc 0 ac 0 portnum 9 z0 50
 """
 
 # The bank at one port, its top plate at the gate's DC voltage
@@ -115,7 +118,7 @@ set numdgt=10
 """
 
 # Which ports of the passive deck belong to which block
-ONE_PORTS = {"board_coil": 1, "bonds": 2, "pad": 3, "drain_feed": 8}
+ONE_PORTS = {"board_coil": 1, "bonds": 2, "pad": 3, "drain_feed": 8, "shunt_coil": 9}
 TWO_PORTS = {"input": (4, 5), "output": (6, 7)}
 
 
@@ -363,7 +366,7 @@ def noise_figure_db(ca, source=Z0):
 
 
 class Model:
-    """The cascade of the blocks: 50 ohm source, board coil and VSS bonds in series, pad and ESD,
+    """The cascade of the blocks: 50 ohm source, board shunt coil, board coil and VSS bonds in series, pad and ESD,
     input DC block, bank at the gate (with an offset capacitance), stage, output network, 50 ohm."""
 
     def __init__(self, blocks):
@@ -383,7 +386,8 @@ class Model:
 
     def chain_to_gate(self, bias_code, cap_code, offset=0.0):
         """The source side up to the gate node, bank included."""
-        return cascade(one_port_series(*self.blocks.one_ports["board_coil"]), self._rfin_to_gate(cap_code, offset))
+        return cascade(shunt(*self.blocks.one_ports["shunt_coil"]), one_port_series(*self.blocks.one_ports["board_coil"]),
+                       self._rfin_to_gate(cap_code, offset))
 
     def _rfin_to_gate(self, cap_code, offset):
         blocks = self.blocks

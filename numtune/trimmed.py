@@ -7,7 +7,8 @@ this run. The same ngspice process also searches the codes directly (the bias co
 target, then the cap code of lowest S11 at each band's centre), and both sets are printed. The
 measure step, a second process on the same netlist and seed, first repeats the tester's operating
 point and stops unless the supply current agrees to 1e-4, then measures both bands at the corner
-with the procedure's codes.
+with the procedure's codes. The trim step runs on the tester's board network (nominal parts at
+Q 30), and the measure step on the board's, which a row may set off the tester's.
 """
 
 import os
@@ -19,6 +20,11 @@ from numtune import measure, model, spice, trim, twoport
 from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_BIAS, RESET_CAPS, RESET_CODES, SUPPLY_TARGET
 
 EXTREMES = ((0, 0), (0, 15), (15, 0), (15, 15))
+BOARD_PARTS = ("board_lsh", "board_lsh_q", "board_lg", "board_lg_q")
+
+# The tester's board network, the nominal parts at Q 30. The sign-off header keeps a row's `at` in
+# the trim step too, so these lines follow it and win.
+TESTER_BOARD = ".param board_tol_pct=0 board_q=30\n"
 AGREEMENT = 1e-4
 SWEEP = "sp dec 20 1e8 1e10"
 
@@ -75,6 +81,9 @@ let high = 15
 op
 let tester_supply = -i(vsupply)
 print tester_supply
+let tester_lsh_nh = v(board_lsh_probe)
+let tester_lg_nh = v(board_lg_probe)
+print tester_lsh_nh tester_lg_nh
 sp lin 3 2.45e9 2.75e9
 wrdata tester.txt s_1_1
 
@@ -164,6 +173,7 @@ def measure_control(bias, caps, vdd, temp):
              "print check_supply"]
     lines += [f"alterparam vdd = {vdd}", "reset", f"option temp = {temp}"] + codes(bias, caps[0], vdd)
     lines += ["op", "let supply = -i(vsupply)", "let lead_nh = v(lead_probe)", "print supply lead_nh"]
+    lines += [f"let {name} = v({name}_probe)" for name in BOARD_PARTS] + [f"print {' '.join(BOARD_PARTS)}"]
     for band in (0, 1):
         lines += band_lines(band, bias, caps[band], vdd)
     for n, (b, c) in enumerate(EXTREMES):
@@ -208,7 +218,7 @@ def signoff_environment():
 def tester(header, netlist, folder, search=True):
     """The trim step at 27 C and 1.8 V on the die: the tester's measurement at the reset codes as
     the production procedure reads it, and the codes of the direct search (None without it)."""
-    trim_header = spice.corner_header(header, temp=27, vdd=1.8)
+    trim_header = spice.corner_header(header, temp=27, vdd=1.8) + TESTER_BOARD
     loop = dict(vdd=1.8, bias="code", cap="cap")
     control = TRIM.format(reset_cap=RESET_CODES[1], target=SUPPLY_TARGET, centre=BAND_CENTRES[0], band_centre=BAND_CENTRES[1],
                           bits_code_cap=CODE_BITS.format(**loop),
@@ -255,12 +265,21 @@ def main():
 
     log = spice.run(DECK.format(step=f"measure at {temp:g} C and {vdd:g} V", header=header, netlist=netlist,
                                 control=measure_control(bias, caps, vdd, temp)), folder, "measure")
-    again = spice.read_values(log, ("check_supply", "supply", "lead_nh"))
+    again = spice.read_values(log, ("check_supply", "supply", "lead_nh") + BOARD_PARTS)
     if abs(again["check_supply"] / tester_supply - 1) > AGREEMENT:
         print(f"trimmed: the measure step draws {again['check_supply']:.9e} A at 27 C and 1.8 V where the trim "
               f"step drew {tester_supply:.9e} A, so the two did not see the same circuit", file=sys.stderr)
         return 1
     print(f"lead_nh = {again['lead_nh']:.6g}")
+
+    # the board's parts against the tester's
+    tester_parts = spice.read_values((folder / "trim.log").read_text(), ("tester_lsh_nh", "tester_lg_nh"))
+    for part in ("lsh", "lg"):
+        board, nominal = again[f"board_{part}"], tester_parts[f"tester_{part}_nh"]
+        print(f"tester_{part}_nh = {nominal:.6g}")
+        print(f"board_{part}_nh = {board:.6g}")
+        print(f"board_{part}_q = {again[f'board_{part}_q']:.6g}")
+        print(f"board_{part}_offset_pct = {(board / nominal - 1) * 100:.6g}")
     for name, value in figures(folder, again["supply"], vdd).items():
         print(f"{name} = {value:.6g}")
     return 0

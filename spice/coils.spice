@@ -12,7 +12,7 @@ Coxa a sub {l*25e-6}
 Coxb b sub {l*25e-6}
 .ends coil_onchip
 
-* Off-chip coil (package and board), copper winding
+* Off-chip coil (package and board: Lsh and Lg), copper winding, with the series R of its Q at 2.6 GHz
 .subckt coil_board a b l=8n q=30
 Lcoil a mid {l}
 Rloss mid b {2*3.14159265*2.6e9*l/q} tc1=3.93e-3

@@ -7,9 +7,10 @@
 *     model on the extracted macro it gives 12.16 dB at 2.6 GHz where 4.8 nH gives 11.90 dB, and
 *     the S21 peak stays at 2.56 GHz. Co is a 17 um MIM of 588 fF.
 *   input: Z_G is 42.3 + j164 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip
-*     fits the conjugate solution and Lg stands alone. Its value is a bench default
-*     (benches/defaults.spice), centred so that the typical die trims to cap code 3 in the 2.6 GHz
-*     band and 7 in the 2.4 GHz band.
+*     fits the conjugate solution. Its shunt element goes to the 50 ohm side of Lg on the board
+*     instead, as a coil Lsh to board ground. Both are bench defaults (benches/defaults.spice): Lsh
+*     from the conjugate solution at both bands' centres, and Lg centred so that the typical die
+*     trims to cap code 3 in the 2.6 GHz band and 7 in the 2.4 GHz band.
 *
 * Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 99 ohm, Cin 240 fF
 * extracted): the gate's overlap and bulk capacitance sit across the degenerated input, so a larger

@@ -95,7 +95,7 @@ class OnePoint:
             frequency=np.array([2.6e9]), supply=np.linspace(4e-3, 7e-3, 16), gate_voltage=0.9,
             stage={8: (pad, noise)}, bank={code: (np.array([1e-12j]), np.array([0.0])) for code in range(16)},
             one_ports={name: (np.array([1e3 + 0j]), np.array([0.0])) for name in ("board_coil", "bonds")}
-            | {name: (np.array([1e-12j]), np.array([0.0])) for name in ("pad", "drain_feed")},
+            | {name: (np.array([1e-12j]), np.array([0.0])) for name in ("pad", "drain_feed", "shunt_coil")},
             two_ports={"input": (through.astype(complex), zero), "output": (through.astype(complex), zero)})
 
 

@@ -360,3 +360,18 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   well inside its 2.5 to 2.7 GHz row.
 - Run: `python3 -m numtune.match`, then the model's typical blocks on the extracted cells at each
   Ld, outside sign-off.
+
+## Board shunt coil at the conjugate solution narrowed the cap range at the top
+
+- Symptom: with the board network at the conjugate solution of both bands' centres (Lsh 5.3 nH,
+  Lg 8.3 nH, centred on codes 3 and 7), the S11 minimum of cap code 0 at tt fell to 2.735 GHz,
+  under the 2.75 GHz that the captrim range asks for. Lg 8.1 nH lifted it to 2.770 GHz but moved
+  the typical die to codes 4 and 8.
+- Cause: the shunt coil makes the source's reactance fall with frequency, so the codes spread
+  further apart, and with code 3 held at 2.6 GHz code 0 lands lower. A smaller Lsh makes it worse
+  (2.6975 GHz at 4.0 nH).
+- Fix: Lsh 6.5 nH with Lg 8.3 nH. Code 0 sits at 2.760 GHz, the typical die trims to 3 and 7
+  (from Lg 8.25 to 8.40 nH), and S11 at tt is -33.8 dB at 2.6 GHz on code 3 and -19.0 dB over the
+  2.4 GHz channels on code 7. 7.5 nH gives 2.780 GHz but puts the band's best code at 8.
+- Runs: `make match`, the band budget at tt for Lsh 4.0 to 8.5 nH outside sign-off, and
+  `python3 -m numtune.match --centre`, all on the extracted macro.
