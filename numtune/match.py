@@ -167,8 +167,7 @@ def band_budget(netlists, folder, corner, lg_nh=None, lsh_nh=None):
         runs += [f"sp lin {WIDE[0]} {WIDE[1]:g} {WIDE[2]:g}", f"wrdata wide{code}.txt s_1_1",
                  f"sp lin {CHANNELS} {BAND_EDGES[1][0]:g} {BAND_EDGES[1][1]:g}", f"wrdata band{code}.txt s_1_1"]
     deck = BAND_DECK.format(corner=corner["name"], header=header, board=board_lines(lg_nh, lsh_nh),
-                            cells=spice.cell_includes(netlists),
-                            runs="\n".join(runs))
+                            cells=spice.cell_includes(netlists), runs="\n".join(runs))
     folder = Path(folder) / corner["name"]
     spice.run(deck, folder, "band")
     found = {}
@@ -184,8 +183,7 @@ def band_budget(netlists, folder, corner, lg_nh=None, lsh_nh=None):
 
 def band_report(budgets, lg_nh, lsh_nh):
     lines = [f"band budget, whole amplifier with Lsh {lsh_nh:g} nH and Lg {lg_nh:g} nH, bias code {RESET_CODES[0]}: "
-             f"S11 minimum (GHz), "
-             f"S11 at 2.6 GHz (dB), worst S11 over 2.400 to 2.4835 GHz (dB)"]
+             f"S11 minimum (GHz), S11 at 2.6 GHz (dB), worst S11 over 2.400 to 2.4835 GHz (dB)"]
     lines.append("code " + "".join(f"{name:>26}" for name in budgets))
     for code in CAP_CODES:
         lines.append(f"{code:4d} " + "".join(f"{one[code][0] / 1e9:10.4f} {one[code][1]:7.2f} {one[code][2]:7.2f}"

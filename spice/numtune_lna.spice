@@ -6,7 +6,7 @@
 *     counted twice because the drawn Co hangs on the two-port's drain. Ld stays 5.2 nH: in the
 *     model on the extracted macro it gives 12.16 dB at 2.6 GHz where 4.8 nH gives 11.90 dB, and
 *     the S21 peak stays at 2.56 GHz. Co is a 17 um MIM of 588 fF.
-*   input: Z_G is 42.3 + j164 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip
+*   input: Z_G is 44.3 + j163 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip
 *     fits the conjugate solution. Its shunt element goes to the 50 ohm side of Lg on the board
 *     instead, as a coil Lsh to board ground. Both are bench defaults (benches/defaults.spice): Lsh
 *     from the conjugate solution at both bands' centres, and Lg centred so that the typical die
