@@ -9,8 +9,9 @@
 *   input: Z_G is 44.3 + j163 ohm, whose real part is below 50 ohm, so no shunt capacitor on chip
 *     fits the conjugate solution. Its shunt element goes to the 50 ohm side of Lg on the board
 *     instead, as a coil Lsh to board ground. Both are bench defaults (benches/defaults.spice): Lsh
-*     from the conjugate solution at both bands' centres, and Lg centred so that the typical die
-*     trims to cap code 3 in the 2.6 GHz band and 7 in the 2.4 GHz band.
+*     near the conjugate solution at both bands' centres, raised so that code 0 still reaches the
+*     top of the cap range, and Lg centred so that the typical die trims to cap code 3 in the
+*     2.6 GHz band and 7 in the 2.4 GHz band.
 *
 * Ls of 1.5 nH gives the most room for shunt capacitance at the gate (Rin 99 ohm, Cin 240 fF
 * extracted): the gate's overlap and bulk capacitance sit across the degenerated input, so a larger
