@@ -44,6 +44,7 @@ alter @vc2[pwl] = [ 0 $&a2 0.5u $&a2 0.501u $&b2 7u $&b2 7.001u $&a2 ]
 alter @vc3[pwl] = [ 0 $&a3 0.5u $&a3 0.501u $&b3 7u $&b3 7.001u $&a3 ]
 
 save i(l.xlna.xls.lcoil) v(xlna.xmacro.g) v(lead_probe) v(pad_probe)
+save v(board_lsh_probe) v(board_lsh_q_probe) v(board_lg_probe) v(board_lg_q_probe)
 tran 2n 13.5u
 
 * core current through the degeneration coil, settled when it stays within 1% of each end value
@@ -64,11 +65,19 @@ let core_ma = core_before * 1e3
 let core_to_ma = core_to * 1e3
 meas tran lead_nh avg v(lead_probe) from=0 to=0.5u
 meas tran pad_ff avg v(pad_probe) from=0 to=0.5u
+meas tran board_lsh_nh avg v(board_lsh_probe) from=0 to=0.5u
+meas tran board_lsh_q avg v(board_lsh_q_probe) from=0 to=0.5u
+meas tran board_lg_nh avg v(board_lg_probe) from=0 to=0.5u
+meas tran board_lg_q avg v(board_lg_q_probe) from=0 to=0.5u
 echo "core_ma = $&core_ma"
 echo "core_to_ma = $&core_to_ma"
 echo "settle_us = $&settle_us"
 echo "gate_step_mv = $&gate_step_mv"
 echo "lead_nh = $&lead_nh"
 echo "pad_ff = $&pad_ff"
+echo "board_lsh_nh = $&board_lsh_nh"
+echo "board_lsh_q = $&board_lsh_q"
+echo "board_lg_nh = $&board_lg_nh"
+echo "board_lg_q = $&board_lg_q"
 .endc
 .end

@@ -71,6 +71,8 @@ let f_highest_ghz = vecmax(fmin) / 1e9
 let monotonic = rising + falling
 echo "f_lowest_ghz = $&f_lowest_ghz"
 echo "f_highest_ghz = $&f_highest_ghz"
+let f_code0_ghz = fmin[0] / 1e9
+echo "f_code0_ghz = $&f_code0_ghz"
 echo "monotonic = $&monotonic"
 let s21_peak_ghz = peak[0]
 echo "s21_peak_ghz = $&s21_peak_ghz"

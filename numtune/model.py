@@ -18,8 +18,8 @@ FREQUENCY = 2.6e9
 TESTER_FREQUENCIES = (2.45e9, 2.6e9, 2.75e9)
 
 # A sweep is one (points, start, stop) segment or a tuple of them. 2.0 to 3.2 GHz in 50 MHz
-# steps holds the tester's three frequencies; the trim sweep adds the 2.44 GHz band's centre,
-# which falls between them.
+# steps holds the tester's three frequencies; the trim sweep has the tester's frequencies, the
+# 2.44 GHz band's centre and its channels, where the procedure judges the band.
 SWEEP = (25, 2.0e9, 3.2e9)
 TESTER_SWEEP = (3, 2.45e9, 2.75e9)
 TRIM_SWEEP = ((BAND_CHANNELS[1], *BAND_EDGES[1]), (1, BAND_CENTRES[1], BAND_CENTRES[1]), TESTER_SWEEP)
@@ -472,7 +472,7 @@ def _check_code(kind, code, codes):
 def typical(folder, netlist=None, sweep=TRIM_SWEEP, noise=False):
     """The typical model that the trim procedure uses: tt, 27 C, 1.8 V, without mismatch, on the
     cells of netlist (or the drawn cells' extracted netlists), by default at the tester's three
-    frequencies and the 2.44 GHz band's centre, and without noise."""
+    frequencies and the 2.44 GHz band's centre and channels, and without noise."""
     if netlist is None:
         netlist_text = spice.cell_includes(spice.leaf_netlists())
         path = Path(folder) / "typical_cells.spice"

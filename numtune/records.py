@@ -29,18 +29,19 @@ SWEEP = (model.SWEEP, (1, BAND_CENTRES[1], BAND_CENTRES[1]), (BAND_CHANNELS[1], 
 SHORT = 1e-6
 OPEN = 1e15
 OUTSIDE = {
+    "Lsh": {"passive": [f"alter r.xlsh.rloss ac = {SHORT:g}"]},
     "Lg": {"passive": [f"alter r.xlg.rloss ac = {SHORT:g}"]},
     "Ld": {"passive": [f"alter r.xld.rloss ac = {SHORT:g}"]},
 }
 INSIDE = {
-    "the pad": {},
+    "the input": {},
     "Ls": {"stage": [f"alter r.xls.rloss ac = {SHORT:g}"]},
     "Rq": {"passive": [f"alter r.{block}.xrq.rbody ac = {OPEN:g}" for block in ("xdrain", "xfeed")]},
     "the bank": {},
 }
 # Each element's change, in the document's words
-CHANGES = {"Lg": "series resistance set to zero", "Ld": "series resistance set to zero",
-           "the pad": "conductance of the ESD diodes dropped", "Ls": "series resistance set to zero",
+CHANGES = {"Lsh": "series resistance set to zero", "Lg": "series resistance set to zero",
+           "Ld": "series resistance set to zero", "the input": "conductance of the ESD diodes and Cdc dropped", "Ls": "series resistance set to zero",
            "Rq": "opened", "the bank": "conductance dropped"}
 
 # Third-order intercept of the core: M1's drain current against its gate voltage about the
@@ -140,9 +141,9 @@ def lossless_model(header, cells, folder, bias_code, name, alterations):
     """The model at one frequency, FREQUENCY, with one element made lossless (none for name "as built")."""
     blocks = model.simulate(header, cells, folder, tag=f"budget_{name.replace(' ', '_')}", sweep=(1, FREQUENCY, FREQUENCY),
                             noise=False, stage_codes=(bias_code,), alterations=alterations)
-    if name == "the pad":
-        y = blocks.one_ports["pad"][0]
-        blocks.one_ports["pad"] = (1j * y.imag, np.zeros_like(y.real))
+    if name == "the input":
+        y = blocks.two_ports["input"][0]
+        blocks.two_ports["input"] = (1j * y.imag, np.zeros_like(y))
     if name == "the bank":
         blocks.bank = {code: (1j * y.imag, np.zeros_like(y.real)) for code, (y, _) in blocks.bank.items()}
     return model.Model(blocks)

@@ -1,14 +1,15 @@
 """Trimmed bench: trim at 27 C and 1.8 V, then measure both bands at the corner with the codes held.
 
-Run by sign-off as a command bench. The trim step simulates the tester's measurement of the die
-at 27 C and 1.8 V (supply current and S11 at the reset codes), and the production procedure picks
-the bias code and one cap code per band from it with the typical model, simulated at tt inside
-this run. The same ngspice process also searches the codes directly (the bias code nearest the
-target, then the cap code of lowest S11 at each band's centre), and both sets are printed. The
-measure step, a second process on the same netlist and seed, first repeats the tester's operating
-point and stops unless the supply current agrees to 1e-4, then measures both bands at the corner
-with the procedure's codes. The trim step runs on the tester's board network (nominal parts at
-Q 30), and the measure step on the board's, which a row may set off the tester's.
+Run by sign-off as a command bench. The trim step simulates the tester's measurement of the die at
+27 C and 1.8 V (supply current and S11 at the reset codes), and the production procedure picks the
+bias code and one cap code per band from it with the typical model, simulated at tt inside this run.
+The same ngspice process also searches the codes directly (the bias code nearest the target, then
+the cap code of lowest S11 at 2.6 GHz and the 2.4 GHz band's code of lowest worst S11 over its
+channels), and both sets are printed. The measure step, a second process on the same netlist and
+seed, first repeats the tester's operating point and stops unless the supply current agrees to 1e-4,
+then measures both bands at the corner with the procedure's codes. The trim step runs on the
+tester's board network (nominal parts at Q 30), and the measure step on the board's, which a row may
+set off the tester's.
 """
 
 import os
@@ -154,7 +155,7 @@ def codes(bias, cap, vdd):
 
 # Band 0 files carry no suffix, band 1 files the suffix _2g4, as do its figures
 SUFFIXES = ("", "_2g4")
-CHANNELS = 11
+CHANNELS = BAND_CHANNELS[1]
 
 
 def band_lines(band, bias, cap, vdd):
