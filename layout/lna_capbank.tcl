@@ -26,9 +26,12 @@ proc device {generator x y orient args} {
     getcell $def $orient child 0 0 parent ${x}um ${y}um
 }
 
-# The pitch is five pull-up legs, so the legs of neighbouring units run on at the legs' own
-# spacing. It also keeps the MIMs 1.58 um apart.
-set pitch 4.15
+# MIM side and unit pitch
+# The pitch is the side plus the 1.34 um that capm.11 wants from a MIM to its neighbour's bottom
+# plate, which reaches 0.2 um past the MIM, rounded up to 4.45 um. The pull-up legs of
+# neighbouring units are then 1.13 um apart, against 0.83 um within a unit.
+set side 2.9
+set pitch 4.45
 set leg 32
 
 # Rows must stay odd, so that the last leg ends on the right under the feed stub
@@ -42,9 +45,12 @@ set axis 0.415
 # with 0.52 um between rows.
 set legs_top [expr {0.6 + $rows * ($leg + 4.16) + ($rows - 1) * 0.52}]
 set switch [expr {$legs_top + 1.695}]
-set mim [expr {$switch + 1.965}]
+
+# The MIM's top edge stays 3.98 um above the switch, so the plate grows down over the switch and
+# the cell keeps its height.
+set mim [expr {$switch + 3.25 - $side / 2}]
 load lna_capbank_unit -silent
-device sky130_fd_pr__cap_mim_m3_1 $axis $mim 90 w 2.57 l 2.57 ccov 40
+device sky130_fd_pr__cap_mim_m3_1 $axis $mim 90 w $side l $side ccov 40
 device sky130_fd_pr__nfet_01v8 $axis $switch 90 w 1.25 l 0.15 nf 2 guard 1 viadrn 0
 device sky130_fd_pr__res_high_po_0p35 [expr {$axis + 1.66}] [expr {($legs_top + 0.6) / 2}] 0 \
     w 0.35 l $leg nx 5 m $rows guard 0 vias 0

@@ -7,9 +7,12 @@ from pathlib import Path
 
 PDK = "sky130_fd_pr/"
 
-# Unit MIM side in um; the kit model gives 2 fF/um2 over the drawn side plus 0.15 um. Half the
-# capacitance of the 3.7 um unit of the 3-bit bank, so that 15 units keep its span.
-UNIT_SIDE = 2.57
+# Unit MIM side in um; the kit model gives 2 fF/um2 over the drawn side plus 0.15 um. The pad
+# may be anywhere from 20 to 36 fF, and the code range has to cover both ends: code 0 must put
+# the S11 minimum at 2.75 GHz or above with 36 fF, and code 15 at 2.32 GHz or below with 20 fF.
+# That takes a code step 30% larger than the 2.57 um unit gave, with the switch left as it is,
+# because a wider switch would raise the floor.
+UNIT_SIDE = 2.9
 UNIT_FF = 2.0 * (UNIT_SIDE + 0.15) ** 2
 
 # Pull-up legs of each unit, in the order drawn from the switch drain to the inverter
@@ -81,9 +84,9 @@ for col, (bit, suffix) in enumerate(units):
     plate = "plate%s" % tag
     first = col == 0
     mim("Cunit%s" % tag, x, 0, "TOP", plate,
-        "%g x %g um, about %.0f fF a unit:\\nhalf the 3-bit bank's unit, so that\\n15 units span its 7" % (UNIT_SIDE, UNIT_SIDE, UNIT_FF) if first else "unit")
+        "%g x %g um, about %.0f fF a unit:\\nsized for the span that the pad's\\n20 to 36 fF needs" % (UNIT_SIDE, UNIT_SIDE, UNIT_FF) if first else "unit")
     nmos("Mswitch%s" % tag, x, 160, plate, "C%d" % bit, "VSS", "VSS", 2.5, 2, 0.3625, 0.725, 3.08, 6.16,
-         "2.5 um in 2 fingers, shared drain:\\nhalf the 3-bit unit's switch, so the\\nunit keeps its Q; its off capacitance\\nand the pull-up's poly, in series with\\nthe unit, set the floor" if first else "unit switch")
+         "2.5 um in 2 fingers, shared drain:\\nhalf the 3-bit unit's switch; its off\\ncapacitance and the pull-up's poly, in\\nseries with the unit, set the floor, so\\nit did not grow with the unit" if first else "unit switch")
 
     # pull-up, leg by leg from the drain
     nodes = [plate] + ["pull%s_%d" % (tag, k) for k in range(1, LEGS)] + ["inv%d" % bit]
