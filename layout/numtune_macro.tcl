@@ -77,29 +77,30 @@ via via4 12.6 178.6 38.3 181.6
 via via4 41.4 178.6 67.2 181.6
 
 # G: the bank's TOP strap up to the gate pad
-rect m4 65.0 174.27 70.5 175.15
-rect m4 69.5 174.27 70.5 176.5
+rect m4 69.5 174.1 71.43 175.0
+rect m4 69.5 174.1 70.5 176.5
 
-# RB, four legs in series with both ends at the top, beside the gate pad
-place $rb 70.2 152.795
-rect m1 68.15 134.62 69.91 136.725
-rect m1 69.32 168.865 71.08 170.97
-rect m1 70.49 134.62 72.25 136.725
+# RB, four legs in series with both ends at the top, between the bank and the bias block
+# RB sits under the core's corner, because the bank reaches past its old place.
+place $rb 72.89 145.195
+rect m1 70.84 127.02 72.6 129.125
+rect m1 72.01 161.265 73.77 163.37
+rect m1 73.18 127.02 74.94 129.125
 
-# RB's gate end
-rect m1 68.15 168.865 68.74 177.3
-rect m1 68.15 176.4 70.2 177.3
-stack 1 4 69.4 176.55 70.0 177.15
+# RB's gate end, up beside the core onto the TOP strap
+rect m1 70.84 161.265 71.43 163.37
+rect m1 70.99 161.265 71.29 175.0
+stack 1 4 70.94 174.3 71.34 174.8
 
-# RB's REP end onto the core's REP strap
-rect m1 71.66 168.865 72.25 172.6
-stack 1 4 71.8 172.1 72.2 172.5
+# REP from the bias block, up between the bank and RB to the core's REP strap
+rect m3 70.2 104.7 74.0 105.3
+rect m3 70.2 104.7 70.8 172.6
+via via3 70.25 172.05 70.75 172.55
+rect m4 70.1 172.0 71.8 172.6
 
-# REP from the bias block, up beside the bank
-rect m3 66.0 104.7 74.0 105.3
-rect m3 66.0 104.7 66.6 172.6
-via via3 66.05 172.05 66.55 172.55
-rect m4 65.9 172.0 71.2 172.6
+# RB's REP end, across to that line on metal 3
+stack 1 3 74.45 162.55 74.85 162.95
+rect m3 70.2 162.45 74.95 163.05
 
 # RFIN
 rect m4 0 185 10.78 195
@@ -237,10 +238,14 @@ rect m1 155 1.5 162 15.4
 stack 1 5 155.5 1.8 161.5 4.8
 
 # Cap codes: from each inverter's input down to the bottom edge on metal 3
-foreach x {1.2 6.225 14.525 31.125} {
-    set x [expr {3.03 + $x}]
+# Each line steps over at 30 um to its pin, which stays where it was before the bank's pitch grew.
+foreach {input pin} {1.2 1.2 6.525 6.225 15.425 14.525 33.225 31.125} {
+    set x [expr {3.03 + $input}]
+    set edge [expr {3.03 + $pin}]
     via via2 [expr {$x - 0.15}] 58.2 [expr {$x + 0.15}] 58.6
-    rect m3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 58.7
+    rect m3 [expr {$x - 0.2}] 29.8 [expr {$x + 0.2}] 58.7
+    rect m3 [expr {min($x, $edge) - 0.2}] 29.8 [expr {max($x, $edge) + 0.2}] 30.2
+    rect m3 [expr {$edge - 0.2}] 0 [expr {$edge + 0.2}] 30.2
 }
 
 # Bias codes straight down

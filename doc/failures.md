@@ -412,3 +412,19 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   2.4 GHz channels on code 7. 7.5 nH gives 2.780 GHz but puts the band's best code at 8.
 - Runs: `make match`, the band budget at tt for Lsh 4.0 to 8.5 nH outside sign-off, and
   `python3 -m numtune.match --centre`, all on the extracted macro.
+
+## Grown bank ran into RB and the REP line, and the gate wiring grew
+
+- Symptom: the bank on its 4.45 um pitch is 68.4 um wide, 4.3 um wider than before, and its
+  right edge reached x 69.8 in the macro, over RB (x 67.8 to 72.6) and the REP line on metal 3
+  (x 66.0). With RB moved right and down under the core's corner and its gate end run up on
+  metal 1 to the gate pad, the gate net's wiring outside the cells rose from 6.9 to 7.6 fF.
+  Taking that run up on metal 2 gave 7.3 fF, but the gate's coupling to REP rose from 0.3 to
+  0.9 fF where it crossed the REP line.
+- Cause: RB cannot stay beside the gate pad, because the core's guard ring starts at x 73.3 above
+  y 164.3, so RB's gate end sits 13 um lower than before and the run to the pad doubled.
+- Fix: the gate end climbs on a 0.3 um metal 1 line and joins the bank's TOP strap on metal 4
+  2 um short of the pad, next to the strap's own riser. The gate net's wiring is 7.1 fF, with
+  0.3 fF to REP.
+- Runs: `make layout`, `signoff extract signoff/numtune_macro.toml numtune_macro` and
+  `python3 -m numtune.wiring` on the four extracted cells, for each route.
