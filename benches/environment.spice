@@ -10,8 +10,8 @@
 
 * Input network on the board, and the macro
 * Re Z_G is under 50 ohm in both bands, so the shunt element sits at the source side of Lg. It is
-* a coil and not a capacitor because make match's fit over both centres gives -29.8 dB with a
-* 5.3 nH coil and Lg 8.26 nH, against -25.6 dB with 0.68 pF and Lg 11.0 nH, whose longer Lg adds
+* a coil and not a capacitor because make match's fit over both centres gives -28.2 dB with a
+* 4.6 nH coil and Lg 7.7 nH, against -25.4 dB with 0.79 pF and Lg 10.6 nH, whose longer Lg adds
 * loss. The coil also gives the antenna side a DC path to ground. The board's parts may sit off
 * the tester's by board_tol_pct and at their own Q.
 XLsh src 0 coil_board l={lsh_nh*(1+board_tol_pct/100)*1n} q={board_q}

@@ -22,7 +22,7 @@ from pathlib import Path
 
 import numpy as np
 
-from numtune import lnetwork, model, spice, trim, trimmed, twoport, wiring
+from numtune import gate, lnetwork, model, spice, trim, trimmed, twoport, wiring
 from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CAPS, RESET_CODES
 
 FREQUENCY = 2.6e9
@@ -259,12 +259,14 @@ def centre(netlists, folder, lg_values, lsh_nh):
     folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells.spice"
     cells.write_text(spice.cell_includes(netlists) + "\n")
+    # the die with M1's gate resistance, as the trimmed bench simulates it
+    cells = gate.counted(cells, folder)
 
     def one(lg_nh):
         header = spice.header("tt", 27.0, 1.8) + board_lines(lg_nh, lsh_nh)
         where = folder / f"lg{lg_nh:g}"
-        measurement, _ = trimmed.tester(header, cells.resolve(), where, search=False)
-        typical = model.Model(model.simulate(header, cells.resolve(), where / "typical", tag="typical",
+        measurement, _ = trimmed.tester(header, cells, where, search=False)
+        typical = model.Model(model.simulate(header, cells, where / "typical", tag="typical",
                                              sweep=model.TRIM_SWEEP, noise=False))
         return trim.trim(measurement, typical)
 
