@@ -262,7 +262,7 @@ EDGE_REASON = ("over the 2.4 GHz band's channels the die's worst S11 sits at an 
                "the die's dip and the fall of its depth with the code count, and neither follows the typical model "
                "when the gate resistance or the board coil is off, so the model picks the code next to the die's own "
                "best: 0.11 to 0.59 dB worse over the channels, and 1.17 dB with the board coil 3% high at 2.60 GHz")
-SPREAD_MISSES = {("gate resistance 10% low", 2.70, 1): TIE_REASON, ("gate resistance 10% high", 2.60, 0): TIE_REASON,
+SPREAD_MISSES = {("gate resistance 10% high", 2.60, 0): TIE_REASON,
                  ("board coil 3% high", 2.50, 0): COIL_REASON,
                  ("gate resistance 10% high", 2.50, 1): EDGE_REASON, ("gate resistance 10% high", 2.60, 1): EDGE_REASON,
                  ("board coil 3% low", 2.70, 1): EDGE_REASON, ("board coil 3% high", 2.50, 1): EDGE_REASON,

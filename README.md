@@ -8,39 +8,42 @@ trim of the input network's shunt capacitance. A band input on the trim register
 cap code drives the bank.
 
 The design starts from a simultaneous conjugate match computed from the amplifier's own
-S-parameters at 2.6 GHz, but only the output port gets that solution. The output network (Ld with
-Rq to the supply, Co in series) starts from the conjugate solution sized with the coil's loss at
-2.6 GHz, and Ld is set on the model of the extracted macro (spice/numtune_lna.spice gives both).
-At the input the solution wants a shunt capacitor on chip, and there is no room for it: on the
-extracted cells the wanted source impedance Z_G has a real part under 50 ohm, so every shunt
-capacitor at the gate moves the match away from it, and no sizing of the core within the kit
-raises it (`make match` shows the sweep). The input is therefore matched by the board coil Lg
-alone, and the bank trims it by detuning. Lg is raised so that the 2.6 GHz die trims on the low
-codes, where the gate carries little added capacitance, and the 2.44 GHz band falls on the middle
-codes of the same span. A board must use Lg = 9.4 nH with a Q of 30 or better.
+S-parameters. The output network (Ld with Rq to the supply, Co in series) starts from the conjugate
+solution sized with the coil's loss at 2.6 GHz, and Ld is set on the model of the extracted macro
+(spice/numtune_lna.spice gives both). At the input, the die side of RFIN has a real part under
+50 ohm in both bands (about 34 ohm at 2.6 GHz and 27 ohm at 2.44 GHz on the extracted macro), so
+the conjugate solution's L-network puts its shunt element at the 50 ohm side of the series coil,
+on the board: a shunt coil Lsh from the source to board ground, then the series coil Lg into RFIN.
+No shunt capacitor on chip could play that part, and no sizing of the core within the kit raises
+the real part (`make match` shows both). The bank in the macro is the network's trim, a shunt
+capacitance at the gate that moves the match onto each band. A board uses Lsh 6.2 nH and Lg
+7.85 nH, each within 2% and with a Q of 30 to 60.
 
 The whole macro, numtune_macro, is drawn in Magic: its three leaf blocks (core, bias and capacitor
-bank) as subcells, with Cdc, Co, RB, Rq, the drain feed, the supply decoupling and the routes
-between them, and Magic writes its LEF. Every whole-amplifier bench simulates the macro as
-extracted from its layout. Only the coils (Lg on the board, Ls and Ld on chip, which Magic cannot
-extract) and the bench surroundings stay SPICE. A Python model cascades the blocks, simulated at
-the same corner with the macro's wiring read from its extraction, into S21, S11, noise figure and
-supply current, and the production trim procedure uses it to pick all three codes from one tester
-measurement in the 2.6 GHz band. The trim register numtune_trim is SystemVerilog, taken through the
-kit's stock OpenROAD flow. The integrator's view is [doc/datasheet.md](doc/datasheet.md).
+bank) as subcells, with Cdc, Co, RB, Rq, the drain feed, the supply decoupling, RFIN's two ESD
+diodes and the routes between them, and Magic writes its LEF. Every whole-amplifier bench
+simulates the macro as extracted from its layout. Only the coils (Lsh and Lg on the board, Ls and
+Ld on chip, which Magic cannot extract), the integrator's RFIN pad and the bench surroundings stay
+SPICE. M1's gate resistance, which neither the kit's models nor the extraction carry, is added in
+series with its fingers wherever the noise figure is simulated. A Python model cascades the
+blocks, simulated at the same corner with the macro's wiring read from its extraction, into S21,
+S11, noise figure and supply current, and the production trim procedure uses it to pick all three
+codes from one tester measurement in the 2.6 GHz band. The trim register numtune_trim is
+SystemVerilog, taken through the kit's stock OpenROAD flow. The integrator's view is
+[doc/datasheet.md](doc/datasheet.md).
 
 ```
-           board (Q 30)  |                       numtune_macro (drawn)                                |
- 50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm port
- source                  |       |              |    M1 + M2        |                                  (mixer buffer)
-                         |   pad, ESD      lna_capbank   S          +-- Rq 485 ohm -- VDDRF: 29 ohm from VDD, 7.3 pF to VSS
-                         |   (bench)       (4 bit)       |          |                   |
-                         |                 RB 60 kohm, REP to G     |                   |
-                         |                 lna_bias: IREF in, trimmed replica current into REP, VCAS
-                         |                              SRC        DRN                VDDRF      (ports of the macro)
-                         |                               |          |                   |
-                         |           numtune_lna:   Ls 1.5 nH      Ld 5.2 nH from VDDRF to DRN
-                         |                          to VSS
+         board (2%, Q 30 to 60)    integrator |                     numtune_macro (drawn)                                 |
+ 50 ohm --+-- Lg 7.85 nH -------------+------- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ---------- RFOUT --- 50 ohm port
+ source   |                           |       |       |              |    M1 + M2        |                                 (mixer buffer)
+      Lsh 6.2 nH                 pad 28 fF    |  ESD diodes    lna_capbank   S          +-- Rq 485 ohm -- VDDRF: 29 ohm from VDD, 7.3 pF to VSS
+          |                   (20 to 36 fF)   |  to VSS, VDD   (4 bit)       |          |                   |
+     board ground                             |                RB 60 kohm, REP to G     |                   |
+                                              |                lna_bias: IREF in, trimmed replica current into REP, VCAS
+                                              |                             SRC        DRN                VDDRF      (ports of the macro)
+                                              |                              |          |                   |
+                                              |           numtune_lna:   Ls 1.5 nH      Ld 5.2 nH from VDDRF to DRN
+                                              |                          to VSS
    tester --- clk rst_n sdi load, radio --- band --> numtune_trim --> B0..B3, C0..C3
 ```
 
@@ -50,13 +53,14 @@ kit's stock OpenROAD flow. The integrator's view is [doc/datasheet.md](doc/datas
 |---|---|---|
 | lna_core | xschem/lna_core.sch, layout/lna_core.tcl | M1 and M2 (200 um, L 0.15, 50 fingers each), a one-finger replica of each in a common-centroid row with dummies, a metal 1 replica source resistor, VCAS decoupling |
 | lna_bias | xschem/lna_bias.sch, layout/lna_bias.tcl | IREF input, mirror units in one common-centroid array (base 48, bits 2, 4, 8 and 16, a flat 12-unit feed), a low-voltage PMOS cascode mirror whose gate is fed a flat 5 uA through RXA and RXB, VCAS stack |
-| lna_capbank | xschem/lna_capbank.sch (typed out by xschem/lna_capbank.py), layout/lna_capbank.tcl | fifteen 2.57 um MIM units in one array (1, 2, 4 and 8 per bit), each with its own 2.5 um switch and 481 kohm pull-up, and four code inverters |
-| numtune_macro | spice/numtune_macro.spice, layout/numtune_macro.tcl | the three leaf cells, RB beside the gate, Cdc, Co, Rq, the drain feed and the damped supply decoupling, and the routes between them |
+| lna_capbank | xschem/lna_capbank.sch (typed out by xschem/lna_capbank.py), layout/lna_capbank.tcl | fifteen 2.9 um MIM units on a 4.45 um pitch in one array (1, 2, 4 and 8 per bit), each with its own 2.5 um switch and 481 kohm pull-up, and four code inverters |
+| numtune_macro | spice/numtune_macro.spice, layout/numtune_macro.tcl | the three leaf cells, RB beside the gate, Cdc, RFIN's ESD diodes (14 um2 each, pw2nd to VSS and pd2nw to VDD), Co, Rq, the drain feed and the damped supply decoupling, and the routes between them |
 | numtune_input, numtune_drain, numtune_output, supply_decoupling, gate_bias | spice/numtune_blocks.spice | the macro's passive blocks and RB, which its schematic places and the model simulates on their own |
 | numtune_lna | spice/numtune_lna.spice | the macro with Ls from SRC to VSS and Ld from VDDRF to DRN |
-| coil models | spice/coils.spice | on-chip coils at Q 6 with the top metal's sheet corner and temperature coefficient, the board coil at Q 30 |
+| coil models | spice/coils.spice | on-chip coils at Q 6 with the top metal's sheet corner and temperature coefficient, the board coils at a Q of their own |
+| gate resistance | numtune/gate.py | M1's gate resistance (8.6 ohm at tt and 27 C, with the poly sheet's corner and temperature coefficients), in series with its fingers in the model and in the command benches' copy of the extraction |
 | numtune_trim | rtl/numtune_trim.sv, flow/ | serial trim register with a 12-bit word, a held cap code per band and the band input, both registers reset to codes 8, 3 and 7, and its flow script |
-| model | numtune/model.py | block simulations at one corner (bias and core per code, bank per code, pad, board coil, VSS bonds, input and output networks) cascaded as chain matrices with their noise correlation |
+| model | numtune/model.py | block simulations at one corner (bias and core per code with M1's gate resistance, bank per code, pad, board coils, VSS bonds, input and output networks) cascaded as chain matrices with their noise correlation |
 | trim procedure | numtune/trim.py | the bias code and a cap code per band from the tester's supply current and S11 at 2.45, 2.60 and 2.75 GHz |
 
 | layout | size |
@@ -64,7 +68,7 @@ kit's stock OpenROAD flow. The integrator's view is [doc/datasheet.md](doc/datas
 | ![numtune_macro](doc/numtune_macro_layout.png) | numtune_macro, 381.0 x 205.5 um, with its LEF |
 | ![lna_core](doc/lna_core_layout.png) | lna_core, 77.5 x 30.4 um |
 | ![lna_bias](doc/lna_bias_layout.png) | lna_bias, 170.1 x 141.1 um |
-| ![lna_capbank](doc/lna_capbank_layout.png) | lna_capbank, 64.1 x 120.7 um |
+| ![lna_capbank](doc/lna_capbank_layout.png) | lna_capbank, 68.35 x 120.7 um |
 
 `make layout` writes each cell's GDS into build/layout from its script, and the macro's LEF,
 build/layout/numtune_macro.lef, beside its GDS. The macro's script places the leaf cells from their
@@ -96,7 +100,7 @@ datasheet's pin table and in the LEF).
 
 | port | metal | direction | function |
 |---|---|---|---|
-| RFIN | met5, left edge | in | RF input, through the board coil Lg from the 50 ohm source |
+| RFIN | met5, left edge | in | RF input, through the board's Lsh and Lg from the 50 ohm source, with two ESD diodes inside the macro |
 | RFOUT | met5, right edge | out | RF output into the 50 ohm mixer buffer input |
 | SRC | met5, top edge | analog | M1's source, to Ls (1.5 nH to VSS) |
 | DRN | met5, top edge | analog | the cascode's drain, to Ld (5.2 nH from VDDRF) |
@@ -282,9 +286,14 @@ the macro's among them. `make match` simulates the amplifier's two-port at 2.6 G
 extracted macro, checks K and abs(delta), prints the simultaneous conjugate match, the macro's
 wiring, the fixed shunt capacitance against its room, the output network
 that gives the most power with lossy parts and the loss of each element, and the sweep of the room
-against the kit's levers. It then budgets both bands at the four corners on the whole amplifier
-with Lg: for each cap code the S11 minimum, S11 at 2.6 GHz and the worst S11 over 2.400 to
-2.4835 GHz (`python3 -m numtune.match --bands-only --lg-nh 9.4` runs that part alone). `make
+against the kit's levers. It then prints the impedance at RFIN in both bands, the board network of the
+conjugate solution at both centres (shunt coil or shunt capacitor, then Lg) and S11 with the bench's
+own network, and budgets both bands at the four corners on the whole amplifier with the board
+network: for each cap code the S11 minimum, S11 at 2.6 GHz and the worst S11 over 2.400 to
+2.4835 GHz (`python3 -m numtune.match --bands-only --lsh-nh 6.2 --lg-nh 7.85` runs that part
+alone). `python3 -m numtune.match --centre` trims the typical die through the production procedure
+at a few values of Lg (`--lg-values`, with `--lsh-nh`) and prints the Lg over which it gets the
+reset codes. `make
 crossings` runs each block's bench once at the crossings of the ranges (doc/crossings.md).
 `python3 -m numtune.wiring NETLIST` prints the macro's wiring outside the leaf cells from a netlist
 that holds the extractions of the macro and its cells. `make plots` writes the PNG files in doc/ (it needs `$PYTHON_EXE`, a
@@ -294,13 +303,17 @@ die from its tester data and prints its bias code and the cap code of each band 
 has the form). `.ci/run` installs what the checks use
 and runs `make check`.
 
-The unit tests hold five listed misses, cases of tests/test_trim.py marked xfail that stay in.
-Three are dies whose network is not the typical model's (gate resistance 10% low or high, board
-coil 3% high), where the procedure picks the code next to the die's own best because the fitted
-capacitance offset cannot absorb the difference; in two of them the two codes lie within 0.1 dB,
-in the third they give -27.9 against -29.0 dB. The other two are a die off the model and a network
-not matched at its centre code, where the code of lowest S11 at 2.6 GHz, which the procedure
-picks, is one code away from the code whose S11 minimum lies nearest 2.6 GHz.
+The unit tests hold nine listed misses, cases of tests/test_trim.py marked xfail that stay in.
+Seven are dies whose network is not the typical model's (gate resistance 10% high, board coil 3%
+low or high), where the procedure picks the code next to the die's own best because the fitted
+capacitance offset cannot absorb the difference. Two of them are in the 2.6 GHz band (the two
+codes within 0.1 dB, and -27.9 against -29.0 dB). Five are in the 2.4 GHz band, where the worst
+channel sits at a band edge whose S11 follows the width of the die's dip: 0.11 to 0.59 dB worse
+over the channels than the die's own best, and 1.17 dB with the board coil 3% high. The other two
+are a die off the model and a network not matched at its centre code, where the code of lowest
+S11 at 2.6 GHz, which the procedure picks, is one code away from the code whose S11 minimum lies
+nearest 2.6 GHz. A case with the gate resistance 10% low, listed before the 2.4 GHz band's code
+was chosen by its channels, now passes and is no longer listed.
 
 ## Benches
 
@@ -308,10 +321,10 @@ picks, is one code away from the code whose S11 minimum lies nearest 2.6 GHz.
 |---|---|---|
 | func | deck | -30 dBm tone at 2.6 GHz through the whole amplifier at the reset codes, idle current |
 | powerup | deck | VDD ramped over 1 us and IREF after it, the gate settling through RB, idle current from the transient |
-| trimmed | numtune/trimmed.py | the die's tester data at 27 C and 1.8 V, the production procedure's three codes (and the direct search's, printed beside them), then in each band S21, S11 (trimmed and reset codes), noise figure and K and abs(delta) over 0.1 to 10 GHz at the trimmed and extreme codes, the worst S11 over 2.400 to 2.4835 GHz, and power |
+| trimmed | numtune/trimmed.py | the die's tester data at 27 C and 1.8 V, the production procedure's three codes (and the direct search's, printed beside them) through the tester's board network, then through the board's network in each band S21, S11 (trimmed and reset codes), noise figure and K and abs(delta) over 0.1 to 10 GHz at the trimmed and extreme codes, the worst S11 over 2.400 to 2.4835 GHz, and power |
 | model | numtune/model_bench.py | the model from block simulations at the corner against the whole amplifier: S21 at the trimmed and reset codes of each band, supply current at all 16 bias codes |
-| captrim | deck | frequency of the S11 minimum, S11 at 2.6 GHz and the worst S11 over the 2.4 GHz band at each of the 16 cap codes, and the S21 peak at the reset code |
-| bandchange | deck | the cap code pins switched from 3 to 7 and back with 1 ns edges through 1 kohm: core current settling within 1% and the largest gate step |
+| captrim | deck | frequency of the S11 minimum, S11 at 2.6 GHz and the worst S11 over the 2.4 GHz band at each of the 16 cap codes, and the S21 peak at the reset code; the pad rows run it with 20 and 36 fF |
+| bandchange | deck | the cap code pins switched from 0 to 15 and back, the ends of the range, with 1 ns edges through 1 kohm: core current settling within 1% and the largest gate step |
 | iip3 | numtune/iip3.py | two tones of -30 dBm, 40 MHz apart, at the trimmed codes |
 | headroom | deck, signoff/numtune_dc.toml | smallest Vds - Vdsat of every device that carries current and the trim switches' overdrive, at codes 0, 8 and 15, on the schematic |
 | core_op, bias_op, capbank_ac | deck | each leaf cell on its own |
@@ -319,10 +332,16 @@ picks, is one code away from the code whose S11 minimum lies nearest 2.6 GHz.
 | trimreset | benches/trim/trimreset.sh | outputs unknown after reset in Icarus, with every input unknown |
 | trimflow | flow/trimflow.sh | numtune_trim through the stock OpenROAD flow on sky130hd (CORNERS slow and fast, 20 ns clock), route violations and setup and hold slack at each corner with a 5% derate |
 
-Every bench includes benches/defaults.spice (the board coil of 9.4 nH, the VSS lead of 0.1 nH and
-the reset codes) and benches/environment.spice: the board coil, the pad and ESD diodes, the package leads
-(VSS 0.1 nH and 0.05 ohm, VDD 1 nH and 0.1 ohm), the supply, IREF and the code drivers (the
-supply through 1 kohm). Every bench prints the VSS lead it ran with. The noise figure takes the
+Every bench includes benches/defaults.spice (the tester's Lsh of 6.2 nH and Lg of 7.85 nH, the
+board's tolerance and Q against them, the pad of 28 fF, the VSS lead of 0.1 nH and the reset codes)
+and benches/environment.spice: the board network, the integrator's pad, the package leads (VSS
+0.1 nH and 0.05 ohm, VDD 1 nH and 0.1 ohm), the supply, IREF and the code drivers (the supply
+through 1 kohm). Every bench prints the VSS lead, the pad and the board's parts (value and Q of
+Lsh and Lg) that it ran with. The trimmed bench trims through the tester's parts at their nominal
+values and Q 30 whatever a row sets, and measures through the board's. The trimmed, model and
+iip3 benches simulate a copy of the extracted macro with M1's gate resistance in series with its
+fingers (numtune/gate.py). The deck benches (func, powerup, captrim, bandchange) simulate the
+extraction as it is, without it. The noise figure takes the
 device noise from .noise with noiseless 50 ohm ports and adds the 290 K source itself.
 tests/test_noise_figure.py checks that computation on an ideal 3.01 dB pad (3.01 dB at 290 K,
 3.75 dB at 125 C). The trim target, the supply current at code 8 at tt, 27 C and 1.8 V (5.57 mA),

@@ -7,34 +7,36 @@ cascoded common-source stage (nfet_01v8) with inductive source degeneration, and
 1.8 V: a 4-bit bias current trim (about -25% to +25% around code 8) and a 4-bit trim of the input
 network's shunt capacitance for each band. The codes are then held over the whole supply and
 temperature range. A small serial register, numtune_trim, holds them, and its band input chooses
-which cap code drives the bank.
+which cap code drives the bank. The input is matched on the board by an L-network, a shunt coil
+Lsh at the source and a series coil Lg into RFIN, and the bank in the macro trims that network at
+the gate.
 
 ```
-           board (Q 30)  |                       numtune_macro (drawn)                                |
- 50 ohm --- Lg 9.4 nH --- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ------------ RFOUT --- 50 ohm
- source                  |       |              |    M1 + M2        |                                  mixer buffer
-                         |   pad, ESD      lna_capbank   S          +-- Rq 485 ohm -- VDDRF: 29 ohm from VDD, 7.3 pF to VSS
-                         |   (board side)  (C0..C3)      |          |                   |
-                         |                 RB 60 kohm, REP to G     |                   |
-                         |                 lna_bias: IREF in, B0..B3, replica current into REP, VCAS
-                         |                              SRC        DRN                VDDRF      (ports of the macro)
-                         |                               |          |                   |
-                         |           on chip:       Ls 1.5 nH      Ld 5.2 nH from VDDRF to DRN
-                         |                          to VSS
+         board (2%, Q 30 to 60)    integrator |                     numtune_macro (drawn)                                 |
+ 50 ohm --+-- Lg 7.85 nH -------------+------- RFIN --+-- Cdc 3 pF --+-- G  lna_core  D --+-- Co 588 fF ---------- RFOUT --- 50 ohm
+ source   |                           |       |       |              |    M1 + M2        |                                 mixer buffer
+      Lsh 6.2 nH                 pad 28 fF    |  ESD diodes    lna_capbank   S          +-- Rq 485 ohm -- VDDRF: 29 ohm from VDD, 7.3 pF to VSS
+          |                   (20 to 36 fF)   |  to VSS, VDD   (C0..C3)      |          |                   |
+     board ground                             |                RB 60 kohm, REP to G     |                   |
+                                              |                lna_bias: IREF in, B0..B3, replica current into REP, VCAS
+                                              |                             SRC        DRN                VDDRF      (ports of the macro)
+                                              |                              |          |                   |
+                                              |           on chip:       Ls 1.5 nH      Ld 5.2 nH from VDDRF to DRN
+                                              |                          to VSS
    tester --- clk rst_n sdi load, radio --- band --> numtune_trim --> B0..B3, C0..C3    sdo --> next register
 ```
 
-The output network is the simultaneous conjugate solution of the amplifier's S-parameters at
-2.6 GHz, sized with the loss of the Q 6 drain coil: the drain coil Ld and the series capacitor Co
-give the most power into 50 ohm. Rq de-Qs the drain coil so that the gain moves less with the
-coil's temperature coefficient, and the drain network draws its supply through its own 29 ohm and
-7.3 pF so that its RF current loops on chip. The input's conjugate solution has no room for its
-shunt element: once the pad, the ESD diodes and the gate's fixed capacitance are counted, the
-wanted source impedance has a real part under 50 ohm, and any shunt capacitor on chip moves the
-match away from it (see the README). The input is therefore matched by the board coil Lg alone,
-and the bank detunes the input network to centre the S11 minimum on each band. Lg is chosen so
-that the 2.6 GHz die trims on the low codes and the 2.4 GHz band on the middle ones. The output
-network's loaded Q is near 2, so S21 in the 2.4 GHz band is within about 0.4 dB of S21 at 2.6 GHz.
+The output network is the simultaneous conjugate solution of the amplifier's S-parameters at 2.6
+GHz, sized with the loss of the Q 6 drain coil: the drain coil Ld and the series capacitor Co give
+the most power into 50 ohm. Rq de-Qs the drain coil so that the gain moves less with the coil's
+temperature coefficient, and the drain network draws its supply through its own 29 ohm and 7.3 pF so
+that its RF current loops on chip. At the input, the die side of RFIN shows a real part under 50 ohm
+in both bands, so the conjugate solution's L-network has its shunt element at the 50 ohm side of the
+series coil, which is on the board: Lsh to board ground at the source, then Lg. No shunt capacitor
+on chip could take that place. The bank is the network's trim at the gate and centres the S11
+minimum on each band, and Lg is chosen so that the typical die trims to the reset codes, 3 at 2.6
+GHz and 7 in the 2.4 GHz band. The output network's loaded Q is near 2, so S21 in the 2.4 GHz band
+is within about 0.4 dB of S21 at 2.6 GHz.
 
 ## Pins
 
@@ -44,7 +46,7 @@ left corner, and every pin reaches the macro's edge.
 
 | pin | block | metal, place | direction | function |
 |---|---|---|---|---|
-| RFIN | numtune_macro | met5, left edge, x 0 to 4, y 185 to 195 | in | RF input, from the 50 ohm source through Lg on the board |
+| RFIN | numtune_macro | met5, left edge, x 0 to 4, y 185 to 195 | in | RF input, from the 50 ohm source through Lsh and Lg on the board; two ESD diodes inside |
 | RFOUT | numtune_macro | met5, right edge, x 377 to 381, y 194.5 to 198.5 | out | RF output into the mixer buffer's 50 ohm input, returned to VSS |
 | SRC | numtune_macro | met5, top edge, x 85 to 101 | analog | M1's source, to Ls (1.5 nH on chip, to VSS) |
 | DRN | numtune_macro | met5, top edge, x 153 to 161 | analog | the cascode's drain, to Ld (5.2 nH on chip, from VDDRF) |
@@ -69,10 +71,34 @@ left corner, and every pin reaches the macro's edge.
 | supply VDD | 1.62 to 1.98 V |
 | junction temperature | -40 to 125 C |
 | IREF | 100 uA, flat with temperature |
-| source | 50 ohm through Lg = 9.4 nH with a Q of 30 or better on the board |
+| source | 50 ohm through the board network below |
+| RFIN pad | 20 to 36 fF to VSS, the integrator's pad with its route to the macro |
 | load | 50 ohm, the mixer buffer's input on the same die |
 | VSS lead | 0.1 nH in the benches; K stays above 1 with 0.4 nH |
 | trim | once per die at 27 C and 1.8 V, then held; band may change at any time |
+
+## Input network, pad and ESD
+
+The board carries the input network's two coils. Lsh runs from the 50 ohm source's node to board
+ground, and Lg from that node to the RFIN pad. The tester's board carries the same network at the
+nominal values, and the trim is taken through it.
+
+| part | value | tolerance | Q at 2.6 GHz |
+|---|---|---|---|
+| Lsh, source node to board ground | 6.2 nH | 2% | 30 to 60 |
+| Lg, source node to RFIN | 7.85 nH | 2% | 30 to 60 |
+| RFIN pad with its route to the macro, to VSS | 28 fF | 20 to 36 fF | |
+
+A pad of 20 to 36 fF with its route is one of about 43 to 57 um a side with no route. The trim
+range covers that budget: at tt, code 0's S11 minimum stays at 2.75 GHz or higher with 36 fF and
+the lowest code's minimum reaches 2.32 GHz or lower with 20 fF. Lsh also gives RFIN and the antenna
+side a DC path to ground, so RFIN sits at 0 V.
+
+RFIN has two ESD diodes inside the macro, beside the pin: a pw2nd diode from RFIN to VSS and a
+pd2nw diode from RFIN to VDD, 14 um2 each (about 19 fF each at 0 V, and 7.6 fF for the diode to
+VDD at 1.8 V). No ESD level is characterised. The kit's diode model has almost no series resistance
+and cannot show a failure, and the diode to VDD relies on the chip's rail clamp between VDD and
+VSS, which the integrator provides.
 
 ## Production trim
 
@@ -99,8 +125,9 @@ The bias code is the one whose current, scaled from the measured current by the 
 per code, is nearest the trim target, the supply current of the typical die at code 8, 27 C and
 1.8 V. For the cap code, the typical model (block simulations at tt, 27 C and 1.8 V) is fitted to
 the three complex S11 values with one free parameter, the die's capacitance offset at the gate.
-The offset is a property of the die, so it serves both bands: for each band the code of lowest
-predicted S11 at the band's centre (2.6 and 2.44 GHz) is taken. A die tuned low (too much
+The offset is a property of the die, so it serves both bands: the 2.6 GHz band takes the code of
+lowest predicted S11 at 2.6 GHz, and the 2.4 GHz band the code of lowest predicted worst S11 over
+its eleven channels from 2.400 to 2.4835 GHz. A die tuned low (too much
 capacitance) therefore gets a lower code in both bands. An optimum beyond the code range is
 clamped to the end code of that band and the output says so. A missing, non-finite or out-of-range value, an unknown key or an S11 that the
 typical model cannot follow (more than 0.25 rms over the three points, as from an open or shorted
@@ -117,6 +144,11 @@ edge into the holding register, so the codes never change while a word is shifte
 which held cap code drives cap_code, without a clock. rst_n resets both registers to bias code 8
 and cap codes 3 and 7, the codes that the typical die trims to; the three values stand once in
 the RTL, and the benches read them from there.
+
+The register is volatile. It resets at every power-up, so the chip must keep each die's three
+codes in its own non-volatile store and reload them through sdi and load after each power-up,
+before the amplifier is used. Until then the macro runs at the reset codes, which suit the typical
+die only.
 
 | step | clk edges | sdi | load |
 |---|---|---|---|

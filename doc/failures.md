@@ -428,3 +428,30 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   0.3 fF to REP.
 - Runs: `make layout`, `signoff extract signoff/numtune_macro.toml numtune_macro` and
   `python3 -m numtune.wiring` on the four extracted cells, for each route.
+
+## Pad budget beyond the bank's reach
+
+- Symptom: with the diodes drawn and Lsh 6.5 nH, Lg 8.3 nH, code 0's S11 minimum at tt sat at
+  2.735 GHz with the nominal 28 fF pad and 2.6925 GHz with 36 fF, while the lowest minimum with
+  20 fF was 2.2375 GHz, 82 MHz under the 2.32 GHz that its row asks.
+- Cause: the range was long enough but sat too low, and the typical die must stay on code 3 at
+  2.6 GHz. The three code steps above code 3 had to cover 2.6 to 2.75 GHz plus the 42 MHz that
+  8 fF more pad costs at the top, about 190 MHz where they gave 140 MHz.
+- Fix: a larger bank step. A study in the model on the extracted macro (the bank's added
+  capacitance scaled, Lsh and Lg searched with the typical die held on codes 3 and 7) gave 2.76 GHz
+  for code 0 with 36 fF once the step grew by 25 to 30%. The unit grew from 2.57 to 2.9 um, which
+  measured 1.30 times the step at tt on the extracted cell.
+- Runs: `signoff sim signoff/numtune.toml captrim --corner tt --at pad_ff=20,28,36`, and the model
+  study outside sign-off.
+
+## Board network sized again on the grown bank
+
+- Symptom: on the grown bank `make match` gave the conjugate solution at both centres as Lsh
+  4.6 nH and Lg 7.7 nH. With Lsh 4.7 nH and Lg 7.78 nH (the typical die on codes 3 and 7), code 0's
+  S11 minimum at tt with a 36 fF pad was 2.745 GHz, 5 MHz under its row.
+- Cause: as before, a shunt coil near the conjugate solution packs the top codes closer.
+- Fix: Lsh 6.2 nH. The typical die trims to 3 and 7 from Lg 7.80 to 7.90 nH, so Lg is 7.85 nH, and
+  code 0 sits at 2.760 GHz with 36 fF. Lsh 6.8 nH with Lg 7.9 nH gave 2.7625 GHz but a shallower
+  match.
+- Runs: `python3 -m numtune.match --centre` at Lsh 4.7, 5.6, 6.2 and 6.8 nH, and `signoff sim
+  signoff/numtune.toml captrim --corner tt` with the pad at 36 fF and Lsh and Lg set by `--at`.
