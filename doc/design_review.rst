@@ -7,7 +7,9 @@ that shows it. A second reading of the plan added the trim-direction case, a rea
 cut added the cases from the input room on, a reading of the plan for the drawn blocks added the
 cases up to the bank's span, and a reading of the plan for the band and the drawn macro added the
 band's cases and the two on the macro's wiring. The cases after the CI time were met while the
-macro was drawn and the bias mirror repaired. The table keeps each fault, how serious it is, what was done about it, and which row,
+macro was drawn and the bias mirror repaired. A reading of the landed band and a reading of the
+plan for the input added the cases from the board coil's loss on, and the last two were met while
+the input network was completed on the board. The table keeps each fault, how serious it is, what was done about it, and which row,
 test or run covers it now. Rows named as ``row x`` are rows of ``signoff/numtune.toml``, and
 ``row numtune_dc:x`` of ``signoff/numtune_dc.toml``; ``make check`` runs them all. Figures are from
 the runs that the README names.
@@ -343,7 +345,7 @@ the runs that the README names.
    * - The bias mirror's lvt PMOS input cascode had -12.5 mV of headroom at ff, 125 C and
        1.62 V, and the crossings gave -46.2 mV (ff with high R and C, 125 C, 1.98 V) and 80.7 mV
        on the core (ss with low R and C, 125 C, 1.62 V): the room of a self-biased high-swing
-       cascode is |Vt| of the mirror device less the cascode's overdrive.
+       cascode is abs(Vt) of the mirror device less the cascode's overdrive.
      - serious
      - The mirror's gate is fed from a flat 5 uA (MPU) that runs down RXA and RXB to the sinks,
        so the cascode pair shares Vsg(MPI) plus a fixed 0.23 V drop that follows neither the
@@ -380,3 +382,91 @@ the runs that the README names.
      - The macro's LEF is written with ``lef write -hide``, which obstructs the whole area but the
        pins.
      - the lef check of signoff/numtune_macro.toml.
+   * - The band's match leaned on the board coil's loss: the die side of RFIN has a real part near
+       29 ohm at 2.44 GHz and 34 ohm at 2.6 GHz, Lg's own 5 ohm at Q 30 made up part of the
+       difference, and at ff_cold with the codes held the worst S11 over the band went from
+       -10.43 dB at Q 30 to -9.83 dB at Q 60 and -9.21 dB at 2% low and Q 60.
+     - serious
+     - The input network is the conjugate solution's L-network on the board: Lsh from the
+       source's node to board ground, then Lg. ``make match`` gives Lsh 4.6 nH and Lg 7.7 nH at
+       both bands' centres; Lsh is 6.2 nH so that code 0 reaches the top of the range with the
+       largest pad, and Lg 7.85 nH centres the typical die on codes 3 and 7. The trimmed bench
+       trims through the tester's nominal parts at Q 30 and measures through the board's.
+     - rows board_low_* and board_high_* at ff_cold (parts 2% low at Q 60 and 2% high at Q 30),
+       and the band's channel rows at every corner and over mismatch.
+   * - The pad and the ESD diodes at RFIN sat in the bench, stated nowhere, and were cut for
+       capacitance alone: 20 fF more at RFIN took code 0's S11 minimum at tt from 2.7675 to
+       2.685 GHz.
+     - serious
+     - The two 14 um2 diodes are drawn in the macro beside RFIN and covered by its LVS. The
+       integrator's pad is a bench parameter with a budget of 20 to 36 fF, stated in the
+       datasheet with a plain word that no ESD level is characterised and that the diode to VDD
+       relies on the chip's rail clamp. The bank's unit grew from 2.57 to 2.9 um (a 30% larger
+       step, the floor still under its 62 fF row) so that both ends of the pad budget fit.
+     - rows captrim_high_large_pad and captrim_low_small_pad at tt, with large_pad_applied and
+       small_pad_applied; the LVS of signoff/numtune_macro.toml; rows capbank_step and
+       capbank_floor of signoff/lna_capbank.toml.
+   * - The noise figure left out M1's gate resistance, about 8.5 ohm as drawn.
+     - moderate
+     - numtune/gate.py puts it in series with M1's fingers, with the kit's poly sheet corner and
+       temperature coefficients, in the model's stage deck and in the copy of the macro's
+       extraction that the trimmed, model and iip3 benches simulate. The schematics and layouts
+       that LVS compares are unchanged.
+       With it the noise figure at 2.6 GHz is 2.03 dB at tt and 3.21 dB at ss_hot (without it
+       1.81 and 2.90 dB, same codes and network).
+     - rows nf, nf_2g4 and their mismatch rows; tests/test_gate.py (the copy and its refusal of
+       a netlist without exactly 50 fingers).
+   * - The band-change bench switched the reset codes 3 and 7 while the ff_cold die ran 4 and 8.
+     - moderate
+     - The bench switches code 0 and code 15, the ends of the range, which bound every pair of
+       trimmed codes.
+       The core current settles in 0.88 to 1.40 us over the four corners with gate steps of 208
+       to 260 mV (6 us allowed).
+     - row band_change_settle, whose text names the pair.
+   * - The codes are volatile and the datasheet did not say so.
+     - moderate
+     - The datasheet's trim register section says that the chip reloads the codes from its own
+       non-volatile store after each power-up.
+     - none: a statement of use.
+   * - The procedure picked the band's code by its centre alone, 0.19 dB short of the channel
+       choice at tt, and at ff_cold the held code left -10.82 dB where another gave more.
+     - moderate
+     - The procedure and the trimmed bench's direct search pick the 2.4 GHz band's code of lowest
+       worst S11 over its eleven channels, and the typical model is simulated at them.
+     - the band's channel rows; tests/test_trim.py (trim_die_channels, a die whose centre and
+       channel choices differ).
+   * - A 50 ohm real part at RFIN is out of reach on the chip: about 105 fF would have to leave
+       the gate.
+     - serious
+     - The shunt element goes to the board, as in the band's first case above.
+     - the board rows at ff_cold and the band's channel rows.
+   * - More Ls lowers the real part at the gate, and the 0.4 nH lead runs are no degeneration.
+     - serious
+     - None needed: Ls stays 1.5 nH, where Rin peaks.
+     - ``make match`` (room sweep over Ls).
+   * - Centring on the middle codes of both bands would have put the 2.6 GHz die near -12 dB.
+     - serious
+     - Lg is centred so that the typical die trims to the reset codes 3 and 7
+       (``python3 -m numtune.match --centre``: Lg from 7.80 to 7.90 nH with Lsh 6.2 nH).
+     - rows cap_code_centred and cap_2g4_code_centred.
+   * - Contacting M1's gate at both ends is overridden by the kit's generator at L 0.15 um, so
+       counting 2 ohm would read about 0.27 dB low.
+     - moderate
+     - The gate resistance is counted as drawn, one contact a finger. No poly strap was drawn.
+     - as the gate-resistance case above.
+   * - The pad budget did not match its own basis (a 60 um pad is 40 fF before its route).
+     - moderate
+     - The budget is 20 to 36 fF with the route, a pad of about 43 to 57 um with no route.
+     - the two pad rows.
+   * - Drawn beside RFIN, the diodes' vias, their metal 4 strip and the well tie to VDD added
+       5.1 fF to RFIN, and code 0's S11 minimum at tt fell from 2.755 to 2.730 GHz.
+     - moderate
+     - The strip was narrowed to 3 um (1.2 fF back), and the bank's step grew by 30% on a 4.45 um
+       pitch, so that code 0 reaches 2.800 GHz at the nominal pad and 2.760 GHz with 36 fF.
+     - rows captrim_high and captrim_high_large_pad.
+   * - The board network at the conjugate solution (Lsh 4.6 nH) packs the top codes closer, and
+       code 0 with a 36 fF pad sat at 2.745 GHz.
+     - moderate
+     - Lsh 6.2 nH, with Lg 7.85 nH in the middle of the 7.80 to 7.90 nH over which the typical die
+       trims to codes 3 and 7. S11 at tt is -29.7 dB at 2.6 GHz and -18.9 dB over the 2.4 GHz band.
+     - rows captrim_high_large_pad, cap_code_centred and cap_2g4_code_centred.

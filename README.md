@@ -79,19 +79,19 @@ amplifier on the extracted macro and the gate's wiring.
 
 The macro's wiring outside the leaf cells replaced these estimates (`python3 -m numtune.wiring` on
 the extracted cells, which prints each figure, and row gate_wiring of
-signoff/numtune_macro.toml). The coupling across Cdc (132.4 fF between G and RFIN) and across Co
+signoff/numtune_macro.toml). The coupling across Cdc (132.5 fF between G and RFIN) and across Co
 (27.6 fF between the drain and RFOUT) is the plate coupling that Magic extracts beside every MIM,
 which the model places between its two nets.
 
 | net | estimate | extracted, to ground | extracted, to other nets of the macro |
 |---|---|---|---|
-| G | 8 fF | 7.0 fF | 132.4 fF to RFIN, 0.3 fF to REP, 0.2 fF to SRC |
-| SRC (S) | 4 fF | 6.1 fF | 0.2 fF to G |
+| G | 8 fF | 7.1 fF | 132.5 fF to RFIN, 0.3 fF to REP, 0.2 fF to SRC |
+| SRC (S) | 4 fF | 6.2 fF | 0.2 fF to G |
 | DRN (D) | 6 fF | 11.0 fF | 27.6 fF to RFOUT, 9.4 fF to VCAS, 1.2 fF to VDDRF |
-| RFIN | 20 fF (Cdc's plate) | 30.7 fF | 132.4 fF to G |
+| RFIN | 20 fF (Cdc's plate) | 35.9 fF, with the ESD diodes' hookup | 132.5 fF to G |
 | RFOUT | 7 fF (Co's plate) | 28.9 fF | 27.6 fF to DRN, 8.2 fF to VDDRF |
 | VCAS | 5 fF | 24.1 fF | 9.4 fF to DRN |
-| REP | 5 fF | 8.0 fF | 0.3 fF to G |
+| REP | 5 fF | 7.5 fF | 0.3 fF to G |
 
 ## Ports
 
@@ -133,36 +133,37 @@ A word is 12 bits, sent in this order, each field most significant bit first:
 
 ## Results
 
-The figures below come from one `signoff run signoff/numtune.toml` on commit ca4e724, whose
+The figures below come from one `signoff run signoff/numtune.toml` on commit 74b02df, whose
 circuits and benches are those of the commits after it. Every whole-amplifier bench simulates the
-macro extracted from its layout, leaf cells and wiring included; headroom is on the schematic
-(signoff/numtune_dc.toml). The mismatch column is the same run's eight samples at tt at each of
-the four ends of the supply and temperature ranges. Trimmed rows are trimmed at 27 C and 1.8 V by
-the production procedure from the die's simulated tester data in the 2.6 GHz band, then measured
-in both bands at the corner's supply and temperature with the three codes held. Power counts the
-VDD pin, whose current includes the bias cell's own, and leaves out the 100 uA reference, which is
-made outside the macro.
+macro extracted from its layout, leaf cells and wiring included, and the trimmed, model and iip3
+benches add M1's gate resistance; headroom is on the schematic (signoff/numtune_dc.toml). The
+mismatch column is the same run's eight samples at tt at each of the four ends of the supply and
+temperature ranges. Trimmed rows are trimmed at 27 C and 1.8 V by the production procedure from
+the die's simulated tester data in the 2.6 GHz band, taken through the tester's board network,
+then measured in both bands at the corner's supply and temperature with the three codes held.
+Power counts the VDD pin, whose current includes the bias cell's own, and leaves out the 100 uA
+reference, which is made outside the macro.
 
 The 2.6 GHz band, with the rows of the specification:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
-| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 3, 7 | 8, 2, 6 | | extracted |
-| function: transient gain, reset codes | 8 dB min | 12.23 | 10.70 | 13.10 | 13.12 | | extracted |
-| S21 at 2.6 GHz, trimmed | 8 dB min | 12.15 | 10.76 | 12.96 | 13.12 | 10.75 | extracted |
-| S21 spread over the corners | 4 dB max | 2.36 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed | -10 dB max | -19.60 | -20.05 | -16.53 | -19.13 | -18.11 | extracted |
-| S11 at 2.6 GHz, untrimmed (codes 8 and 3) | printed | -19.60 | -18.45 | -16.40 | -18.31 | | extracted |
-| noise figure at 2.6 GHz | 6 dB max | 1.65 | 2.65 | 1.03 | 1.22 | 2.52 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.53 | 3.74 | 3.28 | 2.86 | 3.00 | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9979 | 0.9976 | 0.9979 | extracted |
+| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 4, 7 | 8, 2, 6 | | extracted |
+| function: transient gain, reset codes | 8 dB min | 12.15 | 10.54 | 13.04 | 13.02 | | extracted |
+| S21 at 2.6 GHz, trimmed | 8 dB min | 11.84 | 10.35 | 12.72 | 12.81 | 10.41 | extracted |
+| S21 spread over the corners | 4 dB max | 2.46 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -29.73 | -33.84 | -21.78 | -24.08 | -24.20 | extracted |
+| S11 at 2.6 GHz, untrimmed (codes 8 and 3) | printed | -29.73 | -25.85 | -18.11 | -29.36 | | extracted |
+| noise figure at 2.6 GHz, with M1's gate resistance | 6 dB max | 2.03 | 3.21 | 1.29 | 1.54 | 3.05 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 5.05 | 5.73 | 4.45 | 4.35 | 4.31 | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.941 | 0.953 | 0.928 | 0.952 | 0.943 | extracted |
 | power at 1.8 V and 27 C, trimmed | 16 mW max | 10.04 | | | | | extracted |
-| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.2875 | | | | | extracted |
-| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.755 | | | | | extracted |
+| S11 minimum, lowest over the cap codes | 2.45 GHz max | 2.1625 | | | | | extracted |
+| S11 minimum, highest over the cap codes | 2.75 GHz min | 2.800 | | | | | extracted |
 | cap trim monotonic | 1 | 1 | | | | | extracted |
-| model against transistors, S21 at trimmed and reset codes | 0.5 dB max | 0.016 | 0.015 | 0.016 | 0.041 | | model and extracted |
-| IIP3, trimmed (stretch) | -10 dBm min | -0.52 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -19.60 | | | | | extracted |
+| model against transistors, S21 at trimmed and reset codes | 0.5 dB max | 0.029 | 0.038 | 0.029 | 0.019 | | model and extracted |
+| IIP3, trimmed (stretch) | -10 dBm min | 0.05 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed (stretch) | -15 dB max | -29.73 | | | | | extracted |
 | trim register bench, failures | 0 max | 0 | | | | | Icarus |
 | trim register, unknown outputs after reset | 0 max | 0 | | | | | Icarus |
 | trim register, route violations | 0 max | 0 | | | | | OpenROAD flow |
@@ -174,39 +175,57 @@ the worst of eleven points from 2.400 to 2.4835 GHz.
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, trimmed | 8 dB min | 11.91 | 10.37 | 12.62 | 13.02 | 10.37 | extracted |
-| S21 spread over the corners | 4 dB max | 2.65 | | | | | extracted |
-| S11 at 2.44 GHz, trimmed | -10 dB max | -14.38 | -15.73 | -12.01 | -14.29 | -13.53 | extracted |
-| S11 at 2.44 GHz, untrimmed (codes 8 and 7) | printed | -14.38 | -14.93 | -11.94 | -13.63 | | extracted |
-| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -13.40 | -15.10 | -10.82 | -13.60 | -12.58 | extracted |
-| noise figure at 2.44 GHz | 6 dB max | 1.63 | 2.79 | 0.97 | 1.23 | 2.56 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.53 | 3.74 | 3.28 | 2.86 | 3.00 | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9979 | 0.9976 | 0.9979 | extracted |
-| model against transistors, S21 at the band's trimmed and reset codes | 0.5 dB max | 0.001 | 0.009 | 0.007 | 0.010 | | model and extracted |
-| lowest S11 minimum over the cap codes | 2.32 GHz max | 2.2875 | | | | | extracted |
-| core current settled within 1% after a band change | 6 us max | 0.74 | 0.90 | 0.59 | 0.91 | | extracted |
-| largest gate step in a band change (mV) | printed | 76.2 | 61.6 | 71.0 | 79.6 | | extracted |
+| S21 at 2.44 GHz, trimmed | 8 dB min | 11.58 | 9.86 | 12.43 | 12.68 | 9.99 | extracted |
+| S21 spread over the corners | 4 dB max | 2.82 | | | | | extracted |
+| S11 at 2.44 GHz, trimmed | -10 dB max | -20.61 | -21.65 | -15.71 | -20.04 | -18.88 | extracted |
+| S11 at 2.44 GHz, untrimmed (codes 8 and 7) | printed | -20.61 | -17.35 | -15.59 | -16.66 | | extracted |
+| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -18.95 | -18.03 | -13.73 | -17.86 | -17.68 | extracted |
+| noise figure at 2.44 GHz, with M1's gate resistance | 6 dB max | 2.06 | 3.49 | 1.24 | 1.60 | 3.17 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 5.05 | 5.73 | 4.45 | 4.35 | 4.31 | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.941 | 0.953 | 0.928 | 0.952 | 0.943 | extracted |
+| model against transistors, S21 at the band's trimmed and reset codes | 0.5 dB max | 0.037 | 0.041 | 0.041 | 0.041 | | model and extracted |
+| lowest S11 minimum over the cap codes | 2.32 GHz max | 2.1625 | | | | | extracted |
+| core current settled within 1% after switching cap codes 0 and 15 | 6 us max | 1.12 | 1.40 | 0.88 | 1.36 | | extracted |
+| largest gate step in that switch (mV) | printed | 227 | 208 | 260 | 220 | | extracted |
 
 The code extremes (cap codes 0 and 15, bias codes 0 and 15) are shared by both bands, so K and
 abs(delta) differ between the two tables only where a band's trimmed codes set the worst case,
 which happened nowhere here. Over the corners the 2.4 GHz band is tightest at ff_cold, where its
-worst S11 over the channels is -10.82 dB.
+worst S11 over the channels is -13.73 dB (-10.82 dB before the board network, in the CI run on
+92bf4f9).
 
-Rows of the project's own in the 2.6 GHz band, from the same run, and of the macro's and the bias
-cell's own configurations:
+The board and the pad, rows of the project's own from the same run. The board rows trim through
+the tester's nominal parts at Q 30 and measure with both of the board's coils off by 2%, at
+ff_cold, where `make match` shows the 2.4 GHz band tightest; the pad rows run the captrim bench at
+tt with the pad at each end of its budget.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| S11 at 2.6 GHz, board's coils 2% low at Q 60 | -10 dB max | -18.46 | ff_cold |
+| S11 at 2.44 GHz, board's coils 2% low at Q 60 | -10 dB max | -13.79 | ff_cold |
+| worst S11 over the 2.4 GHz band, board's coils 2% low at Q 60 | -10 dB max | -12.11 | ff_cold |
+| S11 at 2.6 GHz, board's coils 2% high at Q 30 | -10 dB max | -24.43 | ff_cold |
+| S11 at 2.44 GHz, board's coils 2% high at Q 30 | -10 dB max | -16.90 | ff_cold |
+| worst S11 over the 2.4 GHz band, board's coils 2% high at Q 30 | -10 dB max | -14.80 | ff_cold |
+| code 0's S11 minimum with a 36 fF pad | 2.75 GHz min | 2.760 | tt |
+| lowest S11 minimum with a 20 fF pad | 2.32 GHz max | 2.180 | tt |
+
+Rows of the project's own in the 2.6 GHz band, from the same run, and of the macro's, the bank's
+and the bias cell's own configurations:
 
 | row | limit | tt | ss_hot | ff_cold | ss_cold | source |
 |---|---|---|---|---|---|---|
 | model's supply current against the transistors', 16 bias codes | 1% max | 0.0029 | 0.0022 | 0.0051 | 0.0027 | model and extracted |
-| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.29 | 1.82 | 3.45 | extracted |
-| function at ff, 125 C, 1.62 V | 8 dB min | | | 10.66 | | extracted |
-| S21 peak at the reset cap code | 2.5 to 2.7 GHz | 2.5575 | | | | extracted |
+| lowest K with a 0.4 nH VSS lead | above 1 | 5.18 | 6.07 | 4.12 | 4.66 | extracted |
+| function at ff, 125 C, 1.62 V | 8 dB min | | | 10.57 | | extracted |
+| S21 peak at the reset cap code | 2.5 to 2.7 GHz | 2.5625 | | | | extracted |
 | trimmed cap codes of the typical die | 2 to 4, and 6 to 8 | 3, 7 | | | | extracted |
 | supply current at code 8 against the trim target | within 2% | 0.10% | | | | extracted |
-| power-up settling of the gate | 6 us max | 2.46 | 2.96 | 2.07 | 2.81 | extracted |
+| power-up settling of the gate | 6 us max | 2.48 | 2.99 | 2.09 | 2.84 | extracted |
 | idle current after power-up | 4.5 to 6.5 mA | 5.58 | 5.64 | 5.76 | 5.64 | extracted |
-| trimmed S21 at 2.6 GHz, signoff/numtune_macro.toml | 8 dB min | 12.15 | 10.76 | 12.96 | | extracted |
-| gate wiring outside the leaf cells, signoff/numtune_macro.toml | 8 fF max | 7.0 | | | | extracted |
+| trimmed S21 at 2.6 GHz, signoff/numtune_macro.toml | 8 dB min | 11.84 | 10.35 | 12.72 | | extracted |
+| gate wiring outside the leaf cells, signoff/numtune_macro.toml | 8 fF max | 7.1 | | | | extracted |
+| bank step and floor, signoff/lna_capbank.toml | 11.58 to 21.46 fF, 62 fF max | 15.48, 58.28 | 17.90, 61.50 | 12.82, 54.96 | | extracted |
 | REP current overshoot after a code step, signoff/lna_bias.toml | 10% max | 2.63 | 2.31 | 3.10 | | extracted |
 | smallest device margin, codes 0, 8 and 15 | 100 mV min | 166.7 | 124.7 | 144.0 | 167.2 | schematic |
 | smallest device margin at ff, 125 C, 1.62 V | 100 mV min | | | 129.5 | | schematic |
@@ -214,20 +233,26 @@ cell's own configurations:
 | trim switch overdrive | 100 mV min | 1029 | 905 | 1173 | 781 | schematic |
 | trim switch overdrive at ff, 125 C, 1.62 V | 100 mV min | | | 929.7 | | schematic |
 
-The macro's rows come from `signoff run signoff/numtune_macro.toml` and the bias cell's from
-`signoff run signoff/lna_bias.toml`, and the headroom rows from `signoff sim
-signoff/numtune_dc.toml headroom` at each of its corners, on the bias block as merged (commit
-6667187, whose bias cell is that of ca4e724). A clean CI run on commit 92bf4f9 gave every one of
-these figures again, and all 470 values of numtune's table equal those of the run on ca4e724. In the trimmed runs the procedure's codes and the
-direct search's agree in the 2.6 GHz band at every corner and differ by one code in the 2.4 GHz
-band at all four: the search takes one code less at tt, ss_hot and ss_cold and one more at
-ff_cold. The trimmed bench prints both, and every row judges the procedure's codes.
+The macro's rows come from `signoff run signoff/numtune_macro.toml` and the bank's from `signoff
+run signoff/lna_capbank.toml` on 74b02df, the bias cell's from `signoff run signoff/lna_bias.toml`,
+and the headroom rows from `signoff sim signoff/numtune_dc.toml headroom` at each of its corners,
+on the bias block as merged (commit 6667187, whose bias cell is unchanged since). In the trimmed
+runs the procedure's codes and the direct search's agree at tt in both bands. At ss_hot and
+ss_cold the search takes one code more at 2.6 GHz (3 against 2) and one less in the 2.4 GHz band
+(5 against 6), and at ff_cold one more in the 2.4 GHz band (8 against 7). The trimmed bench prints
+both, and every row judges the procedure's codes.
+
+M1's gate resistance (8.6 ohm at tt and 27 C, numtune/gate.py) costs 0.22 dB at tt and 0.31 dB at ss_hot of noise figure at
+2.6 GHz: the same trimmed bench with it set to 1 mohm on a scratch copy of 74b02df gives 1.81 dB
+at tt and 2.90 dB at ss_hot, against 2.03 and 3.21 dB with it (`signoff sim signoff/numtune.toml
+trimmed --corner tt,ss_hot --samples 0`). The rest of the rise from the 1.65 and 2.65 dB of the
+previous release is the loss of the board's shunt coil and the larger bank at the gate.
 
 Each drawn cell's own configuration passed with zero DRC errors and an LVS match (`signoff run
 signoff/lna_core.toml`, `lna_bias.toml`, `lna_capbank.toml` and `numtune_macro.toml`): the core
 draws 5.28 mA at tt with Rin 102 ohm at the gate; the bias cell gives 101.6 uA at code 8 and a
-span of 1.665 from code 0 to 15; the 4-bit bank steps 11.9 fF a code (9.7 to 14.1 fF over its
-corners) from a floor of 54.8 fF at tt (51.4 to 58.1 fF); the macro is 381.0 x 205.5 um
+span of 1.665 from code 0 to 15; the 4-bit bank steps 15.5 fF a code at tt (12.8 to 17.9 fF over
+its corners) from a floor of 58.3 fF (55.0 to 61.5 fF); the macro is 381.0 x 205.5 um
 (78,296 um2). doc/model_records.md holds the model's records in both bands over code, supply and
 temperature (`make records`).
 
@@ -353,14 +378,15 @@ signoff/numtune_dc.toml.
 
 ## Open items
 
-`signoff/pending` lists every row that is not met, and `make check` prints it. It is empty: the
-bias mirror's headroom at ff, 125 C and 1.62 V and at the two crossings of passives against
-transistors is met since its cascode gate is fed from a flat current (doc/failures.md), and the
-macro is drawn. The crossings of the ranges were run again on the drawn macro (`make crossings` on
-commit 5a1b519, doc/crossings.md), and no binding row or row of the project's own misses at any
-of them: the least K is 1.82 (ff_cold with a 0.4 nH lead), the worst S11 over the 2.4 GHz band
--11.48 dB (ff_cold with a 0.2 nH lead), and the least headroom 119.3 mV (ss with low R and C,
-125 C, 1.62 V).
+`signoff/pending` lists every row that is not met, and `make check` prints it. It is empty: every
+row of signoff/numtune.toml, the board and pad rows among them, is met on the extracted macro.
+
+The crossings of the ranges (`make crossings`, doc/crossings.md) were last run on commit 5a1b519,
+before the board network, the drawn diodes, the grown bank and the gate resistance, and have not
+been run on this design. `make match`'s two-port and its band budget simulate the extraction as
+it is, without M1's gate resistance, like the deck benches; `python3 -m numtune.match --centre`
+and the trimmed bench count it. Two margins are thin: code 0's S11 minimum with a 36 fF pad is
+2.760 GHz against 2.75 GHz, and the bank's floor at ss_hot is 61.50 fF against 62 fF.
 
 Five planted faults are [[fault]] entries. In signoff/numtune.toml: two code pins exchanged on the
 macro's instance line in numtune_lna (caught by captrim_monotonic), the drain coil given the

@@ -157,10 +157,10 @@ die only.
 
 A band change switches several bank units at once. Each unit that turns on pulls its plate from
 VDD to VSS and steps the gate through the MIM, which recovers through RB. The bandchange bench
-switches the typical die's codes (3 and 7) with real edges through 1 kohm and measures the core
-current back within 1% of its final value in 0.59 to 0.91 us over the four corners (6 us
-allowed, as at power-up), with a largest gate step of 62 to 80 mV (`signoff run
-signoff/numtune.toml` on commit ca4e724).
+switches between cap codes 0 and 15, the ends of the range, which bound any die's pair of trimmed
+codes, with real edges through 1 kohm, and measures the core current back within 1% of its final
+value in 0.88 to 1.40 us over the four corners (6 us allowed, as at power-up), with a largest
+gate step of 208 to 260 mV (`signoff run signoff/numtune.toml` on commit 74b02df).
 
 The register is synthesised and routed by flow/trimflow.sh through the kit's stock OpenROAD flow
 on sky130hd, with a 20 ns clock, inputs that change 8 to 12 ns after the rising edge and sdo
@@ -172,35 +172,49 @@ run signoff/numtune.toml` on commit ca4e724.
 
 ## Performance
 
-Figures from one `signoff run signoff/numtune.toml` on commit ca4e724, the whole macro extracted
-from its layout. Each corner's die is trimmed at 27 C and 1.8 V by the production procedure and
-measured at the corner's supply and temperature in both bands with its three codes held. The
-mismatch column is the worst of eight samples at tt at each of the four ends of the supply and
-temperature ranges.
+Figures from one `signoff run signoff/numtune.toml` on commit 74b02df, the whole macro extracted
+from its layout, with the board network of the table above at its nominal values, the 28 fF pad
+and M1's gate resistance counted in the noise figure. Each corner's die is trimmed at 27 C and
+1.8 V by the production procedure and measured at the corner's supply and temperature in both
+bands with its three codes held. The mismatch column is the worst of eight samples at tt at each
+of the four ends of the supply and temperature ranges.
 
 | quantity | limit | tt | ss_hot | ff_cold | ss_cold | mismatch, worst | source |
 |---|---|---|---|---|---|---|---|
 | corner: process, supply, temperature | | tt, 1.8 V, 27 C | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | ss, 1.62 V, -40 C | tt, both ends | |
-| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 3, 7 | 8, 2, 6 | | extracted |
-| S21 at 2.6 GHz | 8 dB min | 12.15 | 10.76 | 12.96 | 13.12 | 10.75 | extracted |
-| S21 at 2.44 GHz | 8 dB min | 11.91 | 10.37 | 12.62 | 13.02 | 10.37 | extracted |
-| S21 spread over the corners, 2.6 and 2.44 GHz | 4 dB max | 2.36, 2.65 | | | | | extracted |
-| S11 at 2.6 GHz, trimmed | -10 dB max | -19.60 | -20.05 | -16.53 | -19.13 | -18.11 | extracted |
-| S11 at 2.6 GHz at the reset codes | printed | -19.60 | -18.45 | -16.40 | -18.31 | | extracted |
-| S11 at 2.44 GHz, trimmed | -10 dB max | -14.38 | -15.73 | -12.01 | -14.29 | -13.53 | extracted |
-| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -13.40 | -15.10 | -10.82 | -13.60 | -12.58 | extracted |
-| noise figure at 2.6 GHz, 50 ohm source at 290 K | 6 dB max | 1.65 | 2.65 | 1.03 | 1.22 | 2.52 | extracted |
-| noise figure at 2.44 GHz | 6 dB max | 1.63 | 2.79 | 0.97 | 1.23 | 2.56 | extracted |
-| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 3.53 | 3.74 | 3.28 | 2.86 | 3.00 | extracted |
-| lowest K with a 0.4 nH VSS lead | above 1 | 3.17 | 4.29 | 1.82 | 3.45 | | extracted |
-| highest abs(delta), same sweeps | below 1 | 0.9978 | 0.9975 | 0.9979 | 0.9976 | 0.9979 | extracted |
+| trimmed codes (bias, cap 2.6 GHz, cap 2.44 GHz) | | 8, 3, 7 | 8, 2, 6 | 7, 4, 7 | 8, 2, 6 | | extracted |
+| S21 at 2.6 GHz | 8 dB min | 11.84 | 10.35 | 12.72 | 12.81 | 10.41 | extracted |
+| S21 at 2.44 GHz | 8 dB min | 11.58 | 9.86 | 12.43 | 12.68 | 9.99 | extracted |
+| S21 spread over the corners, 2.6 and 2.44 GHz | 4 dB max | 2.46, 2.82 | | | | | extracted |
+| S11 at 2.6 GHz, trimmed | -10 dB max | -29.73 | -33.84 | -21.78 | -24.08 | -24.20 | extracted |
+| S11 at 2.6 GHz at the reset codes | printed | -29.73 | -25.85 | -18.11 | -29.36 | | extracted |
+| S11 at 2.44 GHz, trimmed | -10 dB max | -20.61 | -21.65 | -15.71 | -20.04 | -18.88 | extracted |
+| worst S11 from 2.400 to 2.4835 GHz, trimmed | -10 dB max | -18.95 | -18.03 | -13.73 | -17.86 | -17.68 | extracted |
+| noise figure at 2.6 GHz, 50 ohm source at 290 K, with M1's gate resistance | 6 dB max | 2.03 | 3.21 | 1.29 | 1.54 | 3.05 | extracted |
+| noise figure at 2.44 GHz, same | 6 dB max | 2.06 | 3.49 | 1.24 | 1.60 | 3.17 | extracted |
+| lowest K, 0.1 to 10 GHz, trimmed and extreme codes | above 1 | 5.05 | 5.73 | 4.45 | 4.35 | 4.31 | extracted |
+| lowest K with a 0.4 nH VSS lead | above 1 | 5.18 | 6.07 | 4.12 | 4.66 | | extracted |
+| highest abs(delta), same sweeps | below 1 | 0.941 | 0.953 | 0.928 | 0.952 | 0.943 | extracted |
 | supply power at 1.8 V, trimmed | 16 mW max | 10.04 | | | | | extracted |
-| S11 minimum over the cap codes | 2.45 to 2.75 GHz covered | 2.2875 to 2.755 | | | | | extracted |
-| IIP3, two tones at 2.58 and 2.62 GHz | -10 dBm min (stretch) | -0.52 | | | | | extracted |
-| transient gain at the reset codes | 8 dB min | 12.23 | 10.70 | 13.10 | 13.12 | | extracted |
-| gate settling after power-up | 6 us max | 2.46 | 2.96 | 2.07 | 2.81 | | extracted |
-| core current settled after a band change | 6 us max | 0.74 | 0.90 | 0.59 | 0.91 | | extracted |
-| model S21 against the transistors, 2.6 and 2.44 GHz | 0.5 dB max | 0.016, 0.001 | 0.015, 0.009 | 0.016, 0.007 | 0.041, 0.010 | | model and extracted |
+| S11 minimum over the cap codes | 2.45 to 2.75 GHz covered | 2.1625 to 2.800 | | | | | extracted |
+| S11 minimum over the cap codes, pad at 20 and 36 fF | 2.32 GHz reached, 2.75 GHz reached | 2.180 to 2.760 | | | | | extracted |
+| IIP3, two tones at 2.58 and 2.62 GHz | -10 dBm min (stretch) | 0.05 | | | | | extracted |
+| transient gain at the reset codes | 8 dB min | 12.15 | 10.54 | 13.04 | 13.02 | | extracted |
+| gate settling after power-up | 6 us max | 2.48 | 2.99 | 2.09 | 2.84 | | extracted |
+| core current settled after switching cap codes 0 and 15 | 6 us max | 1.12 | 1.40 | 0.88 | 1.36 | | extracted |
+| model S21 against the transistors, 2.6 and 2.44 GHz | 0.5 dB max | 0.029, 0.037 | 0.038, 0.041 | 0.029, 0.041 | 0.019, 0.041 | | model and extracted |
+
+Without M1's gate resistance (8.6 ohm at tt and 27 C) the noise figure at 2.6 GHz would read 1.81 dB
+at tt and 2.90 dB at ss_hot with the same codes (a scratch copy of 74b02df with the resistance set
+to 1 mohm, `signoff sim signoff/numtune.toml trimmed --corner tt,ss_hot --samples 0`).
+
+With the board's coils off the tester's nominal values, at ff_cold where the 2.4 GHz band is
+tightest, and the die trimmed through the tester's nominal parts:
+
+| board's Lsh and Lg | S11 at 2.6 GHz | S11 at 2.44 GHz | worst S11, 2.400 to 2.4835 GHz |
+|---|---|---|---|
+| 2% low, Q 60 | -18.46 | -13.79 | -12.11 |
+| 2% high, Q 30 | -24.43 | -16.90 | -14.80 |
 
 Over supply and temperature at the typical process, with the codes that the model's own typical
 die gets at 27 C and 1.8 V (8, 2 and 6; the transistors' typical die trims to 8, 3 and 7), the
@@ -252,19 +266,21 @@ value.
 
 ![numtune_macro](numtune_macro_layout.png)
 
-numtune_macro, 381.0 x 205.5 um. Cdc sits at the top left beside RFIN, with the bank under its gate
-end and the core to its right, turned over so that its source faces the top edge. RB stands beside
+numtune_macro, 381.0 x 205.5 um. Cdc sits at the top left beside RFIN, with RFIN's two ESD diodes
+beside the pin (the diode to VSS above it, the diode to VDD in its own n-well below it), the bank
+under Cdc's gate end and the core to its right, turned over so that its source faces the top edge. RB stands beside
 the core's gate, and the route from the bias block carries REP. The drain joins Rq, Co and DRN on
 metal 5, and the supply decoupling and the drain bypass fill the right-hand side. The coils are not
 drawn: Ls and Ld are on-chip coil models joined at SRC, DRN and VDDRF (spice/numtune_lna.spice and
-spice/coils.spice), and Lg is on the board.
+spice/coils.spice), and Lsh and Lg are on the board.
 
-| lna_core, 77.5 x 30.4 um | lna_bias, 170.1 x 141.1 um | lna_capbank, 64.1 x 120.7 um |
+| lna_core, 77.5 x 30.4 um | lna_bias, 170.1 x 141.1 um | lna_capbank, 68.35 x 120.7 um |
 |---|---|---|
 | ![lna_core](lna_core_layout.png) | ![lna_bias](lna_bias_layout.png) | ![lna_capbank](lna_capbank_layout.png) |
 
 ## Open items
 
-None stands in signoff/pending. The bias mirror's headroom, which missed at ff, 125 C and 1.62 V
-and at two crossings of passives against transistors, is met since its cascode gate is fed from a
-flat current, and the macro is drawn with its LEF.
+None stands in signoff/pending. The crossings of the ranges were last run before the board network,
+the drawn diodes and the grown bank (README, open items), and the two thinnest margins are code 0's
+S11 minimum with a 36 fF pad (2.760 against 2.75 GHz at tt) and the bank's floor at ss_hot (61.50
+against 62 fF). No ESD level is characterised.
