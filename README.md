@@ -246,7 +246,8 @@ M1's gate resistance (8.6 ohm at tt and 27 C, numtune/gate.py) costs 0.22 dB at 
 2.6 GHz: the same trimmed bench with it set to 1 mohm on a scratch copy of 74b02df gives 1.81 dB
 at tt and 2.90 dB at ss_hot, against 2.03 and 3.21 dB with it (`signoff sim signoff/numtune.toml
 trimmed --corner tt,ss_hot --samples 0`). The rest of the rise from the 1.65 and 2.65 dB of the
-previous release is the loss of the board's shunt coil and the larger bank at the gate.
+previous release came with the new input network (the board's shunt coil, the grown bank and its
+codes) and was not split further.
 
 Each drawn cell's own configuration passed with zero DRC errors and an LVS match (`signoff run
 signoff/lna_core.toml`, `lna_bias.toml`, `lna_capbank.toml` and `numtune_macro.toml`): the core
@@ -258,31 +259,33 @@ temperature (`make records`).
 
 ### Gain budget
 
-The model (`make records`, doc/model_records.md, on commit 1eb3452, whose circuits are those of
-ca4e724) takes the two-port from RFIN to the drain, with the drain feed and Rq in place, whose
-output `make match` sizes. At tt, bias code 8 and cap code 0 its maximum available gain is
-16.42 dB (`make match` gives 16.15 dB on the transistors, where Co hangs on the drain with RFOUT
-open), and the model's own typical die, which it trims to codes 8, 2 and 6, has 12.22 dB of S21 at
-2.6 GHz. Lg and Ld lie outside that two-port, so each one's share is what making it lossless in
-the model's cascade adds to S21, and what they leave is mismatch at the two ports. Co is the kit's
-MIM, whose model carries no loss.
+The model (`make records`, doc/model_records.md, on the circuits of commit 74b02df) takes the
+two-port from RFIN to the drain, with the drain feed and Rq in place, whose output `make match`
+sizes. At tt, bias code 8 and cap code 0 its maximum available gain is 16.04 dB (`make match` gives
+16.03 dB on the transistors, where Co hangs on the drain with RFOUT open), and the model's own
+typical die, which it trims to codes 8, 3 and 6, has 11.81 dB of S21 at 2.6 GHz. Lsh, Lg and Ld lie
+outside that two-port, so each one's share is what making it lossless in the model's cascade adds
+to S21, and what they leave is mismatch at the two ports. Co is the kit's MIM, whose model carries
+no loss.
 
 | step, at 2.6 GHz and tt | gain (dB) |
 |---|---|
-| maximum available gain of the two-port to the drain, cap code 0 | 16.42 |
-| Lg, board coil at Q 30 | -0.50 |
-| Ld with Rq, drain coil at Q 6 | -2.36 |
-| mismatch at the two ports | -1.33 |
-| S21, codes 8 and 2 | 12.22 |
+| maximum available gain of the two-port to the drain, cap code 0 | 16.04 |
+| Lsh, board shunt coil at Q 30 | -0.07 |
+| Lg, board series coil at Q 30 | -0.49 |
+| Ld with Rq, drain coil at Q 6 | -2.35 |
+| mismatch at the two ports | -1.32 |
+| S21, codes 8 and 3 | 11.81 |
 
-Ls, Rq, the bank and the pad sit inside the two-port and lower its maximum available gain itself.
-Made lossless one at a time in the model, Ls would add 0.08 dB to it and 0.24 dB to S21, the
-bank's conductance 0.44 and 0.39 dB, and the pad's ESD conductance adds nothing measurable.
-Opening Rq would add 2.59 dB to S21 but drops K to 0.74, which is why Rq is there.
+Ls, Rq, the bank and the macro's input (Cdc and the ESD diodes) sit inside the two-port and lower
+its maximum available gain itself. Made lossless one at a time in the model, Ls would add 0.12 dB
+to it and 0.23 dB to S21, the bank's conductance 0.44 and 0.53 dB, and the input's conductance
+adds nothing measurable. Opening Rq would add 2.58 dB to S21 but drops K to 0.80, which is why Rq
+is there.
 
 ![S21, S11 and NF at the four corners](doc/corners.png)
 
-The plots come from `make plots` (numtune/plots.py) on commit 1eb3452, on the extracted macro, with each corner's
+The plots come from `make plots` (numtune/plots.py) on the circuits of commit 74b02df, on the extracted macro, with each corner's
 die trimmed at 27 C and 1.8 V by the production procedure; the dashed curves are the 2.4 GHz
 band. The datasheet has the others.
 

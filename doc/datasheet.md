@@ -168,7 +168,7 @@ wanted 10 ns before the next one; band is a mode pin and lies outside clk timing
 it has no violation, and its worst slack with a 5% derate is 6.27 ns for setup (slow corner, ss
 100 C 1.60 V) and 0.180 ns for hold (fast corner, ff -40 C 1.95 V), from `signoff sim
 signoff/numtune.toml trimflow --corner tt` on commit 6638539, and the same figures from `signoff
-run signoff/numtune.toml` on commit ca4e724.
+run signoff/numtune.toml` on commit 74b02df.
 
 ## Performance
 
@@ -217,35 +217,37 @@ tightest, and the die trimmed through the tester's nominal parts:
 | 2% high, Q 30 | -24.43 | -16.90 | -14.80 |
 
 Over supply and temperature at the typical process, with the codes that the model's own typical
-die gets at 27 C and 1.8 V (8, 2 and 6; the transistors' typical die trims to 8, 3 and 7), the
-model (doc/model_records.md, `make records`) gives S21 from 10.93 (125 C, 1.62 V) to 13.22 dB
-(-40 C, 1.98 V) and S11 from -17.46 to -19.85 dB at 2.6 GHz, and S21 from 10.56 to 13.04 dB with
-the worst S11 over the 2.4 GHz band from -11.93 to -13.84 dB. The supply current moves 5.53 to
+die gets at 27 C and 1.8 V (8, 3 and 6; the transistors' typical die trims to 8, 3 and 7), the
+model (doc/model_records.md, `make records`) gives S21 from 10.42 (125 C, 1.62 V) to 12.88 dB
+(-40 C, 1.98 V) and S11 from -25.15 to -33.26 dB at 2.6 GHz, and S21 from 10.11 to 12.76 dB with
+the worst S11 over the 2.4 GHz band from -16.39 to -21.32 dB. The supply current moves 5.53 to
 5.64 mA over that range at code 8.
 
 ### Gain budget
 
-The model (`make records`, doc/model_records.md, on commit 1eb3452, whose circuits are those of
-ca4e724) takes the two-port from RFIN to the drain, with the drain feed and Rq in place, whose
-output `make match` sizes. At tt, bias code 8 and cap code 0 its maximum available gain is
-16.42 dB (`make match` gives 16.15 dB on the transistors, where Co hangs on the drain with RFOUT
-open), and the model's own typical die, which it trims to codes 8, 2 and 6, has 12.22 dB of S21 at
-2.6 GHz. Lg and Ld lie outside that two-port, so each one's share is what making it lossless in
-the model's cascade adds to S21, and what they leave is mismatch at the two ports. Co is the kit's
-MIM, whose model carries no loss.
+The model (`make records`, doc/model_records.md, on the circuits of commit 74b02df) takes the
+two-port from RFIN to the drain, with the drain feed and Rq in place, whose output `make match`
+sizes. At tt, bias code 8 and cap code 0 its maximum available gain is 16.04 dB (`make match` gives
+16.03 dB on the transistors, where Co hangs on the drain with RFOUT open), and the model's own
+typical die, which it trims to codes 8, 3 and 6, has 11.81 dB of S21 at 2.6 GHz. Lsh, Lg and Ld lie
+outside that two-port, so each one's share is what making it lossless in the model's cascade adds
+to S21, and what they leave is mismatch at the two ports. Co is the kit's MIM, whose model carries
+no loss.
 
 | step, at 2.6 GHz and tt | gain (dB) |
 |---|---|
-| maximum available gain of the two-port to the drain, cap code 0 | 16.42 |
-| Lg, board coil at Q 30 | -0.50 |
-| Ld with Rq, drain coil at Q 6 | -2.36 |
-| mismatch at the two ports | -1.33 |
-| S21, codes 8 and 2 | 12.22 |
+| maximum available gain of the two-port to the drain, cap code 0 | 16.04 |
+| Lsh, board shunt coil at Q 30 | -0.07 |
+| Lg, board series coil at Q 30 | -0.49 |
+| Ld with Rq, drain coil at Q 6 | -2.35 |
+| mismatch at the two ports | -1.32 |
+| S21, codes 8 and 3 | 11.81 |
 
-Ls, Rq, the bank and the pad sit inside the two-port and lower its maximum available gain itself.
-Made lossless one at a time in the model, Ls would add 0.08 dB to it and 0.24 dB to S21, the
-bank's conductance 0.44 and 0.39 dB, and the pad's ESD conductance adds nothing measurable.
-Opening Rq would add 2.59 dB to S21 but drops K to 0.74, which is why Rq is there.
+Ls, Rq, the bank and the macro's input (Cdc and the ESD diodes) sit inside the two-port and lower
+its maximum available gain itself. Made lossless one at a time in the model, Ls would add 0.12 dB
+to it and 0.23 dB to S21, the bank's conductance 0.44 and 0.53 dB, and the input's conductance
+adds nothing measurable. Opening Rq would add 2.58 dB to S21 but drops K to 0.80, which is why Rq
+is there.
 
 ## Curves
 
@@ -257,7 +259,7 @@ Opening Rq would add 2.59 dB to S21 but drops K to 0.74, which is why Rq is ther
 
 ![S11 and S21 at each cap code at tt](s_parameters.png)
 
-All four come from `make plots` on commit 1eb3452 (circuits of ca4e724), on the extracted macro. The corner curves use the codes that the
+All four come from `make plots` on the circuits of commit 74b02df, on the extracted macro. The corner curves use the codes that the
 production procedure gives each corner's die at 27 C and 1.8 V, solid in the 2.6 GHz band and
 dashed in the 2.4 GHz band. The S11-minimum and supply plots hold the other code at its reset
 value.
