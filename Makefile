@@ -69,8 +69,21 @@ test: netlists
 # Every configuration in signoff/ except the locked limits that they include
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# The small configurations run beside the whole amplifier's, whose simulations keep every core
+# busy but leave its single-threaded checks room; each one's output is printed when it ends.
+WHOLE := signoff/numtune.toml
+
 signoff: netlists layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/signoff; status=0; jobs=""; \
+	for config in $(filter-out $(WHOLE),$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff/$$name.out 2>&1 & jobs="$$jobs $$!:$$name"; \
+	done; \
+	signoff run $(WHOLE) || status=1; \
+	for job in $$jobs; do \
+	  wait $${job%%:*} || status=1; cat build/signoff/$${job#*:}.out; \
+	done; \
+	exit $$status
 
 check: test signoff
 	@echo "Open items (signoff/pending):"

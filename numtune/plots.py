@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 from PIL import Image  # noqa: E402
 
-from numtune import measure, model, spice, trim, trimmed  # noqa: E402
+from numtune import gate, measure, model, spice, trim, trimmed  # noqa: E402
 from numtune.design import BAND_CENTRES, RESET_CODES, SUPPLY_TARGET  # noqa: E402
 
 SPOT = 2.6e9
@@ -276,7 +276,11 @@ def main(folder="build/plots", out="doc"):
     cells_path = Path(folder) / "cells.spice"
     cells_path.parent.mkdir(parents=True, exist_ok=True)
     cells_path.write_text(cells + "\n")
-    trim_corners(table, cells_path.resolve(), folder)
+
+    # the die with M1's gate resistance, as the trimmed bench simulates it
+    cells_path = gate.counted(cells_path, folder)
+    cells = f".include {cells_path}"
+    trim_corners(table, cells_path, folder)
     results = {corner["name"]: simulate(corner, cells, folder) for corner in table}
 
     out = Path(out)

@@ -304,7 +304,7 @@ The whole amplifier at the typical corner, with its figures printed:
     make typical
 
 The tests, as CI runs them (netlists, layouts, unit tests, `signoff run` on every configuration in
-`signoff/`, then the open items):
+`signoff/`, the smaller ones beside the whole amplifier's, then the open items):
 
     make check
 
