@@ -73,6 +73,10 @@ let best_cap = 0
 let best_s11 = 10
 let best_cap_band = 0
 let best_s11_band = 10
+let rises = 0
+let rises_band = 0
+let last = 10
+let last_band = 10
 let cap = {reset_cap}
 let code = 0
 let low = 0
@@ -110,22 +114,41 @@ op
 if abs(-i(vsupply) - {target}) < best_error
   let best_bias = high
 end
+* S11 at 2.6 GHz and the worst S11 over the channels each have a single minimum over the codes
+* (captrim and the model records show it), so each scan stops two codes after its values have
+* begun to rise, which spares the sweeps past it
 let code = 0
 while code < 16
 {bits_best_code}
-  sp lin 1 {centre:g} {centre:g}
-  let s11_centre = abs(s_1_1)
-  if s11_centre < best_s11
-    let best_s11 = s11_centre
-    let best_cap = code
+  if rises < 2
+    sp lin 1 {centre:g} {centre:g}
+    let s11_centre = abs(s_1_1)
+    if s11_centre < best_s11
+      let best_s11 = s11_centre
+      let best_cap = code
+    end
+    if s11_centre > last
+      let rises = rises + 1
+    else
+      let rises = 0
+    end
+    let last = s11_centre
   end
 
   * each sp makes a plot of its own, so the centre is judged before the channels' sweep
-  sp lin {channels} {band_low:g} {band_high:g}
-  let s11_band = vecmax(abs(s_1_1))
-  if s11_band < best_s11_band
-    let best_s11_band = s11_band
-    let best_cap_band = code
+  if rises_band < 2
+    sp lin {channels} {band_low:g} {band_high:g}
+    let s11_band = vecmax(abs(s_1_1))
+    if s11_band < best_s11_band
+      let best_s11_band = s11_band
+      let best_cap_band = code
+    end
+    if s11_band > last_band
+      let rises_band = rises_band + 1
+    else
+      let rises_band = 0
+    end
+    let last_band = s11_band
   end
   let code = code + 1
 end
