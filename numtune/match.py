@@ -1,7 +1,7 @@
 """Simultaneous conjugate match of the amplifier at 2.6 GHz, from its simulated two-port, and the
 budget of both bands at the four corners.
 
-The two-port runs from RFIN, with the pad, ESD diodes, the macro as extracted (Cdc, RB, the bank,
+The two-port runs from RFIN, with the pad, the macro as extracted (ESD diodes, Cdc, RB, the bank,
 its wiring) and the package in place, to the drain, with Rq and the drain feed in place. Co is
 drawn in the macro, so it hangs on the drain with RFOUT open, and the two-port carries Co's bottom
 plate (about 29 fF through 588 fF) at the drain, which the output network sized here counts once

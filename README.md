@@ -349,7 +349,7 @@ was chosen by its channels, now passes and is no longer listed.
 |---|---|---|
 | func | deck | -30 dBm tone at 2.6 GHz through the whole amplifier at the reset codes, idle current |
 | powerup | deck | VDD ramped over 1 us and IREF after it, the gate settling through RB, idle current from the transient |
-| trimmed | numtune/trimmed.py | the die's tester data at 27 C and 1.8 V, the production procedure's three codes (and the direct search's, printed beside them) through the tester's board network, then through the board's network in each band S21, S11 (trimmed and reset codes), noise figure and K and abs(delta) over 0.1 to 10 GHz at the trimmed and extreme codes, the worst S11 over 2.400 to 2.4835 GHz, and power |
+| trimmed | numtune/trimmed.py | the die's tester data at 27 C and 1.8 V, the production procedure's three codes (and the direct search's, printed beside them: bias code by bisection, then each band's cap codes scanned upward until two codes past the single minimum of S11 at 2.6 GHz and of the worst S11 over the channels) through the tester's board network, then through the board's network in each band S21, S11 (trimmed and reset codes), noise figure and K and abs(delta) over 0.1 to 10 GHz at the trimmed and extreme codes, the worst S11 over 2.400 to 2.4835 GHz, and power |
 | model | numtune/model_bench.py | the model from block simulations at the corner against the whole amplifier: S21 at the trimmed and reset codes of each band, supply current at all 16 bias codes |
 | captrim | deck | frequency of the S11 minimum, S11 at 2.6 GHz and the worst S11 over the 2.4 GHz band at each of the 16 cap codes, and the S21 peak at the reset code; the pad rows run it with 20 and 36 fF |
 | bandchange | deck | the cap code pins switched from 0 to 15 and back, the ends of the range, with 1 ns edges through 1 kohm: core current settling within 1% and the largest gate step |

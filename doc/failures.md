@@ -455,3 +455,17 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   match.
 - Runs: `python3 -m numtune.match --centre` at Lsh 4.7, 5.6, 6.2 and 6.8 nH, and `signoff sim
   signoff/numtune.toml captrim --corner tt` with the pad at 36 fF and Lsh and Lg set by `--at`.
+
+## CI over 20 minutes with the board and pad rows
+
+- Symptom: a clean CI run on d499cee passed but took 1260 s, with 1073 s in the spec check of
+  signoff/numtune.toml.
+- Cause: 42 trimmed runs of about 140 s each. The direct search had doubled its sweeps when the
+  2.4 GHz band's code came to be judged over its channels (a sweep at 2.6 GHz and one over the
+  channels at every code), and the board rows added two runs.
+- Fix: each scan of the direct search stops two codes past its single minimum (25 analyses at tt
+  in place of 41, the same codes), func reads its output over 13 to 18 ns in place of 20 to
+  30 ns (the same 12.152 dB at tt), and `make check` runs the smaller configurations beside
+  numtune's.
+- Runs: `.ci/run` on fresh clones of d499cee (1260 s) and dce7837 (1044 s), and `signoff sim signoff/numtune.toml
+  trimmed --corner tt` and `func --corner tt` before the second.
