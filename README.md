@@ -133,8 +133,9 @@ A word is 12 bits, sent in this order, each field most significant bit first:
 
 ## Results
 
-The figures below come from one `signoff run signoff/numtune.toml` on commit 74b02df, whose
-circuits and benches are those of the commits after it. Every whole-amplifier bench simulates the
+The figures below come from one `signoff run signoff/numtune.toml` on commit 74b02df. A clean CI
+run on dce7837 gave all 486 of its values again but the transient gain at tt (12.1518 against
+12.1519 dB), whose bench now reads a shorter window, and the direct search's codes were the same. Every whole-amplifier bench simulates the
 macro extracted from its layout, leaf cells and wiring included, and the trimmed, model and iip3
 benches add M1's gate resistance; headroom is on the schematic (signoff/numtune_dc.toml). The
 mismatch column is the same run's eight samples at tt at each of the four ends of the supply and

@@ -467,5 +467,5 @@ All runs are on schematic transistors at the typical corner unless a corner is n
   in place of 41, the same codes), func reads its output over 13 to 18 ns in place of 20 to
   30 ns (the same 12.152 dB at tt), and `make check` runs the smaller configurations beside
   numtune's.
-- Runs: `.ci/run` on fresh clones of d499cee (1260 s) and dce7837 (1044 s), and `signoff sim signoff/numtune.toml
-  trimmed --corner tt` and `func --corner tt` before the second.
+- Runs: `.ci/run` on fresh clones of d499cee (1260 s) and dce7837 (1044 s), and `signoff sim
+  signoff/numtune.toml trimmed --corner tt` and `func --corner tt` before the second.
