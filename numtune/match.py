@@ -23,7 +23,7 @@ from pathlib import Path
 import numpy as np
 
 from numtune import gate, lnetwork, model, spice, trim, trimmed, twoport, wiring
-from numtune.design import BAND_CENTRES, BAND_EDGES, RESET_CAPS, RESET_CODES
+from numtune.design import BAND_CENTRES, BAND_CHANNELS, BAND_EDGES, RESET_CAPS, RESET_CODES
 
 FREQUENCY = 2.6e9
 COIL_Q = 6
@@ -147,7 +147,7 @@ set numdgt=8
 """
 CAP_CODES = model.CAP_CODES
 WIDE = (481, 2.0e9, 3.2e9)
-CHANNELS = 11
+CHANNELS = BAND_CHANNELS[1]
 WORKERS = 2
 
 

@@ -41,7 +41,8 @@ INSIDE = {
 }
 # Each element's change, in the document's words
 CHANGES = {"Lsh": "series resistance set to zero", "Lg": "series resistance set to zero",
-           "Ld": "series resistance set to zero", "the input": "conductance of the ESD diodes and Cdc dropped", "Ls": "series resistance set to zero",
+           "Ld": "series resistance set to zero", "the input": "conductance of the ESD diodes and Cdc dropped",
+           "Ls": "series resistance set to zero",
            "Rq": "opened", "the bank": "conductance dropped"}
 
 # Third-order intercept of the core: M1's drain current against its gate voltage about the

@@ -2,9 +2,9 @@
 
 * Input DC block, two 27 um units, 3.0 pF, and the ESD diodes at RFIN
 * Cdc's bottom plate is on the pad side, where its capacitance to the substrate joins the pad's.
-* The diodes are 3.74 um squares (about 19 fF each at 0 V), cut for capacitance: fixed capacitance
-* at RFIN sets how far Lg can rise, and Lg sets the depth of the 2.4 GHz band's match. No ESD level
-* is characterised, and the diode to VDD relies on the chip's rail clamp.
+* The diodes are 3.74 um squares (about 19 fF each at 0 V), cut for capacitance, because fixed
+* capacitance at RFIN lowers the top of the cap code range. No ESD level is characterised, and the
+* diode to VDD relies on the chip's rail clamp.
 .subckt numtune_input RFIN G VDD VSS
 XCdc G RFIN sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=2 m=2
 XDesdn VSS RFIN sky130_fd_pr__diode_pw2nd_05v5 area=13.9876 perim=14.96
