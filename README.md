@@ -11,7 +11,8 @@ The design starts from a simultaneous conjugate match computed from the amplifie
 S-parameters. The output network (Ld with Rq to the supply, Co in series) starts from the conjugate
 solution sized with the coil's loss at 2.6 GHz, and Ld is set on the model of the extracted macro
 (spice/numtune_lna.spice gives both). At the input, the die side of RFIN has a real part under
-50 ohm in both bands (about 34 ohm at 2.6 GHz and 27 ohm at 2.44 GHz on the extracted macro), so
+50 ohm in both bands (34 ohm at 2.6 GHz and 27 ohm at 2.44 GHz at tt, `make match` on the
+extracted macro of 74b02df), so
 the conjugate solution's L-network puts its shunt element at the 50 ohm side of the series coil,
 on the board: a shunt coil Lsh from the source to board ground, then the series coil Lg into RFIN.
 No shunt capacitor on chip could play that part, and no sizing of the core within the kit raises
@@ -243,7 +244,7 @@ ss_cold the search takes one code more at 2.6 GHz (3 against 2) and one less in 
 (5 against 6), and at ff_cold one more in the 2.4 GHz band (8 against 7). The trimmed bench prints
 both, and every row judges the procedure's codes.
 
-M1's gate resistance (8.6 ohm at tt and 27 C, numtune/gate.py) costs 0.22 dB at tt and 0.31 dB at ss_hot of noise figure at
+M1's gate resistance (8.6 ohm at tt and 27 C, a hand calculation from the kit's poly sheet in numtune/gate.py) costs 0.22 dB at tt and 0.31 dB at ss_hot of noise figure at
 2.6 GHz: the same trimmed bench with it set to 1 mohm on a scratch copy of 74b02df gives 1.81 dB
 at tt and 2.90 dB at ss_hot, against 2.03 and 3.21 dB with it (`signoff sim signoff/numtune.toml
 trimmed --corner tt,ss_hot --samples 0`). The rest of the rise from the 1.65 and 2.65 dB of the
