@@ -134,17 +134,17 @@ A word is 12 bits, sent in this order, each field most significant bit first:
 
 ## Results
 
-The figures below come from one `signoff run signoff/numtune.toml` on commit 74b02df. A clean CI
-run on dce7837 gave all 486 of its values again but the transient gain at tt (12.1518 against
-12.1519 dB), whose bench now reads a shorter window, and the direct search's codes were the same. Every whole-amplifier bench simulates the
-macro extracted from its layout, leaf cells and wiring included, and the trimmed, model and iip3
-benches add M1's gate resistance; headroom is on the schematic (signoff/numtune_dc.toml). The
-mismatch column is the same run's eight samples at tt at each of the four ends of the supply and
-temperature ranges. Trimmed rows are trimmed at 27 C and 1.8 V by the production procedure from
-the die's simulated tester data in the 2.6 GHz band, taken through the tester's board network,
-then measured in both bands at the corner's supply and temperature with the three codes held.
-Power counts the VDD pin, whose current includes the bias cell's own, and leaves out the 100 uA
-reference, which is made outside the macro.
+The figures below come from one `signoff run signoff/numtune.toml` on commit 74b02df. A clean CI run
+on dce7837 gave all 486 of its values again but the transient gain at tt (12.1518 against 12.1519
+dB), whose bench now reads a shorter window, and the direct search's codes were the same. Every
+whole-amplifier bench simulates the macro extracted from its layout, leaf cells and wiring included,
+and the trimmed, model and iip3 benches add M1's gate resistance; headroom is on the schematic
+(signoff/numtune_dc.toml). The mismatch column is the same run's eight samples at tt at each of the
+four ends of the supply and temperature ranges. Trimmed rows are trimmed at 27 C and 1.8 V by the
+production procedure from the die's simulated tester data in the 2.6 GHz band, taken through the
+tester's board network, then measured in both bands at the corner's supply and temperature with the
+three codes held. Power counts the VDD pin, whose current includes the bias cell's own, and leaves
+out the 100 uA reference, which is made outside the macro.
 
 The 2.6 GHz band, with the rows of the specification:
 
@@ -244,12 +244,13 @@ ss_cold the search takes one code more at 2.6 GHz (3 against 2) and one less in 
 (5 against 6), and at ff_cold one more in the 2.4 GHz band (8 against 7). The trimmed bench prints
 both, and every row judges the procedure's codes.
 
-M1's gate resistance (8.6 ohm at tt and 27 C, a hand calculation from the kit's poly sheet in numtune/gate.py) costs 0.22 dB at tt and 0.31 dB at ss_hot of noise figure at
-2.6 GHz: the same trimmed bench with it set to 1 mohm on a scratch copy of 74b02df gives 1.81 dB
-at tt and 2.90 dB at ss_hot, against 2.03 and 3.21 dB with it (`signoff sim signoff/numtune.toml
-trimmed --corner tt,ss_hot --samples 0`). The rest of the rise from the 1.65 and 2.65 dB of the
-previous release came with the new input network (the board's shunt coil, the grown bank and its
-codes) and was not split further.
+M1's gate resistance (8.6 ohm at tt and 27 C, a hand calculation from the kit's poly sheet in
+numtune/gate.py) costs 0.22 dB at tt and 0.31 dB at ss_hot of noise figure at 2.6 GHz: the same
+trimmed bench with it set to 1 mohm on a scratch copy of 74b02df gives 1.81 dB at tt and 2.90 dB at
+ss_hot, against 2.03 and 3.21 dB with it (`signoff sim signoff/numtune.toml trimmed --corner
+tt,ss_hot --samples 0`). The rest of the rise from the 1.65 and 2.65 dB of the previous release came
+with the new input network (the board's shunt coil, the grown bank and its codes) and was not split
+further.
 
 Each drawn cell's own configuration passed with zero DRC errors and an LVS match (`signoff run
 signoff/lna_core.toml`, `lna_bias.toml`, `lna_capbank.toml` and `numtune_macro.toml`): the core

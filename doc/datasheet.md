@@ -89,10 +89,10 @@ nominal values, and the trim is taken through it.
 | Lg, source node to RFIN | 7.85 nH | 2% | 30 to 60 |
 | RFIN pad with its route to the macro, to VSS | 28 fF | 20 to 36 fF | |
 
-A pad of 20 to 36 fF with its route is one of about 43 to 57 um a side with no route (an estimate at 11 aF/um2). The trim
-range covers that budget: at tt, code 0's S11 minimum stays at 2.75 GHz or higher with 36 fF and
-the lowest code's minimum reaches 2.32 GHz or lower with 20 fF. Lsh also gives RFIN and the antenna
-side a DC path to ground, so RFIN sits at 0 V.
+A pad of 20 to 36 fF with its route is one of about 43 to 57 um a side with no route (an estimate at
+11 aF/um2). The trim range covers that budget: at tt, code 0's S11 minimum stays at 2.75 GHz or
+higher with 36 fF and the lowest code's minimum reaches 2.32 GHz or lower with 20 fF. Lsh also gives
+RFIN and the antenna side a DC path to ground, so RFIN sits at 0 V.
 
 RFIN has two ESD diodes inside the macro, beside the pin: a pw2nd diode from RFIN to VSS and a
 pd2nw diode from RFIN to VDD, 14 um2 each (about 19 fF each at 0 V and 7.6 fF for the diode to
